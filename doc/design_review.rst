@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan of the column amplifier and the ROM was reviewed before design
+work began. Each finding below has the case that fails, its severity, the
+fix taken into the plan, and the test or run that must cover it. A finding
+whose test or run does not exist yet stands in ``signoff/pending`` under the
+key given in the last column.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 25 25 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - S/H closing at 400 ns onto a CL that still holds the previous S lets
+       40 % to 78 % of the previous row into S - R.
+     - serious
+     - S/H closes at 150 ns while INIT holds unity feedback, and R is read
+       100 ns after S1 opens.
+     - a gain bench line with a bright row followed by a dark row, with the
+       carry-over printed and within 0.1 %
+     - pending (``urbane:review_r1``)
+   * - R2
+     - The charge that S2 leaves on the floating plate of Cin_b appears one
+       line later in S but not in R, about -0.2 V at x8 for a 16 um switch.
+     - serious
+     - Switches sized for at most 50 mV of dark offset at x16, two-point
+       slopes for gain and mismatch, and the dark level as its own figure.
+     - dark-level rows at every gain, two-point slopes in the gain and
+       mismatch benches
+     - pending (``urbane:review_r2``)
+   * - R3
+     - A row change at 380 ns while S1 is still opening lets 7 % to 14 % of
+       row N into the held reset.
+     - serious
+     - The row changes 20 ns after S1 is fully off at the far end of its
+       line.
+     - the pixel bench with the operation table's timing and the gain
+       through the stand-in printed
+     - pending (``urbane:review_r3``)
+   * - R4
+     - A stand-in of 100 uS at 7.7 uA slews 5.5 pF at 1.4 V/us and misses a
+       1.2 V fall by 64 to 380 mV.
+     - serious
+     - The stand-in sinks 15 uA with gm,sf kept at 100 uS on its own
+       supply, and binding gain rows use an ideal source.
+     - pixel bench rows at x1 and x8 full scale (stretch)
+     - pending (``urbane:review_r4``)
+   * - R5
+     - With VREF = 1.3 V the input pair's sources sit near 0.05 V to 0.1 V at
+       ss, -40 C, and the tail leaves saturation.
+     - serious
+     - gm/ID tables against VSB, and VREF set for 0.25 V of tail headroom at
+       ss, -40 C (about 1.45 V to 1.5 V).
+     - gm/ID tests on VSB, the slow and cold run of the settle bench
+     - pending (``urbane:review_r5``)
+   * - R6
+     - A 40-sample estimate of the x1 mismatch exceeds 0.5 % for 13 % of seed
+       sets, and a change of instance order can draw again.
+     - serious
+     - Analysis recorded, systematic a/b difference held to 0.01 fF by
+       mirror symmetry, seeds and order never chosen, a miss stays listed.
+     - a run that reorders two MIM instances, the x1 row itself
+     - pending (``urbane:review_r6``)
+   * - R7
+     - trnoise ignores the seed, so a noise row near its limit passes or
+       fails at random.
+     - serious
+     - The gating bench uses trrandom sources with 1/f as a Lorentzian sum,
+       at least 70 lines per corner, and a trnoise bench prints a stretch
+       row.
+     - a test that the two benches agree within their statistical error,
+       and a spectrum test of each source
+     - pending (``urbane:review_r7``)
+   * - R8
+     - With 2.07 us between the samples and a telescopic noise factor of
+       3.3 the estimate is 238 uV, and a 1 ns step captures 41 % of kT/C.
+     - serious
+     - Budget corrected, time step at most a fifth of Ron C or kT/C
+       injected once a line.
+     - the noise module run with the design's values beside the bench figure
+     - pending (``urbane:review_r8``)
+   * - R9
+     - About 144 ngspice runs for ``pga`` and its faults leave 14 s a run on
+       2 cores.
+     - serious
+     - Capacitance-only extraction, one mismatch fault row, short benches,
+       lengths set from a whole run timed on 2 cores.
+     - the timed run, written into ``doc/ci.rst``
+     - pending (``urbane:review_r9``); the prims run is timed
+   * - R10
+     - In unity feedback with S/H open the crossover near 140 MHz sits next
+       to the PMOS mirror pole near 130 MHz.
+     - serious
+     - A project row for the phase margin in that state, at least 60
+       degrees at every corner.
+     - the ota bench
+     - pending (``urbane:review_r10``)
+   * - R11
+     - An extraction that merged parallel MIM units would draw each group's
+       mismatch once.
+     - serious if it happens
+     - A bench on the extracted capcc array checks that a group of N units
+       has 1/sqrt(N) of a unit's sigma.
+     - the capcc mismatch bench
+     - pending (``urbane:review_r11``)
+
+Second review
+-------------
+
+These cases were found by reading the plan, with nothing simulated. Both
+hold for the plan as written. Neither block that they concern is built yet,
+so each stands as a rule in ``doc/pga.rst`` and as a pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule for the design
+     - Status
+   * - C1
+     - A gain change at a line boundary parks the group that holds the next
+       row's reset, because P[4:0] serves both sides and follows the new
+       code. At x1 to x8 with a dark row of 2.0 V the output heads for
+       -2.95 V and clips.
+     - serious
+     - The array edge keeps each row's gain code from its reset sampling to
+       its transfer, and parks a group only when neither side's current
+       code uses it. A bench changes the gain between consecutive rows.
+     - pending (``urbane:case_gain_change``)
+   * - C2
+     - The bus goes from row N's signal straight to row N+2's reset on the
+       same capacitor, so incomplete bus settling (5.6 time constants, 1.5
+       to 4.5 mV after a 1.2 V step, 12 to 36 mV at OUT at x8) lands two
+       rows later. Alternating bright and dark rows hide it.
+     - serious
+     - The pixel bench drives one bright row and at least two dark rows,
+       starting on either parity, and reports the carry-over into the
+       first and second dark rows against an all-dark run.
+     - pending (``urbane:case_carryover_two_rows``)

@@ -1,0 +1,5 @@
+import sys
+
+from urbane.cli import main
+
+sys.exit(main())

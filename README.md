@@ -1,0 +1,36 @@
+# urbane
+
+urbane is a Python 3.11 library of SKY130 layout primitives drawn with klayout.db, and the column readout amplifier of a pipelined-row image sensor built from them. The amplifier is a switched-capacitor PGA with two input capacitors that take turns, so that one holds the reset level of the next row while the other transfers the current row. A 16-word by 8-bit via-programmed ROM beside it holds the default gain codes.
+
+Each primitive is one function in `urbane.prims` that returns a cell with its layout, its SPICE subcircuit and its pin list. The command line writes the same three views of one cell under `build/`.
+
+| Primitive | Command | Pins |
+|---|---|---|
+| mosfet | `python -m urbane prim mosfet --dev nfet_g5v0d10v5 --w 2 --l 0.5 --fingers 2` | D G S B |
+| mirror | `python -m urbane prim mirror --dev nfet_g5v0d10v5 --ratio 1:4 --dummies 1` | IN OUT S B |
+
+The devices are nfet_g5v0d10v5, pfet_g5v0d10v5 and nfet_03v3_nvt. Bad input (an unknown device, a ratio that is not two positive whole numbers, a size under the device's minimum, zero fingers) is refused with a message and a non-zero exit, and no file is written.
+
+## Quick start
+
+On a fresh machine with the tools below, from the project's root, this draws the library's cells and the mirror example:
+
+    python3 -m pip install -e . && make prims && python3 -m urbane prim mirror --dev nfet_g5v0d10v5 --ratio 1:4 --dummies 1
+
+This runs the unit tests, builds every cell and runs the sign-off on each configuration:
+
+    python3 -m pip install -e '.[test]' && make test
+
+## Required tools
+
+The SKY130A kit under `$PDK_ROOT`, ngspice, Magic, Netgen and KLayout, and `signoff`, the project's sign-off command. `signoff run signoff/NAME.toml` judges one configuration: DRC in the kit's KLayout deck and in Magic's full rules, LVS with Magic and Netgen, extraction, and every specification row at every corner on the extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `urbane/` | the package: `tech` (layers, rules, devices), `prims`, `cli` |
+| `benches/` | ngspice decks that signoff runs |
+| `signoff/` | configurations, copies of the locked limits files, the open list |
+| `tests/` | unit tests |
+| `doc/` | datasheets, the design review table, CI timing |
