@@ -91,3 +91,25 @@ wider read above +1 %, 2 % narrower below -1 %, and the drawn sizes within
 0.01 %. The kit's model does not scale current exactly with drawn width
 (2.020 um gave +0.63 % and 2.021 um gave +1.11 %), which is why those bounds
 are wide.
+
+The ``devices`` bench (``benches/devices.sp``) biases the extracted mosfet
+cells at the plan's points. No row of the specification reads it, so
+``signoff run`` leaves it out, and its figures come from ``signoff sim
+signoff/prims.toml devices`` of 2026-12-21.
+
+======================================================  ========  ========  =========
+Figure                                                  tt        ss_hot    ff_cold
+======================================================  ========  ========  =========
+nfet_03v3_nvt w = 2, l = 0.5, VS = 1.0 V, VD = 2.0 V,   18.0 uA   15.6 uA   18.5 uA
+gate at 1.0 V
+the same with the gate at 0.5 V                         75 pA     538 pA    3.3 pA
+nfet_g5v0d10v5 w = 2, l = 0.5, two fingers, VG = VD =   328 uA    261 uA    417 uA
+1.65 V
+pfet_g5v0d10v5 w = 2, l = 0.5, two fingers, VSG = VSD   94 uA     84 uA     108 uA
+= 1.65 V
+======================================================  ========  ========  =========
+
+The native switch's figures at tt agree with the plan's 18 uA and 75 pA for
+the same bias. At ss_hot the off current with only 0.5 V of gate drive below
+the source is seven times higher, which is why the switch is only counted
+as off with its gate 0.8 V or more below both terminals.
