@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the column amplifier and the ROM was reviewed before design
-work began. Each finding below has the case that fails, its severity, the
+Each finding below comes from a reading of the plan of the column amplifier
+and the ROM, and has the case that fails, its severity, the
 fix taken into the plan, and the test or run that must cover it. A finding
 whose test or run does not exist yet stands in ``signoff/pending`` under the
 key given in the last column.

@@ -113,3 +113,13 @@ The native switch's figures at tt agree with the plan's 18 uA and 75 pA for
 the same bias. At ss_hot the off current with only 0.5 V of gate drive below
 the source is seven times higher, which is why the switch is only counted
 as off with its gate 0.8 V or more below both terminals.
+
+Planted faults
+--------------
+
+Two patches in ``tests/faults/`` are applied to a copy by ``signoff run
+signoff/prims.toml``. One drops the last output unit from every mirror's
+layout while its subcircuit keeps it, and LVS catches it (16 um of output
+width in the subcircuit against 12 um drawn). The other draws and netlists
+every mirror with one output unit fewer than its ratio, under the same
+name, and the ratio error row catches it at -25 %.
