@@ -150,3 +150,92 @@ so each stands as a rule in ``doc/pga.rst`` and as a pending row.
        starting on either parity, and reports the carry-over into the
        first and second dark rows against an all-dark run.
      - pending (``urbane:case_carryover_two_rows``)
+
+Review of the gain-gating and carry-over rules
+----------------------------------------------
+
+A separate review read the rules written for C1 and C2 against the plan
+and the first review, and simulated the cases it found. Figures marked
+(model) come from that review's ngspice decks with the kit's native switches and INIT
+device, a behavioural OTA (45 uS, 6 uA tanh limit, 74 dB), 20 ns control
+edges and guessed switch widths. They are estimates, and each needs a rerun
+on the transistor-level ``pga``. Every fix below is now a rule in
+``doc/pga.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - G1
+     - The first row at a new code samples its reset while P parks a
+       different set than in steady state, 20 ns before S opens. Its dark
+       level moves by -19.3 mV (x4 to x8), -12.6 mV (x16 to x1) and -6.1 mV
+       (x1 to x8) at OUT (model), 3 to 10 times the noise at x8.
+     - serious
+     - P falls at least 60 ns before INIT falls, which gives 0.4 mV or less
+       (model). The dark level is measured again.
+     - pending (``urbane:gating_first_row_offset``)
+   * - G2
+     - A group handed from S to P at the line start ties the bus to VREF
+       while the edges cross, 1.22 pC a column (model), about 120 mA over
+       2000 columns.
+     - serious
+     - Break before make, with P rising only after every S edge is
+       complete.
+     - pending (``urbane:gating_break_before_make``)
+   * - G3
+     - A wrong park that follows the new code only gives -12 mV with the
+       reset at VREF, the size of G1, and nothing on a change that only adds
+       groups, so the bench as first written could miss it.
+     - minor
+     - Reset at 2.1 V or above, downward and disjoint changes, rows against
+       a steady run of the same code, and a planted fault.
+     - pending (``urbane:gating_bench_sensitivity``)
+   * - G4
+     - With interleaved codes a group floats for more than one line, at a
+       signal down to 0.8 V. The drift measured 1.6 mV once at ff, 85 C
+       (model).
+     - minor
+     - The plan's statement is limited to steady codes, and a run of 1000
+       interleaved lines at ff, 85 C stands open.
+     - pending (``urbane:gating_floating_interleave``)
+   * - G5
+     - A code written in the middle of a line with combinational gating
+       closes S1[8] onto a bus at 2.15 V, about 23 mV at OUT at x8 (hand
+       estimate).
+     - minor
+     - Both codes are latched once a line, at the fall of S/H.
+     - pending (``urbane:gating_code_latch``)
+   * - G6
+     - No block implements the rule, since ``pga`` takes the raw lines.
+     - minor
+     - The rule binds the bench's control generator and a later array-edge
+       block, with unit tests of the generator.
+     - pending (``urbane:gating_generator``)
+   * - G7
+     - The INIT loop's leftover error from a bright row lands in the second
+       dark row, -1.0 mV at x8 in range and -1.35 mV clipped (model), at
+       R1's 0.1 % limit, and R1's test reads only the first dark row.
+     - minor
+     - The gain bench holds both dark rows to 0.1 % at x8 and x16, in range
+       and clipped.
+     - pending (``urbane:carryover_second_dark_row``)
+   * - G8
+     - The carry-over rule of C2 names no gain, level or limit, and the
+       plan's own estimate of 0.12 % to 0.37 % exceeds 0.1 %.
+     - minor
+     - The pixel bench row is set at x8 with a 1.2 V step against 0.1 %,
+       with the expected miss recorded unless the reset window grows.
+     - pending (``urbane:carryover_limit``)
+
+The same review also checked, and found sound: a row keeps the same S set and
+injection as in steady state, no group is parked on one side while in use
+on the other, stale charge on a newly selected group is driven away during
+sampling, two dark rows are enough (the third moved under 1 uV), parity has
+no effect beyond a/b mismatch, and changes that only add groups leave no
+first-row shift.
