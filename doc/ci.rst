@@ -10,15 +10,18 @@ Timing
 ------
 
 Measured on 2 cores with ``taskset -c 0,1``, on 2026-12-21, in a fresh clone
-with an empty HOME.
+with an empty HOME and a copy of the shared lock beside it.
 
 =======================================  ==========
 Step                                     Wall time
 =======================================  ==========
-whole ``.ci/run``                        47 s
-unit tests                               25 s
-``signoff run signoff/prims.toml``       6.4 s
+whole ``.ci/run``                        51 s
+unit tests                               22 s
+``signoff run signoff/prims.toml``       18 s
 =======================================  ==========
 
 The configurations ``pga`` and ``rom`` do not exist yet, so their time is
 not known.
+
+The prims run includes its two planted faults, each of which remakes the
+primitives in a copy of the project.

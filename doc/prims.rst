@@ -71,6 +71,9 @@ Cell                            Area        Wiring capacitance
 nfet_g5v0d10v5_w2_l0p5_f2       16.5 um2    2.1 fF
 pfet_g5v0d10v5_w2_l0p5_f2       18.5 um2    3.9 fF
 nfet_03v3_nvt_w2_l0p5_f1        12.5 um2    1.3 fF
+nfet_g5v0d10v5_w0p42_l0p5_f1    8.4 um2     0.8 fF
+pfet_g5v0d10v5_w0p42_l0p5_f1    9.8 um2     1.7 fF
+nfet_03v3_nvt_w0p42_l0p5_f1     8.4 um2     0.8 fF
 mirror_nfet_g5v0d10v5_1to4      157 um2     19.5 fF
 mirror_pfet_g5v0d10v5_1to4      163 um2     35.1 fF
 ==============================  ==========  =====================
