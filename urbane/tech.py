@@ -46,62 +46,61 @@ LAYERS = {
     "prbndry": (235, 4),
 }
 
-# periphery rules, named as in the kit's rule tables
+# periphery rules, named as in the kit's periphery rule tables
 RULES = {
-    "nwell.1": 0.84,        # nwell width
-    "nwell.2a": 1.27,       # nwell spacing
-    "diff/tap.3": 0.27,      # diff/tap spacing
-    "diff/tap.14": 0.29,     # MV diff width
-    "diff/tap.15a": 0.30,    # MV diff spacing
-    "diff/tap.15b": 0.37,    # MV n-diff to MV p-tap spacing
-    "diff/tap.17": 0.33,     # nwell enclosure of MV p-diff
-    "diff/tap.19": 0.33,     # nwell enclosure of MV n-tap
-    "diff/tap.20": 0.76,     # MV p-diff in nwell to p-tap spacing
-    "diff/tap.9": 0.34,      # n-diff to nwell spacing
-    "poly.1a": 0.15,        # poly width
-    "poly.2": 0.21,         # poly spacing
-    "poly.4": 0.075,        # poly to diff spacing
-    "poly.7": 0.25,         # diff extension beyond gate
-    "poly.8": 0.13,         # poly extension beyond diff
-    "poly.13": 0.50,        # MV gate length
-    "licon.1": 0.17,        # licon width
-    "licon.2": 0.17,        # licon spacing
-    "licon.5a": 0.04,       # diff enclosure of licon
-    "licon.5c": 0.06,       # diff enclosure of licon, one direction
-    "licon.7": 0.12,        # tap enclosure of licon, one direction
-    "licon.8": 0.05,        # poly enclosure of licon
-    "licon.8a": 0.08,       # poly enclosure of licon, one direction
-    "licon.11": 0.055,      # diff licon to gate spacing
-    "licon.14": 0.19,       # poly licon to diff spacing
-    "npc.1": 0.27,          # npc width
-    "npc.enclosure": 0.10,  # npc enclosure of poly licon
-    "li.1": 0.17,           # li width
-    "li.3": 0.17,           # li spacing
-    "li.5": 0.08,           # li enclosure of licon, one direction
-    "ct.1": 0.17,           # mcon width
-    "ct.2": 0.19,           # mcon spacing
-    "m1.1": 0.14,           # met1 width
-    "m1.2": 0.14,           # met1 spacing
-    "m1.4": 0.03,           # met1 enclosure of mcon
-    "m1.5": 0.06,           # met1 enclosure of mcon, adjacent edges
-    "via.1a": 0.15,         # via width
-    "via.2": 0.17,          # via spacing
-    "via.4a": 0.055,        # met1 enclosure of via
-    "via.5a": 0.085,        # met1 enclosure of via, adjacent edges
-    "m2.1": 0.14,           # met2 width
-    "m2.2": 0.14,           # met2 spacing
-    "m2.4": 0.055,          # met2 enclosure of via
-    "m2.5": 0.085,          # met2 enclosure of via, adjacent edges
-    "nsdm.enclosure": 0.125,  # n+ implant enclosure of diff
-    "psdm.enclosure": 0.125,  # p+ implant enclosure of diff
-    "nsdm.1": 0.38,         # implant width and spacing
-    "hvi.1": 0.60,          # hvi width
-    "hvi.2a": 0.70,         # hvi spacing
-    "hvi.enclosure": 0.18,  # hvi enclosure of MV diff
-    "lvtn.1a": 0.38,        # lvtn width
-    "lvtn.4b": 0.18,        # lvtn enclosure of gate
-    "capm.1": 1.0,          # capm width
-    "capm.2b": 1.2,         # spacing between MIM bottom plates
+    "nwell.1": 0.84,            # nwell width
+    "nwell.2a": 1.27,           # nwell spacing
+    "difftap.3": 0.27,          # diff/tap spacing
+    "hvdifftap.14": 0.29,       # diff width inside hvi
+    "hvdifftap.15a": 0.30,      # diff spacing inside hvi
+    "hvdifftap.15b": 0.37,      # n+ diff to non-abutting p+ tap inside hvi
+    "hvdifftap.17": 0.33,       # HV nwell enclosure of p+ diff
+    "hvdifftap.18": 0.43,       # n+ diff to HV nwell spacing
+    "hvdifftap.19": 0.33,       # HV nwell enclosure of n+ tap
+    "hvdifftap.22": 0.18,       # hvi enclosure of diff and tap
+    "hvpoly.13": 0.50,          # gate length inside hvi
+    "poly.1a": 0.15,            # poly width
+    "poly.2": 0.21,             # poly spacing
+    "poly.4": 0.075,            # poly on field to diff spacing
+    "poly.7": 0.25,             # diff extension beyond poly
+    "poly.8": 0.13,             # poly extension beyond diff
+    "licon.1": 0.17,            # licon width
+    "licon.2": 0.17,            # licon spacing
+    "licon.5a": 0.04,           # diff enclosure of licon
+    "licon.5c": 0.06,           # diff enclosure of licon, one of two adjacent sides
+    "licon.7": 0.12,            # tap enclosure of licon, one of two adjacent sides
+    "licon.8": 0.05,            # poly enclosure of poly licon
+    "licon.8a": 0.08,           # poly enclosure of poly licon, one of two adjacent sides
+    "licon.11": 0.055,          # diff licon to gate spacing
+    "licon.14": 0.19,           # poly licon to diff or tap spacing
+    "licon.15": 0.10,           # npc enclosure of poly licon
+    "npc.1": 0.27,              # npc width
+    "li.1": 0.17,               # li width
+    "li.3": 0.17,               # li spacing
+    "li.5": 0.08,               # li enclosure of licon, one of two adjacent sides
+    "ct.1": 0.17,               # mcon width
+    "ct.2": 0.19,               # mcon spacing
+    "m1.1": 0.14,               # met1 width
+    "m1.2": 0.14,               # met1 spacing
+    "m1.4": 0.03,               # met1 enclosure of mcon
+    "m1.5": 0.06,               # met1 enclosure of mcon, two adjacent sides
+    "via.1a": 0.15,             # via width
+    "via.2": 0.17,              # via spacing
+    "via.4a": 0.055,            # met1 enclosure of via
+    "via.5a": 0.085,            # met1 enclosure of via, two adjacent sides
+    "m2.1": 0.14,               # met2 width
+    "m2.2": 0.14,               # met2 spacing
+    "m2.4": 0.055,              # met2 enclosure of via
+    "m2.5": 0.085,              # met2 enclosure of via, two adjacent sides
+    "n/psd.1": 0.38,            # implant width
+    "n/psd.5a": 0.125,          # implant enclosure of diff
+    "n/psd.5b": 0.125,          # implant enclosure of tap
+    "hvi.1": 0.60,              # hvi width
+    "hvi.2a": 0.70,             # hvi spacing
+    "lvtn.1a": 0.38,            # lvtn width
+    "lvtn.4b": 0.18,            # lvtn enclosure of gate
+    "capm.1": 1.0,              # capm width
+    "capm.2b": 1.2,             # MIM bottom plate spacing
 }
 
 

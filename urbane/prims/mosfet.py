@@ -88,7 +88,7 @@ def draw_row(canvas, dev, w, l, count):
         canvas.box("poly", x1, -R["poly.8"], x2, w + R["poly.8"])
 
     implant = "nsdm" if dev.polarity == "n" else "psdm"
-    margin = R["nsdm.enclosure"]
+    margin = R["n/psd.5a"]
     canvas.box(implant, left - margin, -margin, right + margin, w + margin)
     if dev.native:
         margin = R["lvtn.4b"]
@@ -113,7 +113,7 @@ def gate_bar(canvas, row, gates):
     centres = [tech.snap((x1 + x2) / 2) for x1, x2 in xs]
     for x in centres:
         canvas.box("licon1", x - CONTACT / 2, contact_y, x + CONTACT / 2, contact_y + CONTACT)
-    npc = R["npc.enclosure"]
+    npc = R["licon.15"]
     canvas.box("npc", centres[0] - CONTACT / 2 - npc, contact_y - npc, centres[-1] + CONTACT / 2 + npc, contact_y + CONTACT + npc)
     canvas.box("li1", PAD_LEFT + 0.01, contact_y, centres[-1] + CONTACT / 2 + R["li.5"], contact_y + CONTACT)
     pad_x = tech.snap((PAD_LEFT + PAD_RIGHT) / 2)
@@ -132,7 +132,7 @@ def dummy_gate(canvas, row, k):
     canvas.box("poly", x1, low + 0.02, x2, 0)
     canvas.box("licon1", x - CONTACT / 2, contact_y, x + CONTACT / 2, contact_y + CONTACT)
     canvas.box("mcon", x - CONTACT / 2, contact_y, x + CONTACT / 2, contact_y + CONTACT)
-    npc = R["npc.enclosure"]
+    npc = R["licon.15"]
     canvas.box("npc", x - CONTACT / 2 - npc, contact_y - npc, x + CONTACT / 2 + npc, contact_y + CONTACT + npc)
     canvas.box("li1", x - CONTACT / 2, contact_y - R["li.5"], x + CONTACT / 2, contact_y + CONTACT + R["li.5"])
 
@@ -180,7 +180,7 @@ def body_tap(canvas, dev, left, right):
     strip = (first - half - R["m1.5"], y - half - R["m1.5"], last + half + R["m1.5"], y + half + R["m1.5"])
     canvas.box("met1", *strip)
     implant = "psdm" if dev.polarity == "n" else "nsdm"
-    margin = R["psdm.enclosure"]
+    margin = R["n/psd.5b"]
     canvas.box(implant, tap[0] - margin, tap[1] - margin, tap[2] + margin, tap[3] + margin)
     return tap, strip
 
@@ -191,12 +191,12 @@ def wells(canvas, dev, row, tap):
     right = max(row.right, tap[2])
     bottom, top = tap[1], row.w
     if dev.polarity == "p":
-        margin = R["diff/tap.17"]
+        margin = R["hvdifftap.17"]
         well = (left - margin, bottom - margin, right + margin, top + margin)
         canvas.box("nwell", *well)
         left, bottom, right, top = well
     else:
-        margin = R["hvi.enclosure"]
+        margin = R["hvdifftap.22"]
         left, bottom, right, top = left - margin, bottom - margin, right + margin, top + margin
     top = max(top, row.w + POLY_BAR_GAP + POLY_BAR)
     margin = MARKER_MARGIN
