@@ -12,13 +12,13 @@ Timing
 Measured on 2 cores with ``taskset -c 0,1``, on 2026-12-21, in a fresh clone
 with an empty HOME and a copy of the shared lock beside it.
 
-=======================================  ==========
+=======================================  =========================
 Step                                     Wall time
-=======================================  ==========
-whole ``.ci/run``                        51 s
+=======================================  =========================
+whole ``.ci/run``                        51 s and 59 s (two runs)
 unit tests                               22 s
 ``signoff run signoff/prims.toml``       18 s
-=======================================  ==========
+=======================================  =========================
 
 The configurations ``pga`` and ``rom`` do not exist yet, so their time is
 not known.
