@@ -191,7 +191,7 @@ def wells(canvas, dev, row, tap):
     right = max(row.right, tap[2])
     bottom, top = tap[1], row.w
     if dev.polarity == "p":
-        margin = R["hvdifftap.17"]
+        margin = max(R["hvdifftap.17"], R["hvdifftap.19"])
         well = (left - margin, bottom - margin, right + margin, top + margin)
         canvas.box("nwell", *well)
         left, bottom, right, top = well
