@@ -99,8 +99,33 @@ RULES = {
     "hvi.2a": 0.70,             # hvi spacing
     "lvtn.1a": 0.38,            # lvtn width
     "lvtn.4b": 0.18,            # lvtn enclosure of gate
+    "via2.1a": 0.20,            # via2 width
+    "via2.2": 0.20,             # via2 spacing
+    "via2.4": 0.04,             # met2 enclosure of via2
+    "via2.4a": 0.085,           # met2 enclosure of via2, two adjacent sides
+    "m3.1": 0.30,               # met3 width
+    "m3.2": 0.30,               # met3 spacing
+    "m3.3cd": 0.40,             # met3 spacing to a line over 3 um wide
+    "m3.4": 0.065,              # met3 enclosure of via2
+    "via2.5": 0.085,            # met3 enclosure of via2, two adjacent sides
+    "m3.6": 0.24,               # met3 area, um2
+    "via3.1": 0.20,             # via3 width
+    "via3.2": 0.20,             # via3 spacing
+    "via3.4": 0.06,             # met3 enclosure of via3
+    "via3.5": 0.09,             # met3 enclosure of via3, two adjacent sides
+    "m4.1": 0.30,               # met4 width
+    "m4.2": 0.30,               # met4 spacing
+    "m4.3": 0.065,              # met4 enclosure of via3
+    "m4.4a": 0.24,              # met4 area, um2
+    "m4.5ab": 0.40,             # met4 spacing to a line over 3 um wide
     "capm.1": 1.0,              # capm width
+    "capm.2a": 0.84,            # capm spacing over one bottom plate
     "capm.2b": 1.2,             # MIM bottom plate spacing
+    "capm.3": 0.14,             # met3 enclosure of capm
+    "capm.4": 0.14,             # capm enclosure of via3
+    "capm.5": 0.14,             # capm spacing to via3 on met3
+    "capm.8": 0.10,             # capm spacing to via2
+    "capm.11": 1.34,            # capm spacing to unrelated met3 (Magic's value; the KLayout deck asks 0.5)
 }
 
 

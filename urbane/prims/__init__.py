@@ -1,5 +1,7 @@
 from urbane.prims.cell import Cell, read_pins, subckt_ports
 from urbane.prims.mirror import mirror
 from urbane.prims.mosfet import mosfet
+from urbane.prims.pair import diff_pair
+from urbane.prims.switch import switch
 
-__all__ = ["Cell", "mirror", "mosfet", "read_pins", "subckt_ports"]
+__all__ = ["Cell", "diff_pair", "mirror", "mosfet", "read_pins", "subckt_ports", "switch"]

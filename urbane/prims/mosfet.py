@@ -101,15 +101,16 @@ def metal_strip(canvas, row, x, low, high):
     canvas.box("met1", x - METAL_STRIP / 2, low, x + METAL_STRIP / 2, high)
 
 
-def gate_bar(canvas, row, gates):
-    """Poly bar over the given gates, contacted, with li running out to the gate pad."""
-    y1 = tech.snap(row.w + POLY_BAR_GAP)
-    y2 = tech.snap(y1 + POLY_BAR)
+def gate_bar(canvas, row, gates, gap=POLY_BAR_GAP, below=False):
+    """Poly bar above (or below) the given gates, contacted, with li running out to the gate pad."""
+    edge, sign = (0.0, -1) if below else (row.w, 1)
+    y1 = tech.snap(edge + sign * gap)
+    y2 = tech.snap(y1 + sign * POLY_BAR)
     xs = [row.gates[k] for k in gates]
     for x1, x2 in xs:
-        canvas.box("poly", x1, row.w, x2, y1)
+        canvas.box("poly", x1, edge, x2, y1)
     canvas.box("poly", xs[0][0], y1, xs[-1][1], y2)
-    contact_y = y1 + R["licon.8a"]
+    contact_y = min(y1, y2) + R["licon.8a"]
     centres = [tech.snap((x1 + x2) / 2) for x1, x2 in xs]
     for x in centres:
         canvas.box("licon1", x - CONTACT / 2, contact_y, x + CONTACT / 2, contact_y + CONTACT)
@@ -123,11 +124,11 @@ def gate_bar(canvas, row, gates):
     return pad
 
 
-def dummy_gate(canvas, row, k):
+def dummy_gate(canvas, row, k, span=SOURCE_BAR):
     """Ties a dummy gate down to the source bar through a poly contact below the diffusion."""
     x1, x2 = row.gates[k]
     x = tech.snap((x1 + x2) / 2)
-    low, high = SOURCE_BAR
+    low, high = span
     contact_y = tech.snap((low + high) / 2 - CONTACT / 2)
     canvas.box("poly", x1, low + 0.02, x2, 0)
     canvas.box("licon1", x - CONTACT / 2, contact_y, x + CONTACT / 2, contact_y + CONTACT)
@@ -137,9 +138,9 @@ def dummy_gate(canvas, row, k):
     canvas.box("li1", x - CONTACT / 2, contact_y - R["li.5"], x + CONTACT / 2, contact_y + CONTACT + R["li.5"])
 
 
-def drain_bus(canvas, row, columns, level, extend_left=None):
+def drain_bus(canvas, row, columns, level, extend_left=None, gap=POLY_BAR_GAP):
     """Met2 bus above the gate bar, with a via on each named drain column."""
-    bottom = tech.snap(row.w + POLY_BAR_GAP + POLY_BAR + 0.25 + level * BUS_PITCH)
+    bottom = tech.snap(row.w + gap + POLY_BAR + 0.25 + level * BUS_PITCH)
     via_y = bottom + R["m2.5"]
     low = row.strip()[0]
     xs = [row.centres[k] for k in columns]
@@ -152,8 +153,8 @@ def drain_bus(canvas, row, columns, level, extend_left=None):
     return bus
 
 
-def source_bar(canvas, row, columns):
-    low, high = SOURCE_BAR
+def source_bar(canvas, row, columns, span=SOURCE_BAR):
+    low, high = span
     top = row.strip()[1]
     for k in columns:
         metal_strip(canvas, row, row.centres[k], low, top)
@@ -163,9 +164,8 @@ def source_bar(canvas, row, columns):
     return bar
 
 
-def body_tap(canvas, dev, left, right):
+def body_tap(canvas, dev, left, right, y=TAP_CONTACT_Y):
     """Tap strip under the row, contacted along its length, in the well it ties."""
-    y = TAP_CONTACT_Y
     half = CONTACT / 2
     tap = (left, y - half - R["licon.7"], right, y + half + R["licon.7"])
     canvas.box("tap", *tap)
@@ -185,7 +185,7 @@ def body_tap(canvas, dev, left, right):
     return tap, strip
 
 
-def wells(canvas, dev, row, tap):
+def wells(canvas, dev, row, tap, gap=POLY_BAR_GAP):
     """N-well for PMOS, and the thick-oxide marker over every MV diffusion."""
     left = min(row.left, tap[0])
     right = max(row.right, tap[2])
@@ -198,7 +198,7 @@ def wells(canvas, dev, row, tap):
     else:
         margin = R["hvdifftap.22"]
         left, bottom, right, top = left - margin, bottom - margin, right + margin, top + margin
-    top = max(top, row.w + POLY_BAR_GAP + POLY_BAR)
+    top = max(top, row.w + gap + POLY_BAR)
     margin = MARKER_MARGIN
     canvas.box("hvi", left - margin, bottom - margin, right + margin, top + margin)
 
