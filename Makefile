@@ -2,7 +2,7 @@ PYTHON ?= python3
 PRIM = $(PYTHON) -m urbane prim
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: prims signoff test unit clean
+.PHONY: prims check-rings signoff test unit clean
 
 prims:
 	$(PRIM) mosfet --dev nfet_g5v0d10v5 --w 2 --l 0.5 --fingers 2
@@ -13,6 +13,18 @@ prims:
 	$(PRIM) mosfet --dev nfet_03v3_nvt --w 0.42 --l 0.5 --fingers 1
 	$(PRIM) mirror --dev nfet_g5v0d10v5 --ratio 1:4 --dummies 1
 	$(PRIM) mirror --dev pfet_g5v0d10v5 --ratio 1:4 --dummies 1
+	$(PRIM) pair
+	$(PRIM) pair --dev pfet_g5v0d10v5 --name pair_pfet
+	$(PRIM) switch
+	$(PRIM) capcc --unit 40f --groups a:16,b:16,f:1
+	$(PRIM) ring --kind ptap --around build/pair.gds
+	$(PRIM) ring --kind ntap --around build/pair_pfet.gds
+
+# every diff_pair cell in these layouts must sit in a closed tap ring of its well's kind
+RINGED = build/ring_ptap_pair.gds build/ring_ntap_pair_pfet.gds
+
+check-rings:
+	$(PYTHON) -m urbane.checks.rings $(RINGED)
 
 # every configuration runs, and the target fails if any of them did
 signoff: prims
@@ -23,7 +35,7 @@ signoff: prims
 unit:
 	$(PYTHON) -m pytest -q
 
-test: unit prims signoff
+test: prims unit check-rings signoff
 
 clean:
 	rm -rf build

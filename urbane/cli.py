@@ -38,26 +38,58 @@ def build_parser():
     one.add_argument("--l", type=number, default=0.5, help="gate length in um (default 0.5)")
     one.add_argument("--fingers", type=whole, default=1, help="number of gate fingers (default 1)")
 
-    pair = kinds.add_parser("mirror", help="interdigitated mirror with end dummies, pins IN OUT S B")
-    pair.add_argument("--dev", default="nfet_g5v0d10v5", help=f"device: {devices}")
-    pair.add_argument("--ratio", default="1:1", help="reference to output, two positive whole numbers such as 1:4")
-    pair.add_argument("--dummies", type=whole, default=1, help="dummy fingers at each end (default 1)")
-    pair.add_argument("--w", type=number, default=2.0, help="finger width in um (default 2)")
-    pair.add_argument("--l", type=number, default=2.0, help="gate length in um (default 2)")
+    ratio = kinds.add_parser("mirror", help="interdigitated mirror with end dummies, pins IN OUT S B")
+    ratio.add_argument("--dev", default="nfet_g5v0d10v5", help=f"device: {devices}")
+    ratio.add_argument("--ratio", default="1:1", help="reference to output, two positive whole numbers such as 1:4")
+    ratio.add_argument("--dummies", type=whole, default=1, help="dummy fingers at each end (default 1)")
+    ratio.add_argument("--w", type=number, default=2.0, help="finger width in um (default 2)")
+    ratio.add_argument("--l", type=number, default=2.0, help="gate length in um (default 2)")
 
-    for sub in (one, pair):
+    diff = kinds.add_parser("pair", help="common-centroid input pair (ABBA) with end dummies, pins D1 D2 G1 G2 S B")
+    diff.add_argument("--dev", default="nfet_g5v0d10v5", help=f"device: {devices}")
+    diff.add_argument("--w", type=number, default=2.0, help="finger width in um (default 2)")
+    diff.add_argument("--l", type=number, default=1.0, help="gate length in um (default 1)")
+    diff.add_argument("--fingers", type=whole, default=4, help="gate fingers per device, a multiple of 4 (default 4)")
+    diff.add_argument("--dummies", type=whole, default=1, help="dummy fingers at each end (default 1)")
+
+    native = kinds.add_parser("switch", help="native nfet_03v3_nvt switch, pins D G S B")
+    native.add_argument("--w", type=number, default=2.0, help="finger width in um (default 2)")
+    native.add_argument("--l", type=number, default=0.5, help="gate length in um (default 0.5)")
+    native.add_argument("--fingers", type=whole, default=1, help="number of gate fingers (default 1)")
+
+    array = kinds.add_parser("capcc", help="common-centroid MIM capacitor array with a dummy border")
+    array.add_argument("--unit", default="40f", help="unit capacitance in fF, such as 40f (default 40f)")
+    array.add_argument("--groups", default="a:16,b:16,f:1", help="groups as name:units, such as a:16,b:16,f:1")
+    array.add_argument("--columns", type=whole, help="columns of unit sites, dummy border excluded (default chosen)")
+
+    guard = kinds.add_parser("ring", help="closed tap ring around a drawn cell, which it instantiates")
+    guard.add_argument("--kind", dest="well", required=True, help="ptap or ntap")
+    guard.add_argument("--around", required=True, help="GDS file of the inner cell, with its .spice and .pins beside it")
+
+    for sub in (one, ratio, diff, native, array, guard):
         sub.add_argument("--name", help="cell name (default from the parameters)")
         sub.add_argument("--out", default="build", help="folder for NAME.gds, NAME.spice and NAME.pins (default build)")
     return parser
 
 
+def draw(args):
+    if args.kind == "mosfet":
+        return prims.mosfet(args.dev, args.w, args.l, args.fingers, name=args.name)
+    if args.kind == "mirror":
+        return prims.mirror(args.dev, args.ratio, args.dummies, args.w, args.l, name=args.name)
+    if args.kind == "pair":
+        return prims.diff_pair(args.dev, args.w, args.l, args.fingers, args.dummies, name=args.name)
+    if args.kind == "switch":
+        return prims.switch(args.w, args.l, args.fingers, name=args.name)
+    if args.kind == "capcc":
+        return prims.capcc(args.unit, args.groups, name=args.name, columns=args.columns)
+    return prims.ring(args.well, args.around, name=args.name)
+
+
 def main(argv=None):
     args = build_parser().parse_args(argv)
     try:
-        if args.kind == "mosfet":
-            cell = prims.mosfet(args.dev, args.w, args.l, args.fingers, name=args.name)
-        else:
-            cell = prims.mirror(args.dev, args.ratio, args.dummies, args.w, args.l, name=args.name)
+        cell = draw(args)
         paths = cell.write(args.out)
     except (ValueError, OSError) as error:
         print(f"python -m urbane prim {args.kind}: error: {error}", file=sys.stderr)

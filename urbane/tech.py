@@ -50,6 +50,7 @@ LAYERS = {
 RULES = {
     "nwell.1": 0.84,            # nwell width
     "nwell.2a": 1.27,           # nwell spacing
+    "nwell.8": 2.0,             # HV nwell spacing to nwell at another potential
     "difftap.3": 0.27,          # diff/tap spacing
     "hvdifftap.14": 0.29,       # diff width inside hvi
     "hvdifftap.15a": 0.30,      # diff spacing inside hvi
@@ -57,6 +58,7 @@ RULES = {
     "hvdifftap.17": 0.33,       # HV nwell enclosure of p+ diff
     "hvdifftap.18": 0.43,       # n+ diff to HV nwell spacing
     "hvdifftap.19": 0.33,       # HV nwell enclosure of n+ tap
+    "hvdifftap.20": 0.43,       # p+ tap to HV nwell spacing
     "hvdifftap.22": 0.18,       # hvi enclosure of diff and tap
     "hvpoly.13": 0.50,          # gate length inside hvi
     "poly.1a": 0.15,            # poly width
@@ -95,6 +97,7 @@ RULES = {
     "n/psd.1": 0.38,            # implant width
     "n/psd.5a": 0.125,          # implant enclosure of diff
     "n/psd.5b": 0.125,          # implant enclosure of tap
+    "n/psd.2": 0.38,            # implant spacing
     "hvi.1": 0.60,              # hvi width
     "hvi.2a": 0.70,             # hvi spacing
     "lvtn.1a": 0.38,            # lvtn width

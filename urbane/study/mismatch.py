@@ -1,0 +1,153 @@
+"""Spread of the capcc groups over the mismatch samples of one signoff sim run."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+from scipy import stats
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+NAMES = ("group_a_ff", "group_b_ff", "unit_f_ff")
+
+# sigma of one unit's area term in the kit's model, sw_mm_cmim / sqrt(area in um2)
+MISMATCH_COEFFICIENT = 4.7e-3
+SIDE_GROWTH_UM = 0.15
+
+
+def unit_sigma(side_um):
+    """Relative sigma of one square unit of the given drawn side."""
+    return MISMATCH_COEFFICIENT / (side_um + SIDE_GROWTH_UM)
+
+
+def read_run(path):
+    """The figures that one run.log printed, each name exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no run log")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in NAMES:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{path}: {name} = {text} is not a positive capacitance")
+        if name in figures:
+            raise ValueError(f"{path}: {name} printed twice")
+        figures[name] = value
+    missing = [name for name in NAMES if name not in figures]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def read_samples(folder, expected):
+    """Figures of every tt_sample_N run under a bench's spec folder, in sample order."""
+    folder = Path(folder)
+    runs = {}
+    for run in folder.glob("tt_sample_*"):
+        suffix = run.name.rsplit("_", 1)[1]
+        if suffix.isdigit():
+            runs[int(suffix)] = run
+    if sorted(runs) != list(range(1, expected + 1)):
+        raise ValueError(f"{folder}: expected samples 1 to {expected}, found {sorted(runs) or 'none'}")
+    return [read_run(runs[number] / "run.log") for number in sorted(runs)]
+
+
+def relative_sigma(values):
+    if len(values) < 3:
+        raise ValueError(f"{len(values)} samples are too few for a spread")
+    mean = sum(values) / len(values)
+    variance = sum((value - mean) ** 2 for value in values) / (len(values) - 1)
+    return math.sqrt(variance) / mean
+
+
+def ratio_bounds(samples, confidence=0.99):
+    """Range of the ratio of two independent sample sigmas whose true ratio is 1."""
+    degrees = samples - 1
+    tail = (1 - confidence) / 2
+    return math.sqrt(stats.f.ppf(tail, degrees, degrees)), math.sqrt(stats.f.ppf(1 - tail, degrees, degrees))
+
+
+def sigma_bounds(samples, confidence=0.99):
+    """Range of a sample sigma over its true sigma."""
+    degrees = samples - 1
+    tail = (1 - confidence) / 2
+    return math.sqrt(stats.chi2.ppf(tail, degrees) / degrees), math.sqrt(stats.chi2.ppf(1 - tail, degrees) / degrees)
+
+
+def judge(samples, side_um, units=16, confidence=0.99):
+    """Group spread against a unit's, and the unit's against the kit's formula."""
+    count = len(samples)
+    group = {name: relative_sigma([sample[name] for sample in samples]) for name in NAMES}
+    ratios = [sample["group_b_ff"] / sample["group_a_ff"] for sample in samples]
+    mean_ratio = sum(ratios) / count
+    spread = math.sqrt(sum((ratio - mean_ratio) ** 2 for ratio in ratios) / (count - 1))
+
+    # extracted plate parasitics carry no mismatch, so scale the model's sigma by the area share
+    area_share = 2.0 * (side_um + SIDE_GROWTH_UM) ** 2 / (sum(sample["unit_f_ff"] for sample in samples) / count)
+    expected_unit = unit_sigma(side_um) * min(area_share, 1.0)
+    low, high = ratio_bounds(count, confidence)
+    unit_low, unit_high = sigma_bounds(count, confidence)
+    scale = 1 / math.sqrt(units)
+    result = {
+        "samples": count,
+        "sigma_a_pct": 100 * group["group_a_ff"],
+        "sigma_b_pct": 100 * group["group_b_ff"],
+        "sigma_f_pct": 100 * group["unit_f_ff"],
+        "sigma_ba_pct": 100 * spread,
+        "mean_ba_error_pct": 100 * (mean_ratio - 1),
+        "expected_unit_pct": 100 * expected_unit,
+        "ratio_a_to_f": group["group_a_ff"] / group["unit_f_ff"],
+        "ratio_b_to_f": group["group_b_ff"] / group["unit_f_ff"],
+        "ratio_limits": (scale * low, scale * high),
+        "unit_limits_pct": (100 * expected_unit * unit_low, 100 * expected_unit * unit_high),
+    }
+    failures = []
+    for name in ("ratio_a_to_f", "ratio_b_to_f"):
+        if not scale * low <= result[name] <= scale * high:
+            failures.append(f"{name} = {result[name]:.3f} outside {scale * low:.3f} to {scale * high:.3f}")
+    if not expected_unit * unit_low <= group["unit_f_ff"] <= expected_unit * unit_high:
+        failures.append(f"unit sigma {result['sigma_f_pct']:.4f} % outside {result['unit_limits_pct'][0]:.4f} "
+                        f"to {result['unit_limits_pct'][1]:.4f} %")
+    result["failures"] = failures
+    return result
+
+
+def report(result):
+    low, high = result["ratio_limits"]
+    lines = [
+        f"samples = {result['samples']}",
+        f"sigma of group a = {result['sigma_a_pct']:.4f} %",
+        f"sigma of group b = {result['sigma_b_pct']:.4f} %",
+        f"sigma of unit f = {result['sigma_f_pct']:.4f} % (kit model {result['expected_unit_pct']:.4f} %)",
+        f"sigma of b/a = {result['sigma_ba_pct']:.4f} %, mean b/a - 1 = {result['mean_ba_error_pct']:.4f} %",
+        f"group a over unit = {result['ratio_a_to_f']:.3f}, group b over unit = {result['ratio_b_to_f']:.3f} "
+        f"(1/4 expected, {low:.3f} to {high:.3f} at 99 %)",
+    ]
+    lines += [f"fail: {failure}" for failure in result["failures"]]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print("usage: python -m urbane.study.mismatch SPEC_FOLDER SAMPLES SIDE_UM", file=sys.stderr)
+        return 2
+    try:
+        samples = read_samples(argv[0], int(argv[1]))
+        result = judge(samples, float(argv[2]))
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(report(result))
+    return 1 if result["failures"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,8 +8,14 @@ Each primitive is one function in `urbane.prims` that returns a cell with its la
 |---|---|---|
 | mosfet | `python -m urbane prim mosfet --dev nfet_g5v0d10v5 --w 2 --l 0.5 --fingers 2` | D G S B |
 | mirror | `python -m urbane prim mirror --dev nfet_g5v0d10v5 --ratio 1:4 --dummies 1` | IN OUT S B |
+| diff_pair | `python -m urbane prim pair` | D1 D2 G1 G2 S B |
+| switch | `python -m urbane prim switch` | D G S B |
+| capcc | `python -m urbane prim capcc --unit 40f --groups a:16,b:16,f:1` | TOP, one per group, DUM |
+| ring | `python -m urbane prim ring --kind ptap --around build/pair.gds` | the inner cell's pins |
 
-The devices are nfet_g5v0d10v5, pfet_g5v0d10v5 and nfet_03v3_nvt. Bad input (an unknown device, a ratio that is not two positive whole numbers, a size under the device's minimum, zero fingers) is refused with a message and a non-zero exit, and no file is written.
+The devices are nfet_g5v0d10v5, pfet_g5v0d10v5 and nfet_03v3_nvt, and the capacitor unit is cap_mim_m3_1. Bad input (an unknown device, a ratio that is not two positive whole numbers, a size under the device's minimum, zero fingers, a unit capacitor under the capm minimum width, a group of zero units, a repeated group name, a missing, empty or unreadable `--around` file) is refused with a message and a non-zero exit, and no file is written.
+
+`make check-rings` checks that every diff_pair cell in the ringed layouts sits inside a closed tap ring of its well's kind.
 
 ## Quick start
 
@@ -29,8 +35,8 @@ The SKY130A kit under `$PDK_ROOT`, ngspice, Magic, Netgen and KLayout, and `sign
 
 | Folder | Contents |
 |---|---|
-| `urbane/` | the package: `tech` (layers, rules, devices), `prims`, `cli` |
+| `urbane/` | the package: `tech` (layers, rules, devices), `prims`, `checks`, `study`, `cli` |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | configurations, copies of the locked limits files, the open list |
-| `tests/` | unit tests |
+| `tests/` | unit tests, `cases/` written here, `faults/` planted bugs |
 | `doc/` | datasheets, the design review table, CI timing |
