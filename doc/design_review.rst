@@ -70,7 +70,9 @@ First review
      - Analysis recorded, systematic a/b difference held to 0.01 fF by
        mirror symmetry, seeds and order never chosen, a miss stays listed.
      - a run that reorders two MIM instances, the x1 row itself
-     - pending (``urbane:review_r6``)
+     - reorder run made (``doc/capcc.rst``): a layout reorder moves no
+       draw, a schematic reorder does; the x1 row is pending
+       (``urbane:review_r6``)
    * - R7
      - trnoise ignores the seed, so a noise row near its limit passes or
        fails at random.
@@ -112,7 +114,8 @@ First review
      - A bench on the extracted capcc array checks that a group of N units
        has 1/sqrt(N) of a unit's sigma.
      - the capcc mismatch bench
-     - pending (``urbane:review_r11``)
+     - met: ``tests/test_capcc_mismatch.py`` on 40 extracted samples, a
+       16-unit group spreads 0.202 and 0.288 of a unit (``doc/capcc.rst``)
 
 Second review
 -------------

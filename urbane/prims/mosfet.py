@@ -207,10 +207,23 @@ def instance_lines(prefix, dev, w, l, count, drain, gate, source, body):
     return [f"X{prefix}{i} {drain} {gate} {source} {body} {dev.model} W={w:g} L={l:g}" for i in range(1, count + 1)]
 
 
-def mosfet(device, w, l, fingers=1, name=None):
-    """One device of `fingers` gates, each w by l. Pins D G S B."""
+def source_bus(canvas, row, bar, columns):
+    """Met2 bus over the met1 source bar, with a via on each source column."""
+    half = R["via.1a"] / 2
+    low, high = bar[1], bar[3]
+    via_y = tech.snap((low + high) / 2)
+    for k in columns:
+        x = row.centres[k]
+        canvas.box("via", x - half, via_y - half, x + half, via_y + half)
+    bus = (bar[0], low, bar[2], high)
+    canvas.box("met2", *bus)
+    return bus
+
+
+def mosfet(device, w, l, fingers=1, name=None, source_on_met2=False, origin="urbane.prims.mosfet"):
+    """One device of `fingers` gates, each w by l. Pins D G S B, S on met2 if asked."""
     dev = check_size(device, w, l, fingers)
-    name = check_name(name or f"{device}_w{_tag(w)}_l{_tag(l)}_f{fingers}")
+    name = check_name(name or f"{device}_w{size_tag(w)}_l{size_tag(l)}_f{fingers}")
     canvas = Canvas(name)
     row = draw_row(canvas, dev, w, l, fingers)
 
@@ -218,21 +231,23 @@ def mosfet(device, w, l, fingers=1, name=None):
     drains = list(range(1, fingers + 1, 2))
     gate_pad = gate_bar(canvas, row, list(range(fingers)))
     s_bar = source_bar(canvas, row, sources)
+    if source_on_met2:
+        s_bar = source_bus(canvas, row, s_bar, sources)
     d_bus = drain_bus(canvas, row, drains, 0)
     tap, b_strip = body_tap(canvas, dev, PAD_LEFT, row.right)
     wells(canvas, dev, row, tap)
 
     canvas.pin("D", "met2", *d_bus)
     canvas.pin("G", "met1", *gate_pad)
-    canvas.pin("S", "met1", *s_bar)
+    canvas.pin("S", "met2" if source_on_met2 else "met1", *s_bar)
     canvas.pin("B", "met1", *b_strip)
 
-    lines = [f"* {device} w={w:g} l={l:g} fingers={fingers}, drawn by urbane.prims.mosfet", f".subckt {name} D G S B"]
+    lines = [f"* {device} w={w:g} l={l:g} fingers={fingers}, drawn by {origin}", f".subckt {name} D G S B"]
     lines += instance_lines("M", dev, w, l, fingers, "D", "G", "S", "B")
     lines += [".ends", ""]
     info = {"device": device, "w": w, "l": l, "fingers": fingers, "gate_area_um2": w * l * fingers}
     return Cell(name, canvas.layout, "\n".join(lines), canvas.pins, info)
 
 
-def _tag(value):
+def size_tag(value):
     return f"{value:g}".replace(".", "p")

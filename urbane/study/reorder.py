@@ -39,7 +39,7 @@ def capm_order(path, cell=CELL):
 def swap_mirror_pair(path, target, sites, cell=CELL):
     """Writes a copy of path in which the capm shapes of an a unit and of its mirror image swap order.
 
-    sites holds the label of every site, row by row from the bottom, as capcc's info gives them.
+    sites holds the label of every site, row by row from the top, as capcc's info gives them.
     """
     layout = kdb.Layout()
     layout.read(str(path))
@@ -48,7 +48,7 @@ def swap_mirror_pair(path, target, sites, cell=CELL):
     shapes = [shape.polygon for shape in top.shapes(index).each()]
     centres = [polygon.bbox().center() for polygon in shapes]
     xs = sorted({centre.x for centre in centres})
-    ys = sorted({centre.y for centre in centres})
+    ys = sorted({centre.y for centre in centres}, reverse=True)
     if len(ys) != len(sites) or any(len(row) != len(xs) for row in sites):
         raise ValueError(f"{path}: the capm shapes do not form the {len(sites)} rows of the site map")
     label = {k: sites[ys.index(c.y)][xs.index(c.x)] for k, c in enumerate(centres)}
