@@ -23,7 +23,7 @@ On a fresh machine with the tools below, from the project's root, this draws the
 
     python3 -m pip install -e . && make prims && python3 -m urbane prim mirror --dev nfet_g5v0d10v5 --ratio 1:4 --dummies 1
 
-This runs the unit tests, builds every cell and runs the sign-off on each configuration:
+This builds every cell, runs the unit tests and the ring check, and runs the sign-off on each configuration:
 
     python3 -m pip install -e '.[test]' && make test
 
