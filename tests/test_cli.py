@@ -24,6 +24,15 @@ def run(tmp_path, *args):
     (["mosfet", "--fingers", "two"], "not a whole number"),
     (["mosfet", "--w", "wide"], "not a number"),
     (["mirror", "--dummies", "-1"], "dummies"),
+    (["pair", "--fingers", "6"], "multiple of 4"),
+    (["pair", "--name", "input"], "must be 'pair'"),
+    (["switch", "--w", "0.3"], "under the minimum"),
+    (["capcc", "--unit", "2.5f"], "capm"),
+    (["capcc", "--groups", "a:16,b:0"], "zero"),
+    (["capcc", "--groups", "a:16,A:16"], "repeated"),
+    (["capcc", "--groups", "a:16,,b"], "group"),
+    (["ring", "--kind", "ptap", "--around", "nothing.gds"], "no such GDS file"),
+    (["ring", "--kind", "wide", "--around", "nothing.gds"], "unknown ring kind"),
 ])
 def test_bad_input_fails_and_writes_nothing(tmp_path, args, message):
     result = run(tmp_path, *args)
@@ -53,3 +62,26 @@ def test_help_exits_cleanly():
     result = subprocess.run([sys.executable, "-m", "urbane", "prim", "mirror", "--help"], capture_output=True, text=True)
     assert result.returncode == 0
     assert "--ratio" in result.stdout
+
+
+@pytest.mark.parametrize("content, message", [(b"", "empty file"), (b"not a layout", "not a GDS file")])
+def test_ring_refuses_an_empty_or_unreadable_around_file(tmp_path, content, message):
+    inner = tmp_path / "inner.gds"
+    inner.write_bytes(content)
+    (tmp_path / "inner.spice").write_text(".subckt inner A\n.ends\n")
+    (tmp_path / "inner.pins").write_text("A met1 0 0 1 1\n")
+    result = run(tmp_path, "ring", "--kind", "ptap", "--around", str(inner))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_readme_capcc_and_ring_write_their_views(tmp_path):
+    out = tmp_path / "out"
+    assert run(tmp_path, "pair").returncode == 0
+    result = run(tmp_path, "ring", "--kind", "ptap", "--around", str(out / "pair.gds"))
+    assert result.returncode == 0, result.stderr
+    assert read_pins(out / "ring_ptap_pair.pins") == ["D1", "D2", "G1", "G2", "S", "B"]
+    result = run(tmp_path, "capcc", "--unit", "40f", "--groups", "a:16,b:16,f:1")
+    assert result.returncode == 0, result.stderr
+    assert subckt_ports(out / "capcc_40f_a16_b16_f1.spice") == ["TOP", "A", "B", "F", "DUM"]
