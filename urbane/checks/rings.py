@@ -4,14 +4,13 @@ import argparse
 import fnmatch
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as kdb
 
 from urbane import tech
+from urbane.prims.cell import read_gds
 
 PAIR_PATTERNS = ("pair", "pair_*")
-GDS_HEADER = b"\x00\x06\x00\x02"
 NEARBY = 5.0                        # um around a pair searched for an open ring
 
 
@@ -153,34 +152,10 @@ def check_layout(layout, label, patterns=PAIR_PATTERNS):
     return results
 
 
-def read_layout(path):
-    """The layout of a GDS file, or a ValueError that says why it cannot be read."""
-    path = Path(path)
-    if not path.exists():
-        raise ValueError("no such file")
-    if not path.is_file():
-        raise ValueError("not a file")
-    try:
-        with open(path, "rb") as handle:
-            header = handle.read(4)
-    except OSError as error:
-        raise ValueError(f"unreadable ({error.strerror})") from None
-    if not header:
-        raise ValueError("empty file")
-    if header != GDS_HEADER:
-        raise ValueError("not a GDS file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ValueError(f"unreadable GDS ({str(error).splitlines()[0]})") from None
-    return layout
-
-
 def check_file(path, patterns=PAIR_PATTERNS):
     label = str(path)
     try:
-        layout = read_layout(path)
+        layout = read_gds(path)
     except ValueError as error:
         return [Result(label, False, str(error))]
     return check_layout(layout, label, patterns)

@@ -206,7 +206,6 @@ def solve(groups, rows, columns, slack_cap=None):
     for g in range(len(groups)):
         for j in left_columns:
             var(("c", g, j))
-    tracks = len(index) - binaries
     slack_start = len(index)
     for r, role in enumerate(plan):
         for axis_name in ("x", "y") if role[0] == "pair" else ("y",):

@@ -103,12 +103,15 @@ class Cell:
         return targets
 
 
-def read_pins(path):
-    """Pin names, in order, from a NAME.pins file."""
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+def read_pin_list(path):
+    """Pins, in order, from a NAME.pins file."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such pin file")
-    names = []
+    pins = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -116,22 +119,24 @@ def read_pins(path):
         if len(fields) != 6 or fields[1] not in ("li1", "met1", "met2", "met3", "met4"):
             raise ValueError(f"{path}:{number}: not a pin line: {line.strip()!r}")
         try:
-            [float(value) for value in fields[2:]]
+            box = tuple(float(value) for value in fields[2:])
         except ValueError:
             raise ValueError(f"{path}:{number}: not a pin line: {line.strip()!r}") from None
-        names.append(fields[0])
-    if not names:
+        pins.append(Pin(fields[0], fields[1], box))
+    if not pins:
         raise ValueError(f"{path}: no pins")
-    return names
+    return pins
 
 
-def subckt_ports(path, name=None):
-    """Ports, in order, of the first .subckt (or the one called name) in a SPICE file."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such SPICE file")
+def read_pins(path):
+    """Pin names, in order, from a NAME.pins file."""
+    return [pin.name for pin in read_pin_list(path)]
+
+
+def ports_in(text, name=None):
+    """Ports, in order, of the first .subckt (or the one called name) in SPICE text, or None."""
     lines = []
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
@@ -140,4 +145,39 @@ def subckt_ports(path, name=None):
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and (name is None or fields[1] == name):
             return [field for field in fields[2:] if "=" not in field]
-    raise ValueError(f"{path}: no .subckt {name or ''}".rstrip())
+    return None
+
+
+def subckt_ports(path, name=None):
+    """Ports, in order, of the first .subckt (or the one called name) in a SPICE file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such SPICE file")
+    ports = ports_in(path.read_text(), name)
+    if ports is None:
+        raise ValueError(f"{path}: no .subckt {name or ''}".rstrip())
+    return ports
+
+
+def read_gds(path):
+    """The layout of a GDS file, or a ValueError that says why it cannot be read."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError("no such file")
+    if not path.is_file():
+        raise ValueError("not a file")
+    try:
+        with open(path, "rb") as handle:
+            header = handle.read(4)
+    except OSError as error:
+        raise ValueError(f"unreadable ({error.strerror})") from None
+    if not header:
+        raise ValueError("empty file")
+    if header != GDS_HEADER:
+        raise ValueError("not a GDS file")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ValueError(f"unreadable GDS ({str(error).splitlines()[0]})") from None
+    return layout

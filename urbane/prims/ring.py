@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from urbane import tech
-from urbane.prims.cell import Canvas, Cell, Pin, read_pins, subckt_ports
+from urbane.prims.cell import Canvas, Cell, ports_in, read_gds, read_pin_list, read_pins, subckt_ports
 from urbane.prims.mosfet import check_name
 
 R = tech.RULES
@@ -133,15 +133,10 @@ def load_inner(around):
         if not companion.is_file():
             raise ValueError(f"{path}: no {companion.name} beside it")
 
-    layout = kdb.Layout()
     try:
-        with open(path, "rb") as handle:
-            header = handle.read(4)
-        if header != b"\x00\x06\x00\x02":
-            raise ValueError(f"{path}: not a GDS file")
-        layout.read(str(path))
-    except (OSError, RuntimeError) as error:
-        raise ValueError(f"{path}: unreadable GDS ({error})") from None
+        layout = read_gds(path)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
     tops = layout.top_cells()
     if len(tops) != 1:
         found = ", ".join(cell.name for cell in tops) or "none"
@@ -152,34 +147,14 @@ def load_inner(around):
     ports = subckt_ports(spice, top)
     if names != ports:
         raise ValueError(f"{pins.name} lists {' '.join(names)} but .subckt {top} has {' '.join(ports)}")
-    return Inner(top, layout, spice.read_text(), read_pin_boxes(pins))
-
-
-def read_pin_boxes(path):
-    pins = []
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if fields:
-            pins.append(Pin(fields[0], fields[1], tuple(float(value) for value in fields[2:])))
-    return pins
+    return Inner(top, layout, spice.read_text(), read_pin_list(pins))
 
 
 def inner_ports(inner):
-    for line in joined_lines(inner.spice):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == inner.name:
-            return [field for field in fields[2:] if "=" not in field]
-    raise ValueError(f"the netlist of '{inner.name}' has no .subckt {inner.name}")
-
-
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
+    ports = ports_in(inner.spice, inner.name)
+    if ports is None:
+        raise ValueError(f"the netlist of '{inner.name}' has no .subckt {inner.name}")
+    return ports
 
 
 def well_polarity(inner):
