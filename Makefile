@@ -2,7 +2,7 @@ PYTHON ?= python3
 PRIM = $(PYTHON) -m urbane prim
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: prims check-rings signoff test unit clean
+.PHONY: prims gmid sizes netlist check-rings signoff test unit clean
 
 prims:
 	$(PRIM) mosfet --dev nfet_g5v0d10v5 --w 2 --l 0.5 --fingers 2
@@ -20,6 +20,19 @@ prims:
 	$(PRIM) ring --kind ptap --around build/pair.gds
 	$(PRIM) ring --kind ntap --around build/pair_pfet.gds
 
+# gm/ID tables of the three devices at every corner, two ngspice runs at a time
+gmid:
+	$(PYTHON) -m urbane.sizing.gmid --out build/gmid --jobs 2
+
+# sizes from the tables, written beside the committed copy that the schematic uses
+sizes: gmid
+	$(PYTHON) -m urbane.sizing.ota --tables build/gmid --out build/ota_sizes.spice
+
+netlist: build/netlist/ota.spice
+
+build/netlist/ota.spice: xschem/ota.sch xschem/ota.sym xschem/ota_sizes.spice urbane/netlist.py
+	$(PYTHON) -m urbane.netlist xschem/ota.sch --params xschem/ota_sizes.spice -o $@
+
 # every diff_pair cell in these layouts must sit in a closed tap ring of its well's kind
 RINGED = build/ring_ptap_pair.gds build/ring_ntap_pair_pfet.gds
 
@@ -27,7 +40,7 @@ check-rings:
 	$(PYTHON) -m urbane.checks.rings $(RINGED)
 
 # every configuration runs, and the target fails if any of them did
-signoff: prims
+signoff: prims sizes netlist
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -35,7 +48,7 @@ signoff: prims
 unit:
 	$(PYTHON) -m pytest -q
 
-test: prims unit check-rings signoff
+test: prims gmid netlist unit check-rings signoff
 
 clean:
 	rm -rf build

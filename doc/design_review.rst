@@ -62,7 +62,10 @@ First review
      - gm/ID tables against VSB, and VREF set for 0.25 V of tail headroom at
        ss, -40 C (about 1.45 V to 1.5 V).
      - gm/ID tests on VSB, the slow and cold run of the settle bench
-     - pending (``urbane:review_r5``)
+     - partly met: the tables carry VSB, ``tests/test_gmid.py`` checks the
+       body effect, and VREF = 1.45 V leaves 0.341 V on the tail at ss,
+       -40 C on the OTA schematic (``doc/ota.rst``). The settle run needs
+       the pga cell, so ``urbane:review_r5`` stays pending.
    * - R6
      - A 40-sample estimate of the x1 mismatch exceeds 0.5 % for 13 % of seed
        sets, and a change of instance order can draw again.
@@ -106,7 +109,12 @@ First review
      - A project row for the phase margin in that state, at least 60
        degrees at every corner.
      - the ota bench
-     - pending (``urbane:review_r10``)
+     - met on the schematic: without compensation the margin is 49.9
+       degrees at tt and 47.7 at ff_cold (the netlist of the planted fault
+       ``ota_without_compensation``), so two MIM units (80 fF) sit on OUT, and
+       the margin is 64.9 to 70.7 degrees at the three corners
+       (``doc/ota.rst``). The row ``pga:spec:ota_phase_margin_unity`` stays
+       pending until the OTA's layout exists.
    * - R11
      - An extraction that merged parallel MIM units would draw each group's
        mismatch once.

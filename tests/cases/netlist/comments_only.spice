@@ -1,0 +1,2 @@
+* inverter sizes, none written yet
+

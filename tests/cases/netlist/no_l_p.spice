@@ -1,0 +1,8 @@
+* inverter sizes without the pmos length
+.param w_n = 2
+.param l_n = 0.5
+.param nf_n = 1
+.param w_p = 8
+.param nf_p = 4
+.param w_c = 10
+.param l_c = 10

@@ -1,0 +1,168 @@
+import numpy as np
+import pytest
+
+from urbane import sizing
+from urbane.sizing import gmid
+from urbane.sizing import Table
+
+WREF = 2.0
+
+
+def synthetic(reverse=(), peak_vgs=0.6):
+    """A table whose gm/ID is a known bump over VGS: least 2 at 3.0 V, greatest 20 at peak_vgs."""
+    l = np.array([0.5, 1.0])
+    vsb = np.array([0.0, 0.5])
+    vds = np.array([0.1, 1.0, 3.0])
+    vgs = np.round(np.arange(0.0, 3.0001, 0.025), 4)
+    ratio = np.where(vgs <= peak_vgs, 20.0 - 5.0 * (peak_vgs - vgs), 20.0 - 18.0 * (vgs - peak_vgs) / (3.0 - peak_vgs))
+    log_id = np.cumsum(ratio) * 0.025 - 25
+    shape = (len(l), len(vsb), len(vds), len(vgs))
+    current = np.broadcast_to(np.exp(log_id), shape).copy()
+    for k, length in enumerate(l):
+        current[k] /= length
+    data = {"id": current, "gm": current * np.broadcast_to(ratio, shape)}
+    for name in ("gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd"):
+        data[name] = np.full(shape, 1e-6)
+    axes = {"l": l, "vsb": vsb, "vds": vds, "vgs": vgs}
+    for name in reverse:
+        position = "l vsb vds vgs".split().index(name)
+        axes[name] = axes[name][::-1]
+        data = {key: np.flip(value, axis=position) for key, value in data.items()}
+    return Table("nfet_g5v0d10v5", "tt", WREF, axes["l"], axes["vsb"], axes["vds"], axes["vgs"], data)
+
+
+# least and greatest gm/ID
+
+@pytest.mark.parametrize("reverse", [(), ("vgs",), ("vds", "vsb"), ("l", "vsb", "vds", "vgs")])
+def test_least_and_greatest_gm_id_in_either_order(reverse):
+    least, greatest = synthetic(reverse).gm_id_range(1.0, 1.0, 0.0)
+    assert least == pytest.approx(2.0, rel=1e-3)
+    assert greatest == pytest.approx(20.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("peak", [0.4, 1.2])
+def test_greatest_gm_id_follows_its_peak_either_way_round(peak):
+    forward = synthetic((), peak)
+    backward = synthetic(("vgs",), peak)
+    assert forward.gm_id_range(0.5, 0.1, 0.5) == pytest.approx(backward.gm_id_range(0.5, 0.1, 0.5))
+    size = forward.size(10.0, 1e-6, 0.5, 0.1, 0.5)
+    assert size.vgs > peak
+    assert backward.size(10.0, 1e-6, 0.5, 0.1, 0.5).vgs == pytest.approx(size.vgs)
+
+
+def test_size_scales_width_to_the_current():
+    table = synthetic()
+    one = table.size(10.0, 1e-6, 1.0, 1.0, 0.0)
+    two = table.size(10.0, 2e-6, 1.0, 1.0, 0.0)
+    assert two.w == pytest.approx(2 * one.w, rel=1e-9)
+    assert one.gm_id == pytest.approx(10.0, rel=1e-3)
+    assert one.id == pytest.approx(1e-6, rel=1e-9)
+
+
+# requests outside the table
+
+@pytest.mark.parametrize("call, words", [
+    (lambda t: t.size(10.0, 1e-6, 0.75, 1.0, 0.0), "not a swept length"),
+    (lambda t: t.size(10.0, 1e-6, 1.0, 3.01, 0.0), "VDS = 3.01"),
+    (lambda t: t.size(10.0, 1e-6, 1.0, 0.05, 0.0), "VDS = 0.05"),
+    (lambda t: t.size(10.0, 1e-6, 1.0, 1.0, 0.51), "VSB = 0.51"),
+    (lambda t: t.size(10.0, 1e-6, 1.0, 1.0, -0.01), "VSB = -0.01"),
+    (lambda t: t.size(20.5, 1e-6, 1.0, 1.0, 0.0), "gm/ID = 20.5 is outside"),
+    (lambda t: t.size(1.9, 1e-6, 1.0, 1.0, 0.0), "gm/ID = 1.9 is outside"),
+    (lambda t: t.size(10.0, 0.0, 1.0, 1.0, 0.0), "positive"),
+    (lambda t: t.at(1.0, 3.01, 1.0, 0.0), "VGS = 3.01"),
+    (lambda t: t.vgs_for(1e9, 1.0, 1.0, 1.0, 0.0), "outside what"),
+    (lambda t: t.vgs_for(1e-20, 1.0, 1.0, 1.0, 0.0), "outside what"),
+])
+def test_request_outside_the_table_fails_clearly(call, words):
+    with pytest.raises(ValueError, match=words.replace("(", r"\(").replace("/", "/")):
+        call(synthetic())
+
+
+def test_edges_of_the_table_are_inside():
+    table = synthetic()
+    assert table.at(1.0, 3.0, 3.0, 0.5).id > 0
+    assert table.at(0.5, 0.0, 0.1, 0.0).id > 0
+
+
+# broken tables
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="make gmid"):
+        sizing.load("nfet_g5v0d10v5", "tt", tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "nfet_g5v0d10v5_tt.npz").write_bytes(b"not a table")
+    with pytest.raises(ValueError, match="not a readable gm/ID table"):
+        sizing.load("nfet_g5v0d10v5", "tt", tmp_path)
+
+
+def test_table_without_a_quantity_fails(tmp_path):
+    np.savez(tmp_path / "nfet_g5v0d10v5_tt.npz", model="nfet_g5v0d10v5", corner="tt", wref=2.0,
+             l=[1.0], vsb=[0.0], vds=[1.0], vgs=[0.0, 1.0], id=np.ones((1, 1, 1, 2)))
+    with pytest.raises(ValueError, match="lacks"):
+        sizing.load("nfet_g5v0d10v5", "tt", tmp_path)
+
+
+def test_table_with_a_hole_fails():
+    table = synthetic()
+    data = dict(table.data)
+    data["gm"] = data["gm"].copy()
+    data["gm"][0, 0, 0, 5] = np.nan
+    with pytest.raises(ValueError, match="not a number"):
+        Table("nfet_g5v0d10v5", "tt", WREF, table.l, table.vsb, table.vds, table.vgs, data)
+
+
+def test_table_with_a_repeated_axis_value_fails():
+    table = synthetic()
+    with pytest.raises(ValueError, match="repeats"):
+        Table("nfet_g5v0d10v5", "tt", WREF, [1.0, 1.0], table.vsb, table.vds, table.vgs, table.data)
+
+
+def test_unknown_device_and_corner_are_refused(tmp_path):
+    with pytest.raises(ValueError, match="unknown device 'nokit'"):
+        gmid.sweep("nokit", "tt", tmp_path)
+    with pytest.raises(ValueError, match="unknown corner"):
+        gmid.sweep("nfet_g5v0d10v5", "nokit", tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+def test_sweep_of_a_device_the_kit_lacks_fails_in_ngspice(tmp_path):
+    deck = gmid.deck("nokit", (1.0,), "tt", 27, "sweep.raw", gmid.model_library())
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        gmid.run_ngspice(deck, tmp_path)
+
+
+def test_command_line_refuses_nokit(capsys, tmp_path):
+    assert gmid.main(["--out", str(tmp_path), "--devices", "nokit"]) == 1
+    assert "nokit" in capsys.readouterr().err
+
+
+def test_raw_file_cut_short_fails(tmp_path):
+    header = b"Title: x\nPlotname: DC\nFlags: real\nNo. Variables: 2\nNo. Points: 3\nVariables:\n" \
+             b"\t0\tv(a)\tvoltage\n\t1\tv(b)\tvoltage\nBinary:\n"
+    (tmp_path / "cut.raw").write_bytes(header + np.zeros(5).tobytes())
+    with pytest.raises(ValueError, match="cut short"):
+        gmid.read_raw(tmp_path / "cut.raw")
+
+
+# the kit's tables
+
+def test_body_effect_lowers_the_current_and_raises_the_threshold(tables):
+    table = sizing.load("nfet_g5v0d10v5", "tt", tables)
+    low = table.at(1.5, 1.0, 0.3, 0.0)
+    high = table.at(1.5, 1.0, 0.3, 0.6)
+    assert high.vth > low.vth + 0.05
+    assert high.id < 0.7 * low.id
+
+
+def test_slow_and_cold_needs_more_gate_voltage(tables):
+    typical = sizing.load("nfet_g5v0d10v5", "tt", tables).vgs_for(3e-6, 7.8, 1.5, 0.3, 0.25)
+    cold = sizing.load("nfet_g5v0d10v5", "ss_cold", tables).vgs_for(3e-6, 7.8, 1.5, 0.3, 0.25)
+    assert cold.vgs > typical.vgs + 0.03
+
+
+def test_pmos_table_reads_in_magnitudes(tables):
+    point = sizing.load("pfet_g5v0d10v5", "tt", tables).at(1.5, 1.2, 0.35, 0.0)
+    assert point.id > 0 and point.gm > 0 and point.vth > 0 and point.cgs > 0

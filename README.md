@@ -17,25 +17,28 @@ The devices are nfet_g5v0d10v5, pfet_g5v0d10v5 and nfet_03v3_nvt, and the capaci
 
 `make check-rings` checks that every diff_pair cell in the ringed layouts sits inside a closed tap ring of its well's kind.
 
+The column's OTA is an xschem schematic, `xschem/ota.sch`, whose device sizes come from gm/ID tables of the kit's models. `make gmid` sweeps the tables into `build/gmid/`, `python -m urbane.sizing.ota` writes the sizes into `xschem/ota_sizes.spice`, and `make netlist` writes `build/netlist/ota.spice` with every size as a number. `doc/ota.rst` is its datasheet.
+
 ## Quick start
 
 On a fresh machine with the tools below, from the project's root, this draws the library's cells and the mirror example:
 
     python3 -m pip install -e . && make prims && python3 -m urbane prim mirror --dev nfet_g5v0d10v5 --ratio 1:4 --dummies 1
 
-This builds every cell, runs the unit tests and the ring check, and runs the sign-off on each configuration:
+This builds every cell, the gm/ID tables and the netlists, runs the unit tests and the ring check, and runs the sign-off on each configuration:
 
     python3 -m pip install -e '.[test]' && make test
 
 ## Required tools
 
-The SKY130A kit under `$PDK_ROOT`, ngspice, Magic, Netgen and KLayout, and `signoff`, the project's sign-off command. `signoff run signoff/NAME.toml` judges one configuration: DRC in the kit's KLayout deck and in Magic's full rules, LVS with Magic and Netgen, extraction, and every specification row at every corner on the extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
+The SKY130A kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and xschem, and `signoff`, the project's sign-off command. `signoff run signoff/NAME.toml` judges one configuration: DRC in the kit's KLayout deck and in Magic's full rules, LVS with Magic and Netgen, extraction, and every specification row at every corner on the extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `urbane/` | the package: `tech` (layers, rules, devices), `prims`, `checks`, `study`, `cli` |
+| `urbane/` | the package: `tech` (layers, rules, devices), `prims`, `sizing`, `netlist`, `checks`, `study`, `cli` |
+| `xschem/` | schematics, symbols and the generated sizes |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | configurations, copies of the locked limits files, the open list |
 | `tests/` | unit tests, `cases/` written here, `faults/` planted bugs |
