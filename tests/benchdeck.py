@@ -18,6 +18,7 @@ def run_bench(bench, cells, folder, corner="tt", vdd=3.3):
     deck += body[1:]
     path = Path(folder) / "deck.sp"
     path.write_text("\n".join(deck) + "\n")
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=300)
     if result.returncode != 0 or "error" in result.stderr.lower():
         raise RuntimeError(f"ngspice failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")

@@ -87,3 +87,23 @@ def test_missing_tables_fail_on_the_command_line(tmp_path, capsys):
     (7.8, 2, (1.95, 4)), (0.2, 1, (0.42, 1)), (3.0, 1, (1.5, 2)), (1.0, 2, (0.5, 2))])
 def test_fingers(width, multiple, expected):
     assert ota.fingers(width, 2.0, multiple) == expected
+
+
+def test_missing_value_in_a_log_fails():
+    assert check.values("v(out) = 1.45\n", ["v(out)"]) == {"v(out)": 1.45}
+    with pytest.raises(RuntimeError, match="no value for v\\(x.vs\\)"):
+        check.values("v(out) = 1.45\n", ["v(out)", "v(x.vs)"])
+
+
+def test_parameter_file_without_vref_fails(tmp_path):
+    path = tmp_path / "sizes.spice"
+    path.write_text(".param w_pair = 1.95\n")
+    with pytest.raises(ValueError, match="sets no VREF"):
+        check.read_vref(path)
+    with pytest.raises(ValueError, match="sets no VREF"):
+        check.read_vref(tmp_path / "missing.spice")
+
+
+def test_operating_point_needs_the_netlist(tmp_path):
+    with pytest.raises(FileNotFoundError, match="make netlist"):
+        check.operating_point(tmp_path / "ota.spice", 1.45)

@@ -131,6 +131,9 @@ def run_ngspice(text, folder, timeout=900):
     """Runs a deck in batch, one thread, and fails on any error that ngspice reports."""
     path = Path(folder) / "sweep.sp"
     path.write_text(text)
+
+    # ngspice runs two OpenMP threads unless told otherwise, and two such runs on two cores crawl
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                             timeout=timeout, env=env)
