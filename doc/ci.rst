@@ -3,29 +3,40 @@ CI
 
 ``.ci/run`` checks that the tools are on the path and that ``$PDK_ROOT``
 holds sky130A, installs the package with its test extras, runs ``make test``
-(every primitive drawn from source, the unit tests, ``make check-rings``,
-and ``signoff run`` on each configuration), and prints ``signoff/pending``.
+(every primitive drawn from source, the gm/ID tables, the OTA's netlist from
+its schematic, the unit tests, ``make check-rings``, and ``signoff run`` on
+each configuration), and prints ``signoff/pending``.
+
+ngspice runs two OpenMP threads unless told otherwise. Four table sweeps,
+two at a time on two cores, took 8.5 minutes that way, while two of them
+take 15 s with one thread each, so every deck that the project runs itself
+sets ``num_threads`` to 1.
 
 Timing
 ------
 
 Measured on 2 cores with ``taskset -c 0,1``, on 2026-12-21, in a fresh clone
-with an empty HOME and a copy of the shared lock beside it, after the
-capacitor array, pair, switch and ring were added.
+with an empty HOME and a copy of the shared lock beside it, after the OTA,
+its tables and the ``pga`` configuration were added.
 
 =======================================  =========================
 Step                                     Wall time
 =======================================  =========================
-whole ``.ci/run``                        139 s and 139 s (two runs)
-unit tests (294)                         67 s
-``signoff run signoff/prims.toml``       58 s
+whole ``.ci/run``                        404 s
+``make gmid`` (12 tables)                57 s
+unit tests (410)                         168 s
+``signoff run signoff/prims.toml``       about 60 s
+``signoff run signoff/pga.toml``         about 80 s
 =======================================  =========================
 
 The unit tests include 40 extracted mismatch samples of the capacitor
-array through ``signoff sim``, and the ngspice runs of the bench tests. The
-prims run includes its four planted faults, each of which remakes the
-primitives in a copy of the project. The signoff time was taken apart from
-the whole run, on two other cores of the same machine.
+array and three schematic runs of the OTA bench through ``signoff sim``,
+and the ngspice runs of the other bench and sizing tests. The prims run
+includes its four planted faults, each of which remakes the primitives in a
+copy of the project, and the pga run its one fault (17 s of rows and 59 s
+for the fault). The table sweep was timed apart from the whole run, on two
+other cores of the same machine. The two signoff times are read from the
+check times that each run prints.
 
-The configurations ``pga`` and ``rom`` do not exist yet, so their time is
-not known.
+The ``rom`` configuration does not exist yet, and ``pga`` judges only the
+OTA so far, so the whole run will grow with the column's benches.

@@ -159,7 +159,10 @@ Figure             Unit         Meaning
 =================  ===========  =============================================
 
 The swing is read at OUT levels 0.1 V apart, 0.05 V apart near the top, so
-its ends carry that resolution.
+its ends carry that resolution. On a behavioural OTA whose gain is 80 dB
+between 1.2 V and 2.6 V and 20 dB outside, the bench reads 1.25 V and
+2.55 V, and an outside gain of 1010 or 990 puts the whole sweep in or out
+of the span (``tests/test_ota_bench.py``).
 
 Results on the schematic
 ------------------------

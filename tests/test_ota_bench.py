@@ -97,3 +97,34 @@ def test_rows_met_on_the_schematic(corner):
     assert result.returncode == 0, output[-3000:]
     for row in ROWS:
         assert re.search(rf"^row {row}, met on the schematic", output, re.M), output[-3000:]
+
+
+# the swing reading on a behavioural OTA whose gain is known at every level
+
+BEHAVIOURAL = """.subckt ota INP INN OUT IBIAS VDD VSS
+g1 0 OUT INP INN 45u
+cout OUT 0 50f
+bload OUT 0 i = 4.5n * (v(OUT) - 1.9) + {outside} * (max(v(OUT) - 2.6, 0) - max(1.2 - v(OUT), 0))
+.ends
+"""
+
+
+def swing(tmp_path, outside):
+    body = BENCH.read_text().splitlines()
+    body = [".param vref = 1.45" if line.startswith(".include") else line for line in body]
+    deck = [body[0], ".param vdd = 3.3", BEHAVIOURAL.format(outside=outside)] + body[1:]
+    log = run_ngspice("\n".join(deck) + "\n", tmp_path)
+    figures = dict(re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M))
+    return float(figures["out_low_v"]), float(figures["out_high_v"])
+
+
+def test_swing_ends_where_the_gain_falls_under_60_db(tmp_path):
+    low, high = swing(tmp_path, "4.5u")
+    assert low == pytest.approx(1.25, abs=1e-3)
+    assert high == pytest.approx(2.55, abs=1e-3)
+
+
+@pytest.mark.parametrize("gain, whole", [(1010, True), (990, False)])
+def test_swing_limit_is_60_db(tmp_path, gain, whole):
+    low, high = swing(tmp_path, f"{45e-6 / gain - 4.5e-9:.6g}")
+    assert (low < 0.9 and high > 3.0) == whole
