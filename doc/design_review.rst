@@ -109,12 +109,10 @@ First review
      - A project row for the phase margin in that state, at least 60
        degrees at every corner.
      - the ota bench
-     - met on the schematic: without compensation the margin is 49.9
-       degrees at tt and 47.7 at ff_cold (the netlist of the planted fault
-       ``ota_without_compensation``), so two MIM units (80 fF) sit on OUT, and
-       the margin is 64.9 to 70.7 degrees at the three corners
-       (``doc/ota.rst``). The row ``pga:spec:ota_phase_margin_unity`` stays
-       pending until the OTA's layout exists.
+     - met on the schematic: 63.8 to 67.8 degrees at the three corners with
+       20 fF on OUT, 59.0 to 61.9 without it (``doc/ota.rst``). The row
+       ``pga:spec:ota_phase_margin_unity`` stays pending until the OTA's
+       layout exists, and O3 below adds the INIT state.
    * - R11
      - An extraction that merged parallel MIM units would draw each group's
        mismatch once.
@@ -250,3 +248,88 @@ on the other, stale charge on a newly selected group is driven away during
 sampling, two dark rows are enough (the third moved under 1 uV), parity has
 no effect beyond a/b mismatch, and changes that only add groups leave no
 first-row shift.
+
+Review of the OTA
+-----------------
+
+When the OTA and its bias network were first drawn, one fresh reviewer read
+them against the plan and the first review, and simulated the cases below on
+the schematic netlist with ideal switches (2 kOhm), an ideal PIX source and
+the operation table's timing, at tt, ss at 85 C and ff at -40 C with nominal
+capacitors. That design had 80 fF of compensation on OUT and cascodes and
+mirror 1.5 um long. The design was then changed as the last column says,
+and the figures there come from the same decks run again on the present
+schematic on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - O1
+     - The 80 fF on OUT slows every phase. x16 settling (75 mV through S2,
+       1 % band) took 786, 921 and 631 ns at tt, ss_hot and ff_cold against
+       800 ns, and the x16 two-point gain read -3.53 % at ss_hot.
+     - serious
+     - Shorter cascodes and mirror (1 um) with higher gm/ID, and 20 fF on OUT.
+     - x16 settling is now 660, 769 and 529 ns, x8 365, 428 and 293 ns
+       (``doc/ota.rst``). The stretch rows are measured with the pga cell
+       (``urbane:stretch_settle_x16``, ``urbane:stretch_gain_error_x16``).
+   * - O2
+     - After a bright row at x16, the second dark row moved by -2.09 mV in
+       range (0.17 %) and -5.0 mV clipped at ss_hot. The INIT loop, slowed by
+       the load on OUT, leaves an error at INN when S/H dumps a clipped CL.
+     - serious
+     - Less load on OUT (O1). Closing S/H earlier would help further but
+       changes the plan.
+     - now -1.66 mV in range (0.14 %) and -3.97 mV clipped at ss_hot, still
+       over the 0.1 % of the project row, which stays pending
+       (``urbane:carryover_second_dark_row``).
+   * - O3
+     - The unity-feedback bench leaves out INIT's on-resistance. With 10 k to
+       40 k and 40 fF to 90 fF at the summing node the margin at ff_cold fell
+       to 64.4 to 50.3 degrees with the 80 fF design.
+     - serious
+     - Bench the INIT state with the INIT device at its drawn size and the
+       x1 summing node, beside the 50 fF case.
+     - open: INIT is drawn with the pga cell, so the case joins the pga
+       benches (``urbane:ota_init_margin``).
+   * - O4
+     - The swing ends stop at the sweep's ends (0.85 V at ff_cold) and are
+       read in 0.1 V steps, and a 60 dB swing is not the range row.
+     - minor
+     - Say so in the datasheet.
+     - done in ``doc/ota.rst``. The swing is printed only, never judged.
+   * - O5
+     - More load on OUT leaves fewer INIT time constants in the 60 ns after
+       P falls.
+     - minor
+     - Less load on OUT (O1).
+     - to be seen in the gain-change rows of the pga cell.
+   * - O6
+     - The x8 gain error from settling is -0.49 % at ss_hot, so with the
+       0.9 % of S/H injection about 1.4 %, not the plan's under 1 %.
+     - minor
+     - Quote the budget from the gain bench.
+     - open until the gain bench exists.
+   * - O7
+     - At 2.97 V the 60 dB swing reaches 2.35 V at tt and ss_hot, and the
+       span within 0.5 % of a line 1.08 V to 1.22 V.
+     - minor
+     - Known from the plan (``urbane:output_range_2v97``).
+     - stays listed.
+
+The reviewer also found sound, on the first design: the operating point and
+supply current (7.30 to 7.41 uA), the systematic offset (48 uV to 100 uV,
+cancelled in S - R), margins of at least 66.5 degrees and gains of at least
+75.9 dB at ss at -40 C, ff at 85 C and supplies of 2.97 V and 3.63 V, the
+tail fault still failing x8 settling (1366 ns at tt), recovery from INN
+forced to 0 V or 3.3 V within 36 ns, start-up from forced states and from
+supply ramps, and the area (about 210 um2 of gate, with the three 16 um long
+devices taking most of the column's 20 um width). These were not run again
+on the present design.
+

@@ -31,7 +31,7 @@ Circuit
 M1 and M2 form the input pair, with M2 on INN. M3 and M4 are the NMOS
 cascodes, whose gate is VCN. M7 and M8 are the PMOS mirror, M9 and M10 its
 cascodes with the gate VCP, and the mirror's gate is taken from the drain of
-M9 so that M7 and M8 can run at 0.35 V. OUT is the drain of M4 and M10.
+M9 so that M7 and M8 can run at 0.45 V. OUT is the drain of M4 and M10.
 
 The tail M5 is 12 units of the IBIAS diode MB0, which gives 6 uA. MB1, one
 unit, pulls 0.5 uA through MP1, a long PMOS diode whose gate voltage is VCP.
@@ -40,8 +40,8 @@ current density, which sits on MN4, a long device in triode that drops 0.3 V
 to the pair's common source VS. VCN therefore follows VS, and the pair's
 drains stay 0.3 V above its sources over VREF, process and temperature. The
 0.5 uA of that branch leaves VS through MB2, one more unit, so the pair keeps
-the 6 uA of the tail. Two MIM units (C1, 80 fF in all) load OUT to hold the
-phase margin in unity feedback (see below).
+the 6 uA of the tail. C1, a MIM capacitor of 3 um by 3 um (about 20 fF),
+loads OUT to keep margin on the phase in unity feedback (see below).
 
 The supply current is 7.4 uA: 6 uA in the pair, 0.5 uA in each bias branch
 and 0.5 uA of IBIAS.
@@ -49,16 +49,24 @@ and 0.5 uA of IBIAS.
 Sizing
 ------
 
-``make gmid`` sweeps one finger of 2 um of each device (nfet_g5v0d10v5,
-pfet_g5v0d10v5, nfet_03v3_nvt) at every swept length over VGS (0 to 3.3 V in
-25 mV), VDS (16 points from 0.05 V to 3.3 V) and VSB (9 points from 0 to
-2 V), at tt (27 C), ss_hot (85 C), ff_cold (-40 C) and the slow and cold
-crossing ss_cold (ss, -40 C). Two ngspice runs go at a time, each on one
-thread, and the whole set takes about a minute. ``urbane.sizing`` reads the
-tables and returns, for a gm/ID, a current, a swept length and a bias, the
-width with gm, gds, VGS, VDSAT and the capacitances at that point. A length
-that was not swept, a bias outside the sweep or a gm/ID that the device does
-not reach is refused with the bound it crossed. Nothing is extrapolated.
+``make gmid`` sweeps one finger of each device (nfet_g5v0d10v5,
+pfet_g5v0d10v5, nfet_03v3_nvt) at every swept length and at finger widths of
+0.42, 1, 2 and 4 um, over VGS (0 to 3.3 V in 25 mV), VDS (16 points from
+0.05 V to 3.3 V) and VSB (9 points from 0 to 2 V), at tt (27 C), ss_hot
+(85 C), ff_cold (-40 C) and the slow and cold crossing ss_cold (ss, -40 C).
+Two ngspice runs go at a time, each on one thread, and the whole set takes
+about 3 minutes. ``urbane.sizing`` reads the tables and returns, for a
+gm/ID, a current, a swept length, a finger width and a bias, the total width
+with gm, gds, VGS, VDSAT and the capacitances at that point. A length that
+was not swept, a finger width or a bias outside the sweep, or a gm/ID that
+the device does not reach is refused with the bound it crossed. Nothing is
+extrapolated.
+
+The width axis is needed because a finger's current per um depends on its
+width. At the PMOS mirror's bias a 2.65 um finger carries 7 % less per um
+than a 2 um one, and a 1 um finger 30 % more. Between two swept widths the
+currents, conductances and capacitances per um and the voltages are
+interpolated linearly in log(width).
 
 ``urbane.sizing.ota`` sizes at tt from these targets:
 
@@ -66,17 +74,19 @@ not reach is refused with the bound it crossed. Nothing is extrapolated.
 Device              gm/ID (1/V)  L (um)   bias used for the table
 ==================  ===========  =======  ===========================
 input pair          15           1.5      VDS 0.3 V, VSB at VS
-NMOS cascode        12           1.5      drain at VREF
-PMOS mirror         8            1.5      VSD 0.35 V
-PMOS cascode        10           1.5      VSD from the mirror's VSG
+NMOS cascode        15           1        drain at VREF
+PMOS mirror         8            1        VSD 0.45 V
+PMOS cascode        14           1        VSD from the mirror's VSG
 tail unit           10           4        VDS at VS, 0.5 uA
 ==================  ===========  =======  ===========================
 
-Each device is split into fingers of about the table's 2 um, each its own
-device of nf = 1 with ``mult`` as the count, because a narrow finger carries
-less current per um than a wide one (a 1.35 um finger carries 16 % less per
-um than a 16.2 um device at the same bias). The input pair has an even count
-for its common-centroid layout.
+Each device is split into fingers of about 2 um, each its own device of
+nf = 1 with ``mult`` as the count, so that the schematic has the fingers
+that the layout extracts to. The width of a finger and the count are
+settled together against the table's width axis. The input pair has an even
+count for its common-centroid layout. The cascodes and the mirror are 1 um
+long because their nodes set the phase margin, and the gain comes from the
+cascodes' high gm/ID and from the mirror's 0.45 V.
 
 VREF is set at the slow and cold crossing. There the pair's VGS at 3 uA with
 0.25 V of body bias is 1.081 V, so 0.25 V of tail headroom needs VREF of at
@@ -86,15 +96,15 @@ sizing then gives these points at tt:
 ==============  ======  =====  ======  ======  =====  ======
 Device          W (um)  L      VGS     gm/ID   gm/gds VDSAT
 ==============  ======  =====  ======  ======  =====  ======
-M1, M2          4x1.95  1.5    1.033   15.03   60.7   0.102
-M3, M4          2x1.80  1.5    1.180   12.07   154    0.140
-M7, M8          2x2.25  1.5    1.190   8.00    39.7   0.212
-M9, M10         3x2.25  1.5    1.247   9.97    125    0.181
-M5              12x1.35 4      0.960   10.06   110    0.149
+M1, M2          4x1.95  1.5    1.033   15.02   60.6   0.102
+M3, M4          2x2.00  1      1.131   15.05   124    0.109
+M7, M8          1x2.60  1      1.199   7.98    34.0   0.219
+M9, M10         4x2.20  1      1.205   13.97   104    0.136
+M5              12x1.45 4      0.958   10.18   114    0.145
 ==============  ======  =====  ======  ======  =====  ======
 
-The bias network is sized from the same tables. MP1 and MP2 are 1.4 um by
-16 um, MN3 0.6 um by 1.5 um, MN4 0.75 um by 16 um. The table above is the
+The bias network is sized from the same tables. MP1 and MP2 are 1.1 um by
+16 um, MN3 0.45 um by 1 um, MN4 0.95 um by 16 um. The table above is the
 output of ``python -m urbane.sizing.ota`` of 2026-12-21.
 
 Cross-check of the sizing
@@ -108,14 +118,15 @@ then the whole OTA's operating point.
 ==========  =========  ============  =========  ============
 Device      target ID  simulated ID  target gm  simulated gm
 ==========  =========  ============  =========  ============
-input pair  3.000 uA   3.020 uA      45.00 uS   44.66 uS
-PMOS load   3.000 uA   2.907 uA      24.00 uS   23.62 uS
+input pair  3.000 uA   3.025 uA      45.00 uS   44.71 uS
+PMOS load   3.000 uA   2.997 uA      24.00 uS   23.83 uS
 ==========  =========  ============  =========  ============
 
-``tests/test_ota_sizing.py`` holds both within 5 %. On the whole OTA in unity
-feedback, VS is 0.418 V at tt and 0.341 V at ss, -40 C, so the tail keeps
-0.34 V at the slow and cold crossing, and the pair's drains sit 0.31 V and
-0.26 V above VS there.
+``tests/test_ota_sizing.py`` holds both within 5 %. Before the tables had a
+width axis, the same check read 2.788 uA for a PMOS load of one 2.65 um
+finger, 7 % low. On the whole OTA in unity feedback, VS is 0.418 V at tt and
+0.341 V at ss, -40 C, so the tail keeps 0.34 V at the slow and cold
+crossing, and the pair's drains sit 0.31 V and 0.25 V above VS there.
 
 Testbench
 ---------
@@ -173,16 +184,16 @@ From ``signoff sim signoff/pga.toml ota --corner CORNER --schematic`` of
 ==================  ======  ======  =======  =========
 Figure              tt      ss_hot  ff_cold  row
 ==================  ======  ======  =======  =========
-gain (dB)           78.25   77.00   79.45    >= 74
-PM unity (deg)      68.2    70.7    64.9     >= 60
-PM x8 (deg)         89.2    89.3    89.0     >= 60
-current (uA)        7.363   7.374   7.344    <= 8
-UGF unity (MHz)     41.6    33.0    55.2
-UGF x8 (MHz)        1.70    1.40    2.20
-noise 1 kHz (nV)    377     417     328
-noise 1 MHz (nV)    38.1    45.2    30.2
+gain (dB)           76.26   75.02   77.82    >= 74
+PM unity (deg)      66.1    67.8    63.8     >= 60
+PM x8 (deg)         89.3    89.4    89.2     >= 60
+current (uA)        7.365   7.377   7.346    <= 8
+UGF unity (MHz)     66.3    54.8    84.6
+UGF x8 (MHz)        2.03    1.70    2.57
+noise 1 kHz (nV)    405     448     352
+noise 1 MHz (nV)    38.9    46.0    30.9
 OUT low (V)         0.95    1.05    0.85
-OUT high (V)        2.75    2.65    2.85
+OUT high (V)        2.65    2.55    2.75
 ==================  ======  ======  =======  =========
 
 The four rows are the project's own, beside the locked rows of
@@ -190,19 +201,36 @@ The four rows are the project's own, beside the locked rows of
 them on the schematic and lists them as not met, so each stands in
 ``signoff/pending``. ``tests/test_ota_bench.py`` runs the same three
 simulations and fails if any row is missed on the schematic, and the planted
-fault ``ota_without_compensation`` (C1 removed) shows that it does: the
-unity-feedback margin falls to 49.9 degrees at tt, 51.4 at ss_hot and 47.7
-at ff_cold.
+fault ``ota_drop_at_cascode_length`` shows that it does. It draws MN4 at the
+cascode's 1 um instead of 16 um, so the pair's drains fall almost to VS,
+and the gain reads 40.7 dB at tt, 42.8 at ss_hot and 37.6 at ff_cold.
 
 Phase margin
 ~~~~~~~~~~~~
 
-Without C1 the crossover in unity feedback is 77 MHz at tt and 94 MHz at
-ff_cold, close to the mirror pole and the cascode nodes, and the margin is
-under 50 degrees. Two MIM units on OUT move the crossover to 42 MHz to
-55 MHz. In the amplify phase OUT already carries about 290 fF, so the extra
-80 fF slows the x8 loop by about 28 %, against a settling budget with
-room for it.
+The phase margin in unity feedback is set by the PMOS mirror pole and the
+cascode nodes, against a crossover near 80 MHz. Without C1 the margin is
+60.8 degrees at tt, 61.9 at ss_hot and 59.0 at ff_cold (the same bench on
+the netlist with C1 taken out). C1 moves the crossover down by about a fifth
+and gives 4 to 6 degrees of margin for the wiring that the layout adds.
+
+C1 also loads OUT in the amplify phase. A first design with 80 fF there and
+1.5 um cascodes met the rows with more phase margin, but the review of the
+design (``doc/design_review.rst``, O1 and O2) found that it took x16 settling
+to 921 ns at ss_hot and made the carry-over at x16 worse. With the present
+sizes, a settling deck with ideal switches (a 75 mV step through S2 at x16,
+125 mV at x8, 1 % band) gives these times from the S2 edge:
+
+=======  ======  ======  =======
+Gain     tt      ss_hot  ff_cold
+=======  ======  ======  =======
+x8       365 ns  428 ns  293 ns
+x16      660 ns  769 ns  529 ns
+=======  ======  ======  =======
+
+These are design runs of 2026-12-21 with the schematic OTA and ideal
+switches and capacitors, not the settle bench of the pga cell, which does
+not exist yet.
 
 Known limits
 ------------
@@ -210,10 +238,15 @@ Known limits
 * Only the three corners of the configuration have been run. The slow and
   cold crossing is run for the operating point only, and no run at 2.97 V
   exists yet.
-* The 1/f noise of the input pair dominates below about 100 kHz (377 nV per
+* The 1/f noise of the input pair dominates below about 100 kHz (405 nV per
   root hertz at 1 kHz at tt). Its weight after CDS is a matter for the noise
   benches.
-* The sizing reads tables of a 2 um finger. Devices drawn much narrower,
-  such as MN3 and MN4, simulate away from the table, which the operating
-  point shows (the pair's drains sit 0.31 V over VS at tt against the 0.3 V
-  asked).
+* OUT reaches 2.55 V at ss_hot with 60 dB of open-loop gain, which is
+  VREF + 1.1 V. The swing is not the output range row, which asks 1.2 V
+  within 0.5 % of a straight line at x2 and is measured on the pga cell.
+* The phase-margin bench loads OUT with 50 fF only, as the row asks. In the
+  column, INIT's on-resistance and the summing node's capacitance add a pole
+  in that loop, which lowers the margin (O3 in ``doc/design_review.rst``).
+* The bias devices MN3 and MN4 are single fingers of 0.45 um and 0.95 um,
+  near the table's narrowest width, and the pair's drains sit 0.31 V over VS
+  at tt against the 0.3 V asked.

@@ -5,35 +5,37 @@ from urbane import sizing
 from urbane.sizing import gmid
 from urbane.sizing import Table
 
-WREF = 2.0
+def synthetic(reverse=(), peak_vgs=0.6, narrow=1.0):
+    """A table whose gm/ID is a known bump over VGS: least 2 at 3.0 V, greatest 20 at peak_vgs.
 
-
-def synthetic(reverse=(), peak_vgs=0.6):
-    """A table whose gm/ID is a known bump over VGS: least 2 at 3.0 V, greatest 20 at peak_vgs."""
+    A finger of 1 um carries `narrow` times the current per um of a finger of 2 um.
+    """
     l = np.array([0.5, 1.0])
+    widths = np.array([1.0, 2.0])
     vsb = np.array([0.0, 0.5])
     vds = np.array([0.1, 1.0, 3.0])
     vgs = np.round(np.arange(0.0, 3.0001, 0.025), 4)
     ratio = np.where(vgs <= peak_vgs, 20.0 - 5.0 * (peak_vgs - vgs), 20.0 - 18.0 * (vgs - peak_vgs) / (3.0 - peak_vgs))
     log_id = np.cumsum(ratio) * 0.025 - 25
-    shape = (len(l), len(vsb), len(vds), len(vgs))
+    shape = (len(l), len(widths), len(vsb), len(vds), len(vgs))
     current = np.broadcast_to(np.exp(log_id), shape).copy()
     for k, length in enumerate(l):
-        current[k] /= length
+        for j, width in enumerate(widths):
+            current[k, j] *= width / length * (narrow if width == 1.0 else 1.0)
     data = {"id": current, "gm": current * np.broadcast_to(ratio, shape)}
     for name in ("gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd"):
         data[name] = np.full(shape, 1e-6)
-    axes = {"l": l, "vsb": vsb, "vds": vds, "vgs": vgs}
+    axes = {"l": l, "w": widths, "vsb": vsb, "vds": vds, "vgs": vgs}
     for name in reverse:
-        position = "l vsb vds vgs".split().index(name)
+        position = "l w vsb vds vgs".split().index(name)
         axes[name] = axes[name][::-1]
         data = {key: np.flip(value, axis=position) for key, value in data.items()}
-    return Table("nfet_g5v0d10v5", "tt", WREF, axes["l"], axes["vsb"], axes["vds"], axes["vgs"], data)
+    return Table("nfet_g5v0d10v5", "tt", axes["l"], axes["w"], axes["vsb"], axes["vds"], axes["vgs"], data)
 
 
 # least and greatest gm/ID
 
-@pytest.mark.parametrize("reverse", [(), ("vgs",), ("vds", "vsb"), ("l", "vsb", "vds", "vgs")])
+@pytest.mark.parametrize("reverse", [(), ("vgs",), ("vds", "vsb"), ("l", "w", "vsb", "vds", "vgs")])
 def test_least_and_greatest_gm_id_in_either_order(reverse):
     least, greatest = synthetic(reverse).gm_id_range(1.0, 1.0, 0.0)
     assert least == pytest.approx(2.0, rel=1e-3)
@@ -48,6 +50,30 @@ def test_greatest_gm_id_follows_its_peak_either_way_round(peak):
     size = forward.size(10.0, 1e-6, 0.5, 0.1, 0.5)
     assert size.vgs > peak
     assert backward.size(10.0, 1e-6, 0.5, 0.1, 0.5).vgs == pytest.approx(size.vgs)
+
+
+# finger width
+
+def test_width_between_two_swept_fingers_is_interpolated_in_log_width():
+    table = synthetic(narrow=2.0)
+    wide = table.at(1.0, 1.5, 1.0, 0.0, finger=2.0)
+    narrow = table.at(1.0, 1.5, 1.0, 0.0, finger=1.0)
+    middle = table.at(1.0, 1.5, 1.0, 0.0, finger=2 ** 0.5)
+    assert narrow.id / 1.0 == pytest.approx(2 * wide.id / 2.0, rel=1e-9)
+    assert middle.id / 2 ** 0.5 == pytest.approx(2 ** 0.5 * wide.id / 2.0, rel=1e-6)
+
+
+def test_narrow_fingers_need_less_width_when_they_carry_more_per_um():
+    table = synthetic(narrow=2.0)
+    assert table.size(10.0, 1e-6, 1.0, 1.0, 0.0, finger=1.0).w == pytest.approx(
+        table.size(10.0, 1e-6, 1.0, 1.0, 0.0, finger=2.0).w / 2, rel=1e-6)
+
+
+def test_total_width_in_fingers_scales_the_current():
+    table = synthetic()
+    one = table.at(1.0, 1.5, 1.0, 0.0, w=2.0, finger=2.0)
+    four = table.at(1.0, 1.5, 1.0, 0.0, w=8.0, finger=2.0)
+    assert four.id == pytest.approx(4 * one.id, rel=1e-9)
 
 
 def test_size_scales_width_to_the_current():
@@ -71,6 +97,9 @@ def test_size_scales_width_to_the_current():
     (lambda t: t.size(1.9, 1e-6, 1.0, 1.0, 0.0), "gm/ID = 1.9 is outside"),
     (lambda t: t.size(10.0, 0.0, 1.0, 1.0, 0.0), "positive"),
     (lambda t: t.at(1.0, 3.01, 1.0, 0.0), "VGS = 3.01"),
+    (lambda t: t.at(1.0, 1.0, 1.0, 0.0, finger=0.9), "finger width = 0.9 um"),
+    (lambda t: t.at(1.0, 1.0, 1.0, 0.0, finger=2.1), "finger width = 2.1 um"),
+    (lambda t: t.size(10.0, 1e-6, 1.0, 1.0, 0.0, finger=4.0), "finger width = 4 um"),
     (lambda t: t.vgs_for(1e9, 1.0, 1.0, 1.0, 0.0), "outside what"),
     (lambda t: t.vgs_for(1e-20, 1.0, 1.0, 1.0, 0.0), "outside what"),
 ])
@@ -99,8 +128,8 @@ def test_garbled_table_fails(tmp_path):
 
 
 def test_table_without_a_quantity_fails(tmp_path):
-    np.savez(tmp_path / "nfet_g5v0d10v5_tt.npz", model="nfet_g5v0d10v5", corner="tt", wref=2.0,
-             l=[1.0], vsb=[0.0], vds=[1.0], vgs=[0.0, 1.0], id=np.ones((1, 1, 1, 2)))
+    np.savez(tmp_path / "nfet_g5v0d10v5_tt.npz", model="nfet_g5v0d10v5", corner="tt",
+             l=[1.0], w=[2.0], vsb=[0.0], vds=[1.0], vgs=[0.0, 1.0], id=np.ones((1, 1, 1, 1, 2)))
     with pytest.raises(ValueError, match="lacks"):
         sizing.load("nfet_g5v0d10v5", "tt", tmp_path)
 
@@ -109,15 +138,15 @@ def test_table_with_a_hole_fails():
     table = synthetic()
     data = dict(table.data)
     data["gm"] = data["gm"].copy()
-    data["gm"][0, 0, 0, 5] = np.nan
+    data["gm"][0, 0, 0, 0, 5] = np.nan
     with pytest.raises(ValueError, match="not a number"):
-        Table("nfet_g5v0d10v5", "tt", WREF, table.l, table.vsb, table.vds, table.vgs, data)
+        Table("nfet_g5v0d10v5", "tt", table.l, table.widths, table.vsb, table.vds, table.vgs, data)
 
 
 def test_table_with_a_repeated_axis_value_fails():
     table = synthetic()
     with pytest.raises(ValueError, match="repeats"):
-        Table("nfet_g5v0d10v5", "tt", WREF, [1.0, 1.0], table.vsb, table.vds, table.vgs, table.data)
+        Table("nfet_g5v0d10v5", "tt", [1.0, 1.0], table.widths, table.vsb, table.vds, table.vgs, table.data)
 
 
 def test_unknown_device_and_corner_are_refused(tmp_path):
@@ -129,7 +158,7 @@ def test_unknown_device_and_corner_are_refused(tmp_path):
 
 
 def test_sweep_of_a_device_the_kit_lacks_fails_in_ngspice(tmp_path):
-    deck = gmid.deck("nokit", (1.0,), "tt", 27, "sweep.raw", gmid.model_library())
+    deck = gmid.deck("nokit", (1.0,), "tt", 27, "sweep.raw", gmid.model_library(), widths=(2.0,))
     with pytest.raises(RuntimeError, match="ngspice failed"):
         gmid.run_ngspice(deck, tmp_path)
 
@@ -158,8 +187,8 @@ def test_body_effect_lowers_the_current_and_raises_the_threshold(tables):
 
 
 def test_slow_and_cold_needs_more_gate_voltage(tables):
-    typical = sizing.load("nfet_g5v0d10v5", "tt", tables).vgs_for(3e-6, 7.8, 1.5, 0.3, 0.25)
-    cold = sizing.load("nfet_g5v0d10v5", "ss_cold", tables).vgs_for(3e-6, 7.8, 1.5, 0.3, 0.25)
+    typical = sizing.load("nfet_g5v0d10v5", "tt", tables).vgs_for(3e-6, 7.8, 1.5, 0.3, 0.25, finger=1.95)
+    cold = sizing.load("nfet_g5v0d10v5", "ss_cold", tables).vgs_for(3e-6, 7.8, 1.5, 0.3, 0.25, finger=1.95)
     assert cold.vgs > typical.vgs + 0.03
 
 

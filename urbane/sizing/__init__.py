@@ -13,8 +13,9 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 TABLES = Path("build/gmid")
+WREF = 2.0
 LINEAR = ("gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd")
-REQUIRED = ("l", "vsb", "vds", "vgs", "wref", "id") + LINEAR
+REQUIRED = ("l", "w", "vsb", "vds", "vgs", "id") + LINEAR
 
 
 @dataclass(frozen=True)
@@ -66,31 +67,32 @@ def ascending(axis, data, dimension):
 
 
 class Table:
-    """Quantities of one finger of width wref, on a grid of L, VSB, VDS and VGS."""
+    """Quantities of one finger on a grid of L, finger width, VSB, VDS and VGS."""
 
-    def __init__(self, model, corner, wref, l, vsb, vds, vgs, data):
+    def __init__(self, model, corner, l, widths, vsb, vds, vgs, data):
         missing = [name for name in ("id",) + LINEAR if name not in data]
         if missing:
             raise ValueError(f"table of {model} at {corner} lacks {', '.join(missing)}")
-        shape = (len(l), len(vsb), len(vds), len(vgs))
+        shape = (len(l), len(widths), len(vsb), len(vds), len(vgs))
         for name in ("id",) + LINEAR:
             if np.shape(data[name]) != shape:
                 raise ValueError(f"table of {model} at {corner}: {name} has shape {np.shape(data[name])}, "
                                  f"the axes give {shape}")
             if not np.all(np.isfinite(data[name])):
                 raise ValueError(f"table of {model} at {corner}: {name} holds a value that is not a number")
-        if not wref > 0:
-            raise ValueError(f"table of {model} at {corner}: reference width {wref} is not positive")
+        if not np.all(np.asarray(widths, dtype=float) > 0):
+            raise ValueError(f"table of {model} at {corner}: a finger width is not positive")
 
         arrays = {name: np.asarray(data[name], dtype=float) for name in ("id",) + LINEAR}
         axes = {}
-        for dimension, values, position in (("l", l, 0), ("vsb", vsb, 1), ("vds", vds, 2), ("vgs", vgs, 3)):
+        for dimension, values, position in (("l", l, 0), ("w", widths, 1), ("vsb", vsb, 2), ("vds", vds, 3),
+                                            ("vgs", vgs, 4)):
             axis, reordered = ascending(values, {name: (array, position) for name, array in arrays.items()},
                                         dimension)
             axes[dimension] = axis
             arrays = reordered
-        self.model, self.corner, self.wref = str(model), str(corner), float(wref)
-        self.l, self.vsb, self.vds, self.vgs = axes["l"], axes["vsb"], axes["vds"], axes["vgs"]
+        self.model, self.corner = str(model), str(corner)
+        self.l, self.widths, self.vsb, self.vds, self.vgs = (axes[name] for name in ("l", "w", "vsb", "vds", "vgs"))
         self.data = arrays
 
     @classmethod
@@ -107,8 +109,8 @@ class Table:
         if missing:
             raise ValueError(f"{path} lacks {', '.join(missing)}")
         data = {name: contents[name] for name in ("id",) + LINEAR}
-        return cls(str(contents["model"]), str(contents["corner"]), float(contents["wref"]),
-                   contents["l"], contents["vsb"], contents["vds"], contents["vgs"], data)
+        return cls(str(contents["model"]), str(contents["corner"]), contents["l"], contents["w"],
+                   contents["vsb"], contents["vds"], contents["vgs"], data)
 
     def where(self):
         return f"{self.model} at {self.corner}"
@@ -120,54 +122,76 @@ class Table:
             raise ValueError(f"L = {l:g} um is not a swept length of {self.where()} ({swept} um)")
         return matches[0]
 
-    def inside(self, name, value, axis):
+    def inside(self, name, value, axis, unit="V"):
         if not (math.isfinite(value) and axis[0] - 1e-9 <= value <= axis[-1] + 1e-9):
-            raise ValueError(f"{name} = {value:g} V is outside the table of {self.where()} "
-                             f"({axis[0]:g} V to {axis[-1]:g} V)")
+            raise ValueError(f"{name} = {value:g} {unit} is outside the table of {self.where()} "
+                             f"({axis[0]:g} {unit} to {axis[-1]:g} {unit})")
         return min(max(value, axis[0]), axis[-1])
 
-    def curves(self, l, vds, vsb):
-        """Every quantity against VGS at one L, VDS and VSB, log(ID) among them."""
+    def curves(self, l, vds, vsb, finger):
+        """Every quantity of one finger against VGS at one L, VDS and VSB, log(ID) among them.
+
+        Between two swept finger widths, currents, conductances and capacitances
+        per um and the voltages are interpolated linearly in log(width).
+        """
         index = self.length(l)
+        finger = self.inside("finger width", finger, self.widths, "um")
         vds = self.inside("VDS", vds, self.vds)
         vsb = self.inside("VSB", vsb, self.vsb)
+        k = min(max(int(np.searchsorted(self.widths, finger)) - 1, 0), max(len(self.widths) - 2, 0))
+        pair = self.widths[k:k + 2]
+        t = 0.0 if len(pair) == 1 else math.log(finger / pair[0]) / math.log(pair[1] / pair[0])
         result = {}
         for name in ("id",) + LINEAR:
-            grid = self.data[name][index]
+            ends = []
+            for j, width in enumerate(pair):
+                grid = self.data[name][index, k + j]
+                if name == "id":
+                    grid = np.log(np.maximum(grid, 1e-30) / width)
+                elif name not in ("vth", "vdsat"):
+                    grid = grid / width
+                ends.append(bilinear(self.vsb, self.vds, grid, vsb, vds))
+            value = ends[0] if len(ends) == 1 else (1 - t) * ends[0] + t * ends[1]
             if name == "id":
-                grid = np.log(np.maximum(grid, 1e-30))
-            result[name] = bilinear(self.vsb, self.vds, grid, vsb, vds)
+                value = value + math.log(finger)
+            elif name not in ("vth", "vdsat"):
+                value = value * finger
+            result[name] = value
         return result
 
-    def point(self, curves, l, vgs, vds, vsb, w):
+    def point(self, curves, l, vgs, vds, vsb, finger, w):
         vgs = self.inside("VGS", vgs, self.vgs)
         values = {name: float(PchipInterpolator(self.vgs, curve)(vgs)) for name, curve in curves.items()}
         values["id"] = math.exp(values["id"])
-        point = Point(self.model, self.corner, self.wref, l, vgs, vds, vsb, **values)
+        point = Point(self.model, self.corner, finger, l, vgs, vds, vsb, **values)
         return point.scaled(w)
 
-    def at(self, l, vgs, vds, vsb, w=None):
-        """The device of width w (default the table's own) at one bias."""
-        return self.point(self.curves(l, vds, vsb), l, vgs, vds, vsb, self.wref if w is None else w)
+    def at(self, l, vgs, vds, vsb, w=None, finger=None):
+        """A device of total width w in fingers of width `finger` (both default to one finger of WREF)."""
+        finger, w = fingering(finger, w)
+        return self.point(self.curves(l, vds, vsb, finger), l, vgs, vds, vsb, finger, w)
 
-    def gm_id_curve(self, l, vds, vsb):
-        curves = self.curves(l, vds, vsb)
+    def gm_id_curve(self, l, vds, vsb, finger=WREF):
+        curves = self.curves(l, vds, vsb, finger)
         return curves, curves["gm"] / np.exp(curves["id"])
 
-    def gm_id_range(self, l, vds, vsb, floor=1e-12):
+    def gm_id_range(self, l, vds, vsb, finger=WREF, floor=1e-12):
         """Least and greatest gm/ID over the swept VGS, counting points where ID per um exceeds floor."""
-        curves, ratio = self.gm_id_curve(l, vds, vsb)
-        live = np.exp(curves["id"]) / self.wref > floor
+        curves, ratio = self.gm_id_curve(l, vds, vsb, finger)
+        live = np.exp(curves["id"]) / finger > floor
         if not np.any(live):
             raise ValueError(f"{self.where()} conducts nowhere in the table at L = {l:g}")
         return float(np.min(ratio[live])), float(np.max(ratio[live]))
 
-    def size(self, gm_id, current, l, vds, vsb):
-        """The width that carries `current` at `gm_id`, on the strong-inversion side of the gm/ID peak."""
+    def size(self, gm_id, current, l, vds, vsb, finger=WREF):
+        """The total width, in fingers of width `finger`, that carries `current` at `gm_id`.
+
+        The point is taken on the strong-inversion side of the gm/ID peak.
+        """
         if not (current > 0 and math.isfinite(current)):
             raise ValueError(f"current {current!r} must be a positive number of amperes")
-        curves, ratio = self.gm_id_curve(l, vds, vsb)
-        least, greatest = self.gm_id_range(l, vds, vsb)
+        curves, ratio = self.gm_id_curve(l, vds, vsb, finger)
+        least, greatest = self.gm_id_range(l, vds, vsb, finger)
         if not least <= gm_id <= greatest:
             raise ValueError(f"gm/ID = {gm_id:g} is outside what {self.where()} reaches at L = {l:g} um, "
                              f"VDS = {vds:g} V, VSB = {vsb:g} V ({least:.3g} to {greatest:.3g})")
@@ -180,17 +204,18 @@ class Table:
             vgs = self.vgs[peak]
         else:
             vgs = float(np.interp(gm_id, [falling[k], falling[k - 1]], [self.vgs[peak + k], self.vgs[peak + k - 1]]))
-            vgs = solve(lambda v: self.point(curves, l, v, vds, vsb, self.wref).gm_id - gm_id,
+            vgs = solve(lambda v: self.point(curves, l, v, vds, vsb, finger, finger).gm_id - gm_id,
                         self.vgs[peak + k - 1], self.vgs[peak + k], vgs)
-        unit = self.point(curves, l, vgs, vds, vsb, self.wref)
-        return unit.scaled(self.wref * current / unit.id)
+        unit = self.point(curves, l, vgs, vds, vsb, finger, finger)
+        return unit.scaled(finger * current / unit.id)
 
-    def vgs_for(self, current, w, l, vds, vsb):
-        """VGS at which a device of width w carries `current`."""
-        if not (current > 0 and w > 0):
-            raise ValueError(f"current {current!r} and width {w!r} must be positive")
-        curves = self.curves(l, vds, vsb)
-        target = math.log(current * self.wref / w)
+    def vgs_for(self, current, w, l, vds, vsb, finger=None):
+        """VGS at which a device of total width w, in fingers of width `finger`, carries `current`."""
+        finger, w = fingering(finger, w)
+        if not current > 0:
+            raise ValueError(f"current {current!r} must be positive")
+        curves = self.curves(l, vds, vsb, finger)
+        target = math.log(current * finger / w)
         log_id = curves["id"]
         if not log_id[0] <= target <= log_id[-1]:
             raise ValueError(f"{current:g} A in W = {w:g} um is outside what {self.where()} carries at "
@@ -198,8 +223,22 @@ class Table:
         k = int(np.argmax(log_id >= target))
         guess = float(np.interp(target, log_id[k - 1:k + 1], self.vgs[k - 1:k + 1])) if k else self.vgs[0]
         low, high = self.vgs[max(k - 1, 0)], self.vgs[k]
-        vgs = solve(lambda v: math.log(self.point(curves, l, v, vds, vsb, self.wref).id) - target, low, high, guess)
-        return self.point(curves, l, vgs, vds, vsb, w)
+        vgs = solve(lambda v: math.log(self.point(curves, l, v, vds, vsb, finger, finger).id) - target,
+                    low, high, guess)
+        return self.point(curves, l, vgs, vds, vsb, finger, w)
+
+
+def fingering(finger, w):
+    """Finger width and total width, one finger of WREF when neither is given."""
+    if finger is None and w is None:
+        return WREF, WREF
+    if finger is None:
+        finger = w
+    if w is None:
+        w = finger
+    if not (finger > 0 and w > 0):
+        raise ValueError(f"finger width {finger!r} and total width {w!r} must be positive")
+    return finger, w
 
 
 def bilinear(rows, columns, grid, row, column):
@@ -242,8 +281,10 @@ def solve(function, low, high, guess, steps=60):
 
 def load(model, corner, folder=TABLES):
     """The table of one device at one corner, from the folder that make gmid writes."""
-    from urbane.sizing.gmid import corner as known_corner, device as known_device
+    from urbane.sizing.gmid import CORNERS, DEVICES
 
-    known_device(model)
-    known_corner(corner)
+    if model not in DEVICES:
+        raise ValueError(f"unknown device {model!r}; tables exist for {', '.join(DEVICES)}")
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}; known corners are {', '.join(CORNERS)}")
     return Table.load(Path(folder) / f"{model}_{corner}.npz")

@@ -1,8 +1,8 @@
 """gm/ID tables of the kit's devices, swept by ngspice and read back for sizing.
 
-A table holds one finger of width WREF at each swept length, over VGS, VDS
-and VSB, at one corner. Voltages and currents are magnitudes, so a PMOS
-table reads like an NMOS one. Quantities scale with W / WREF.
+A table holds one finger of each swept width at each swept length, over
+VGS, VDS and VSB, at one corner. Voltages and currents are magnitudes, so a
+PMOS table reads like an NMOS one.
 """
 
 import argparse
@@ -16,7 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
-WREF = 2.0
+
+WIDTHS = (0.42, 1.0, 2.0, 4.0)
 VGS = np.round(np.arange(0.0, 3.3 + 1e-9, 0.025), 4)
 VDS = np.array([0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 2.5, 3.3])
 VSB = np.array([0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0])
@@ -68,18 +69,19 @@ def corner(name):
 
 
 def probe(model, index, quantity):
-    return f"@m.xl{index}.msky130_fd_pr__{model}[{quantity}]"
+    return f"@m.xd{index}.msky130_fd_pr__{model}[{quantity}]"
 
 
-def deck(model, lengths, process, temp, raw, library):
-    """ngspice deck that sweeps one finger per length over VGS, VDS and VSB into a binary raw file."""
+def deck(model, lengths, process, temp, raw, library, widths=WIDTHS):
+    """ngspice deck that sweeps one finger per length and width over VGS, VDS and VSB into a binary raw file."""
     sign = "-" if DEVICES.get(model, Device(model, 1, ())).polarity < 0 else ""
     body = "" if sign else "-"
     lines = [f"* gm/ID sweep of {model}", f".lib {library} {process}", f".option temp={temp:g} tnom=27"]
-    for index, length in enumerate(lengths):
-        lines.append(f"xl{index} d g 0 b sky130_fd_pr__{model} w={WREF:g} l={length:g} nf=1")
+    for index, (length, width) in enumerate((length, width) for length in lengths for width in widths):
+        lines.append(f"xd{index} d g 0 b sky130_fd_pr__{model} w={width:g} l={length:g} nf=1")
     lines += ["vd d 0 0", "vg g 0 0", "vb b 0 0", ".control", "set filetype=binary", "set appendwrite"]
-    saves = [probe(model, index, quantity) for index in range(len(lengths)) for quantity in QUANTITIES]
+    count = len(lengths) * len(widths)
+    saves = [probe(model, index, quantity) for index in range(count) for quantity in QUANTITIES]
     lines.append("save " + " ".join(saves))
     lines.append(f"foreach vsb {' '.join(f'{v:g}' for v in VSB)}")
     lines.append(f"  alter vb dc = {body}$vsb")
@@ -162,11 +164,12 @@ def sweep(model, corner_name, out):
     if len(plots) != expected:
         raise RuntimeError(f"{model} at {corner_name}: {len(plots)} sweeps read, {expected} expected")
 
-    shape = (len(dev.lengths), len(VSB), len(VDS), len(VGS))
+    shape = (len(dev.lengths), len(WIDTHS), len(VSB), len(VDS), len(VGS))
     table = {quantity: np.empty(shape) for quantity in QUANTITIES}
     for run, plot in enumerate(plots):
         b, d = divmod(run, len(VDS))
-        for index in range(len(dev.lengths)):
+        for index in range(len(dev.lengths) * len(WIDTHS)):
+            length, width = divmod(index, len(WIDTHS))
             for quantity in QUANTITIES:
                 key = probe(model, index, quantity).lower()
                 key = next((name for name in (key, f"i({key})", f"v({key})") if name in plot), key)
@@ -175,7 +178,7 @@ def sweep(model, corner_name, out):
                 vector = plot[key]
                 if vector.size != len(VGS):
                     raise RuntimeError(f"{model} at {corner_name}: {vector.size} VGS points, {len(VGS)} expected")
-                table[quantity][index, b, d] = vector
+                table[quantity][length, width, b, d] = vector
 
     # magnitudes, and BSIM's negative transcapacitances as positive capacitances
     for quantity in ("id", "vth", "vdsat"):
@@ -186,8 +189,8 @@ def sweep(model, corner_name, out):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{model}_{corner_name}.npz"
-    np.savez_compressed(path, model=model, corner=corner_name, temp=temp, process=process, wref=WREF,
-                        l=np.array(dev.lengths), vsb=VSB, vds=VDS, vgs=VGS,
+    np.savez_compressed(path, model=model, corner=corner_name, temp=temp, process=process,
+                        l=np.array(dev.lengths), w=np.array(WIDTHS), vsb=VSB, vds=VDS, vgs=VGS,
                         **{quantity: table[quantity].astype(np.float32) for quantity in QUANTITIES})
     return path
 

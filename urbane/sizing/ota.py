@@ -11,7 +11,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from urbane import sizing
-from urbane.sizing.gmid import WREF
+from urbane.sizing import WREF
 
 NMOS = "nfet_g5v0d10v5"
 PMOS = "pfet_g5v0d10v5"
@@ -31,13 +31,13 @@ class Targets:
     pair_gm_id: float = 15.0
     pair_l: float = 1.5
     pair_vds: float = 0.3
-    cascode_gm_id: float = 12.0
-    cascode_l: float = 1.5
+    cascode_gm_id: float = 15.0
+    cascode_l: float = 1.0
     load_gm_id: float = 8.0
-    load_l: float = 1.5
-    load_vsd: float = 0.35
-    load_cascode_gm_id: float = 10.0
-    load_cascode_l: float = 1.5
+    load_l: float = 1.0
+    load_vsd: float = 0.45
+    load_cascode_gm_id: float = 14.0
+    load_cascode_l: float = 1.0
     tail_gm_id: float = 10.0
     tail_l: float = 4.0
     tail_headroom: float = 0.25
@@ -46,8 +46,8 @@ class Targets:
     divider_l: float = 16.0
     drop_l: float = 16.0
     finger_target: float = WREF
-    compensation_units: int = 2
-    unit_capacitor: float = 4.32
+    compensation_units: int = 1
+    compensation_side: float = 3.0
     headroom_corner: str = "ss_cold"
 
 
@@ -87,11 +87,35 @@ def fingers(w, finger_target, multiple=1):
     return round(finger, 4), count
 
 
-def source_voltage(table, vref, current, w, l, vds):
+def sized(table, name, model, gm_id, current, l, vds, vsb, step, multiple=1, note=""):
+    """A device sized for gm/ID, its finger width settled against the table's width axis."""
+    finger = step
+    for _ in range(6):
+        point = table.size(gm_id, current, l, vds, vsb, finger)
+        new, count = fingers(point.w, step, multiple)
+        if abs(new - finger) < 1e-9:
+            break
+        finger = new
+    return Device(name, model, new, count, l, note)
+
+
+def single(table, name, model, current, l, vgs, vds, vsb, note=""):
+    """One finger that carries `current` at a given bias, its width settled against the table."""
+    finger = WREF
+    for _ in range(6):
+        point = table.at(l, vgs, vds, vsb, finger)
+        new, _ = fingers(finger * current / point.id, finger)
+        if abs(new - finger) < 1e-9:
+            break
+        finger = new
+    return Device(name, model, new, 1, l, note)
+
+
+def source_voltage(table, vref, current, device, vds):
     """The pair's common source, solved with the body effect that it sets itself."""
     vs = 0.3
     for _ in range(40):
-        point = table.vgs_for(current, w, l, vds, vs)
+        point = table.vgs_for(current, device.total, device.l, vds, vs, device.w)
         new = vref - point.vgs
         if abs(new - vs) < 1e-5:
             return new, point
@@ -110,57 +134,53 @@ def design(targets=Targets(), tables=sizing.TABLES, corner="tt"):
     # input pair, sized at a first guess of its source, then at the source that VREF gives
     vs = 0.5
     for _ in range(3):
-        pair = n.size(targets.pair_gm_id, half, targets.pair_l, targets.pair_vds, vs)
-        pair_device = Device("pair", NMOS, *fingers(pair.w, step, 2), l=targets.pair_l,
-                             note="each side of the input pair")
-        cold_pair = cold.vgs_for(half, pair_device.total, targets.pair_l, targets.pair_vds, targets.tail_headroom)
+        pair_device = sized(n, "pair", NMOS, targets.pair_gm_id, half, targets.pair_l, targets.pair_vds, vs, step,
+                            2, "each side of the input pair")
+        cold_pair = cold.vgs_for(half, pair_device.total, targets.pair_l, targets.pair_vds, targets.tail_headroom,
+                                 pair_device.w)
         vref_least = targets.tail_headroom + cold_pair.vgs
         if vref_least > targets.vref_high:
             raise ValueError(f"the tail needs VREF = {vref_least:.3f} V at {targets.headroom_corner}, "
                              f"above the port's {targets.vref_high:g} V")
         vref = max(targets.vref_low, math.ceil(vref_least / 0.005) * 0.005)
-        vs, _ = source_voltage(n, vref, half, pair_device.total, targets.pair_l, targets.pair_vds)
-    pair = n.vgs_for(half, pair_device.total, targets.pair_l, targets.pair_vds, vs)
+        vs, _ = source_voltage(n, vref, half, pair_device, targets.pair_vds)
+    pair = n.vgs_for(half, pair_device.total, targets.pair_l, targets.pair_vds, vs, pair_device.w)
 
     # tail unit and the whole tail at the pair's source
-    unit = n.size(targets.tail_gm_id, targets.ibias, targets.tail_l, min(vs, 1.0), 0.0)
-    unit_device = Device("unit", NMOS, *fingers(unit.w, step), l=targets.tail_l,
-                         note=f"tail and bias unit, {targets.ibias * 1e6:g} uA")
-    diode = n.vgs_for(targets.ibias, unit_device.total, targets.tail_l, 1.0, 0.0)
-    diode = n.vgs_for(targets.ibias, unit_device.total, targets.tail_l, diode.vgs, 0.0)
-    tail = n.at(targets.tail_l, diode.vgs, vs, 0.0, unit_device.total * targets.tail_units)
+    unit_device = sized(n, "unit", NMOS, targets.tail_gm_id, targets.ibias, targets.tail_l, min(vs, 1.0), 0.0, step,
+                        note=f"tail and bias unit, {targets.ibias * 1e6:g} uA")
+    diode = n.vgs_for(targets.ibias, unit_device.total, targets.tail_l, 1.0, 0.0, unit_device.w)
+    diode = n.vgs_for(targets.ibias, unit_device.total, targets.tail_l, diode.vgs, 0.0, unit_device.w)
+    tail = n.at(targets.tail_l, diode.vgs, vs, 0.0, unit_device.total * targets.tail_units, unit_device.w)
 
     # nmos cascode above the pair, out at VREF in unity feedback
     source = vs + targets.pair_vds
-    cascode = n.size(targets.cascode_gm_id, half, targets.cascode_l, vref - source, source)
-    cascode_device = Device("cascode", NMOS, *fingers(cascode.w, step), l=targets.cascode_l, note="nmos cascodes")
-    cascode = n.vgs_for(half, cascode_device.total, targets.cascode_l, vref - source, source)
+    cascode_device = sized(n, "cascode", NMOS, targets.cascode_gm_id, half, targets.cascode_l, vref - source, source,
+                           step, note="nmos cascodes")
+    cascode = n.vgs_for(half, cascode_device.total, targets.cascode_l, vref - source, source, cascode_device.w)
     vcn = source + cascode.vgs
 
     # pmos mirror and its cascode
-    load = p.size(targets.load_gm_id, half, targets.load_l, targets.load_vsd, 0.0)
-    load_device = Device("load", PMOS, *fingers(load.w, step), l=targets.load_l, note="pmos mirror")
-    load = p.vgs_for(half, load_device.total, targets.load_l, targets.load_vsd, 0.0)
+    load_device = sized(p, "load", PMOS, targets.load_gm_id, half, targets.load_l, targets.load_vsd, 0.0, step,
+                        note="pmos mirror")
+    load = p.vgs_for(half, load_device.total, targets.load_l, targets.load_vsd, 0.0, load_device.w)
     cascode_vsd = load.vgs - targets.load_vsd
-    load_cascode = p.size(targets.load_cascode_gm_id, half, targets.load_cascode_l, cascode_vsd, targets.load_vsd)
-    load_cascode_device = Device("load_cascode", PMOS, *fingers(load_cascode.w, step), l=targets.load_cascode_l,
-                                 note="pmos cascodes")
-    load_cascode = p.vgs_for(half, load_cascode_device.total, targets.load_cascode_l, cascode_vsd,
-                             targets.load_vsd)
+    load_cascode_device = sized(p, "load_cascode", PMOS, targets.load_cascode_gm_id, half, targets.load_cascode_l,
+                                cascode_vsd, targets.load_vsd, step, note="pmos cascodes")
+    load_cascode = p.vgs_for(half, load_cascode_device.total, targets.load_cascode_l, cascode_vsd, targets.load_vsd,
+                             load_cascode_device.w)
     vcp = targets.vdd - targets.load_vsd - load_cascode.vgs
 
     # vcp diode, a long pmos at the branch current, and its copy that feeds the vcn branch
     vsg = targets.vdd - vcp
-    shifter = p.at(targets.divider_l, vsg, vsg, 0.0)
-    divider_device = Device("divider", PMOS, *fingers(shifter.w * targets.ibias / shifter.id, step),
-                            l=targets.divider_l, note="vcp diode and its copy")
+    divider_device = single(p, "divider", PMOS, targets.ibias, targets.divider_l, vsg, vsg, 0.0,
+                            "vcp diode and its copy")
 
     # vcn branch: a cascode replica at the branch current over a triode drop to the pair's source
-    replica_device = Device("replica", NMOS, *fingers(cascode_device.total * targets.ibias / half, step),
-                            l=targets.cascode_l, note="vcn diode")
-    drop = n.at(targets.drop_l, vcn - vs, targets.pair_vds, vs)
-    drop_device = Device("drop", NMOS, *fingers(drop.w * targets.ibias / drop.id, step), l=targets.drop_l,
-                         note="triode drop under the vcn diode")
+    replica_device = single(n, "replica", NMOS, targets.ibias, targets.cascode_l, cascode.vgs, vref - source, source,
+                            "vcn diode")
+    drop_device = single(n, "drop", NMOS, targets.ibias, targets.drop_l, vcn - vs, targets.pair_vds, vs,
+                         "triode drop under the vcn diode")
 
     devices = [pair_device, cascode_device, load_device, load_cascode_device, unit_device, divider_device,
                replica_device, drop_device]
@@ -181,9 +201,9 @@ def parameter_lines(result, origin):
         lines.append(f".param l_{device.name} = {device.l:.4g}")
         lines.append(f".param m_{device.name} = {device.count}")
     lines.append(f".param tail_units = {result.targets.tail_units}")
-    lines.append("* compensation at the output, in units of the column's MIM capacitor")
-    lines.append(f".param w_comp = {result.targets.unit_capacitor:g}")
-    lines.append(f".param l_comp = {result.targets.unit_capacitor:g}")
+    lines.append("* compensation at the output, square MIM capacitors")
+    lines.append(f".param w_comp = {result.targets.compensation_side:g}")
+    lines.append(f".param l_comp = {result.targets.compensation_side:g}")
     lines.append(f".param m_comp = {result.targets.compensation_units}")
     return lines
 
