@@ -195,3 +195,9 @@ def test_slow_and_cold_needs_more_gate_voltage(tables):
 def test_pmos_table_reads_in_magnitudes(tables):
     point = sizing.load("pfet_g5v0d10v5", "tt", tables).at(1.5, 1.2, 0.35, 0.0)
     assert point.id > 0 and point.gm > 0 and point.vth > 0 and point.cgs > 0
+
+
+def test_solver_refuses_a_bracket_without_a_root():
+    assert sizing.solve(lambda v: v - 0.3, 0.0, 1.0) == pytest.approx(0.3, abs=1e-9)
+    with pytest.raises(ValueError, match="no root"):
+        sizing.solve(lambda v: v + 1.0, 0.0, 1.0)

@@ -107,3 +107,14 @@ def test_parameter_file_without_vref_fails(tmp_path):
 def test_operating_point_needs_the_netlist(tmp_path):
     with pytest.raises(FileNotFoundError, match="make netlist"):
         check.operating_point(tmp_path / "ota.spice", 1.45)
+
+
+@pytest.mark.parametrize("scale", [0.5, 1.6])
+def test_single_finger_carries_its_current(tables, scale):
+    from urbane import sizing
+
+    table = sizing.load(ota.NMOS, "tt", tables)
+    reference = table.at(4.0, 1.0, 1.0, 0.0, finger=2.0).id
+    device = ota.single(table, "bias", ota.NMOS, scale * reference, 4.0, 1.0, 1.0, 0.0)
+    assert device.count == 1
+    assert table.at(4.0, 1.0, 1.0, 0.0, finger=device.w).id == pytest.approx(scale * reference, rel=0.03)

@@ -203,9 +203,8 @@ class Table:
         if k == 0:
             vgs = self.vgs[peak]
         else:
-            vgs = float(np.interp(gm_id, [falling[k], falling[k - 1]], [self.vgs[peak + k], self.vgs[peak + k - 1]]))
             vgs = solve(lambda v: self.point(curves, l, v, vds, vsb, finger, finger).gm_id - gm_id,
-                        self.vgs[peak + k - 1], self.vgs[peak + k], vgs)
+                        self.vgs[peak + k - 1], self.vgs[peak + k])
         unit = self.point(curves, l, vgs, vds, vsb, finger, finger)
         return unit.scaled(finger * current / unit.id)
 
@@ -221,10 +220,8 @@ class Table:
             raise ValueError(f"{current:g} A in W = {w:g} um is outside what {self.where()} carries at "
                              f"L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
         k = int(np.argmax(log_id >= target))
-        guess = float(np.interp(target, log_id[k - 1:k + 1], self.vgs[k - 1:k + 1])) if k else self.vgs[0]
         low, high = self.vgs[max(k - 1, 0)], self.vgs[k]
-        vgs = solve(lambda v: math.log(self.point(curves, l, v, vds, vsb, finger, finger).id) - target,
-                    low, high, guess)
+        vgs = solve(lambda v: math.log(self.point(curves, l, v, vds, vsb, finger, finger).id) - target, low, high)
         return self.point(curves, l, vgs, vds, vsb, finger, w)
 
 
@@ -260,7 +257,7 @@ def interpolate_line(columns, grid, column, j):
     return (1 - t) * grid[j] + t * grid[j + 1]
 
 
-def solve(function, low, high, guess, steps=60):
+def solve(function, low, high, steps=60):
     """Bisection on [low, high], which must bracket a root."""
     f_low, f_high = function(low), function(high)
     if f_low == 0:
@@ -268,7 +265,7 @@ def solve(function, low, high, guess, steps=60):
     if f_high == 0:
         return high
     if (f_low > 0) == (f_high > 0):
-        return guess
+        raise ValueError(f"no root between VGS = {low:g} V and {high:g} V")
     for _ in range(steps):
         middle = (low + high) / 2
         f_middle = function(middle)

@@ -7,7 +7,7 @@ schematic includes and the layout code reads.
 import argparse
 import math
 import sys
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from urbane import sizing
@@ -80,7 +80,7 @@ def fingers(w, finger_target, multiple=1):
     """A width split into fingers near `finger_target` wide, as (finger width, count).
 
     The count is a multiple of `multiple`. Fingers are drawn as separate devices of nf = 1,
-    because a narrow finger carries less current per um than the table's reference finger.
+    so that the schematic holds the fingers that the layout extracts to.
     """
     count = max(multiple, multiple * round(w / (finger_target * multiple)))
     finger = max(MIN_W, round(w / count / FINGER_STEP) * FINGER_STEP)
@@ -103,8 +103,9 @@ def single(table, name, model, current, l, vgs, vds, vsb, note=""):
     """One finger that carries `current` at a given bias, its width settled against the table."""
     finger = WREF
     for _ in range(6):
-        point = table.at(l, vgs, vds, vsb, finger)
-        new, _ = fingers(finger * current / point.id, finger)
+        point = table.at(l, vgs, vds, vsb, finger=finger)
+        new = max(MIN_W, round(finger * current / point.id / FINGER_STEP) * FINGER_STEP)
+        new = round(new, 4)
         if abs(new - finger) < 1e-9:
             break
         finger = new
