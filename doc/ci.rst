@@ -16,15 +16,15 @@ Timing
 ------
 
 Measured on 2 cores with ``taskset -c 0,1``, on 2026-12-21, in a fresh clone
-with an empty HOME and a copy of the shared lock beside it, after the OTA,
-its tables and the ``pga`` configuration were added.
+of commit 1e4bb8e with an empty HOME and a copy of the shared lock beside
+it, after the OTA, its tables and the ``pga`` configuration were added.
 
 =======================================  =========================
 Step                                     Wall time
 =======================================  =========================
-whole ``.ci/run``                        404 s
-``make gmid`` (12 tables)                57 s
-unit tests (410)                         168 s
+whole ``.ci/run``                        500 s
+``make gmid`` (12 tables)                143 s
+unit tests (419)                         173 s
 ``signoff run signoff/prims.toml``       about 60 s
 ``signoff run signoff/pga.toml``         about 80 s
 =======================================  =========================
@@ -33,7 +33,7 @@ The unit tests include 40 extracted mismatch samples of the capacitor
 array and three schematic runs of the OTA bench through ``signoff sim``,
 and the ngspice runs of the other bench and sizing tests. The prims run
 includes its four planted faults, each of which remakes the primitives in a
-copy of the project, and the pga run its one fault (17 s of rows and 59 s
+copy of the project, and the pga run its one fault (17 s of rows and 55 s
 for the fault). The table sweep was timed apart from the whole run, on two
 other cores of the same machine. The two signoff times are read from the
 check times that each run prints.

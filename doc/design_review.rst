@@ -315,7 +315,7 @@ schematic on 2026-12-21.
        0.9 % of S/H injection about 1.4 %, not the plan's under 1 %.
      - minor
      - Quote the budget from the gain bench.
-     - open until the gain bench exists.
+     - open until the gain bench exists (``urbane:budget_gain_error_x8``).
    * - O7
      - At 2.97 V the 60 dB swing reaches 2.35 V at tt and ss_hot, and the
        span within 0.5 % of a line 1.08 V to 1.22 V.

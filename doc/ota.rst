@@ -38,10 +38,12 @@ unit, pulls 0.5 uA through MP1, a long PMOS diode whose gate voltage is VCP.
 MP2, a copy of MP1, feeds 0.5 uA into MN3, a copy of the cascode at the same
 current density, which sits on MN4, a long device in triode that drops 0.3 V
 to the pair's common source VS. VCN therefore follows VS, and the pair's
-drains stay 0.3 V above its sources over VREF, process and temperature. The
+drains stay near 0.3 V above its sources over VREF, process and temperature
+(0.25 V to 0.36 V over the corners run). The
 0.5 uA of that branch leaves VS through MB2, one more unit, so the pair keeps
 the 6 uA of the tail. C1, a MIM capacitor of 3 um by 3 um (about 20 fF),
-loads OUT to keep margin on the phase in unity feedback (see below).
+loads OUT so that the phase margin in unity feedback keeps some room for the
+wiring of the layout (see below).
 
 The supply current is 7.4 uA: 6 uA in the pair, 0.5 uA in each bias branch
 and 0.5 uA of IBIAS.
@@ -229,15 +231,17 @@ x16      660 ns  769 ns  529 ns
 =======  ======  ======  =======
 
 These are design runs of 2026-12-21 with the schematic OTA and ideal
-switches and capacitors, not the settle bench of the pga cell, which does
-not exist yet.
+switches and capacitors, from the review's deck, which is not kept in the
+repository. They are not the settle bench of the pga cell, which does not
+exist yet.
 
 Known limits
 ------------
 
-* Only the three corners of the configuration have been run. The slow and
-  cold crossing is run for the operating point only, and no run at 2.97 V
-  exists yet.
+* The present design has been run at the three corners of the
+  configuration, and at the slow and cold crossing for its operating point
+  only. The review ran the first design also at ff, 85 C and at 2.97 V and
+  3.63 V (``doc/design_review.rst``), which was not repeated.
 * The 1/f noise of the input pair dominates below about 100 kHz (405 nV per
   root hertz at 1 kHz at tt). Its weight after CDS is a matter for the noise
   benches.
