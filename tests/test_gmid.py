@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from urbane import sizing
+from urbane import sizing, spice
 from urbane.sizing import gmid
 from urbane.sizing import Table
 
@@ -158,9 +158,9 @@ def test_unknown_device_and_corner_are_refused(tmp_path):
 
 
 def test_sweep_of_a_device_the_kit_lacks_fails_in_ngspice(tmp_path):
-    deck = gmid.deck("nokit", (1.0,), "tt", 27, "sweep.raw", gmid.model_library(), widths=(2.0,))
+    deck = gmid.deck("nokit", (1.0,), "tt", 27, "sweep.raw", spice.model_library(), widths=(2.0,))
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        gmid.run_ngspice(deck, tmp_path)
+        spice.run(deck, tmp_path)
 
 
 def test_command_line_refuses_nokit(capsys, tmp_path):
@@ -201,3 +201,11 @@ def test_solver_refuses_a_bracket_without_a_root():
     assert sizing.solve(lambda v: v - 0.3, 0.0, 1.0) == pytest.approx(0.3, abs=1e-9)
     with pytest.raises(ValueError, match="no root"):
         sizing.solve(lambda v: v + 1.0, 0.0, 1.0)
+
+
+def test_sweep_writes_a_table_that_loads(tmp_path):
+    path = gmid.sweep("nfet_03v3_nvt", "tt", tmp_path)
+    table = sizing.load("nfet_03v3_nvt", "tt", tmp_path)
+    assert path.name == "nfet_03v3_nvt_tt.npz"
+    assert list(table.widths) == list(gmid.WIDTHS)
+    assert table.at(0.5, 1.0, 1.0, 1.0, finger=2.0).id > 1e-6

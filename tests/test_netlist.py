@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -8,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from benchdeck import parse_figures
+from urbane import spice
 from urbane.netlist import NetlistError, evaluate, netlist, read_params, xschem_netlist
 
 CASES = Path(__file__).resolve().parent / "cases" / "netlist"
@@ -264,10 +264,7 @@ def test_evaluate_refuses(text, message):
 
 def operating_point(folder, parts):
     """Supply current and the pmos junction areas of the inverter at mid-rail, from ngspice -b."""
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT must be set for the ngspice runs"
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert library.is_file(), f"no model library at {library}"
+    library = spice.model_library()
     device = "@m.x1.xmp.msky130_fd_pr__pfet_g5v0d10v5"
     deck = ["* inverter at mid-rail", f".lib {library} tt"]
     deck += [f".include {part}" for part in parts]
@@ -285,13 +282,8 @@ def operating_point(folder, parts):
         ".endc",
         ".end",
     ]
-    path = folder / "deck.sp"
-    path.write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=300,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log = result.stdout + result.stderr
-    assert result.returncode == 0 and not re.search(r"error|fatal", result.stderr, re.I), log[-4000:]
-    return {name: values[-1] for name, values in parse_figures(result.stdout).items()}
+    log = spice.run("\n".join(deck) + "\n", folder, timeout=300)
+    return {name: values[-1] for name, values in parse_figures(log).items()}
 
 
 def test_evaluated_netlist_simulates_as_the_raw_one(tmp_path, good_netlist):

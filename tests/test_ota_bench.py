@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from urbane.sizing.gmid import run_ngspice
+from urbane.spice import run as run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/ota.sp"

@@ -1,13 +1,8 @@
-import os
-import shutil
-import subprocess
-from pathlib import Path
-
 import klayout.db as kdb
 import pytest
 
 from benchdeck import parse_figures
-from urbane import tech
+from urbane import spice, tech
 from urbane.prims import read_pins, subckt_ports
 from urbane.prims.pair import BAR_GAP, diff_pair, unit_order
 
@@ -188,9 +183,7 @@ def test_smallest_pair_is_accepted():
 
 def operating_point(cell, folder):
     """Drain currents of the schematic pair under three biases, at tt."""
-    library = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not library.is_file() or shutil.which("ngspice") is None:
-        pytest.skip("needs ngspice and the kit's combined model library")
+    library = spice.model_library()
     biases = {"equal": (2.0, 2.0, 1.2, 1.2), "gate": (2.0, 2.0, 1.25, 1.2), "drain": (2.5, 2.0, 1.2, 1.2)}
     deck = ["* pair operating point", f".lib {library} tt", cell.spice]
     for case, (d1, d2, g1, g2) in biases.items():
@@ -202,13 +195,8 @@ def operating_point(cell, folder):
         for side in ("d1", "d2"):
             deck += [f"let {case}_{side} = -i(v{case}_{side})", f"print {case}_{side}"]
     deck += [".endc", ".end"]
-    path = Path(folder) / "pair_op.sp"
-    path.write_text("\n".join(deck) + "\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder,
-                            timeout=300, env=environment)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    return {name: values[0] for name, values in parse_figures(result.stdout).items()}
+    log = spice.run("\n".join(deck) + "\n", folder, "pair_op.sp", timeout=300)
+    return {name: values[0] for name, values in parse_figures(log).items()}
 
 
 def test_schematic_pair_splits_current_by_its_own_gate_and_drain(tmp_path):

@@ -11,7 +11,8 @@ from pathlib import Path
 
 from urbane import sizing
 from urbane.sizing import ota
-from urbane.sizing.gmid import CORNERS, model_library, run_ngspice
+from urbane.sizing.gmid import CORNERS
+from urbane.spice import model_library, run
 
 NETLIST = Path("build/netlist/ota.spice")
 VALUE = re.compile(r"^\s*([\w().\[\]@]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
@@ -38,7 +39,7 @@ def device_current(model, w, count, l, vgs, vds, vsb, corner="tt", step=1e-3):
     lines += [f"print abs(i(vd{k}))" for k in range(3)]
     lines += [".endc", ".end", ""]
     with tempfile.TemporaryDirectory(prefix="device-") as folder:
-        log = run_ngspice("\n".join(lines), folder)
+        log = run("\n".join(lines), folder)
     found = values(log, [f"abs(i(vd{k}))" for k in range(3)])
     low, middle, high = (found[f"abs(i(vd{k}))"] for k in range(3))
     return middle, (high - low) / (2 * step)
@@ -62,7 +63,7 @@ def operating_point(netlist=NETLIST, vref=None, corner="tt", vdd=3.3, temp=None)
     lines += [f"print v({node})" for node in NODES]
     lines += ["let idd = -i(vdd)", "print idd", ".endc", ".end", ""]
     with tempfile.TemporaryDirectory(prefix="ota-op-") as folder:
-        log = run_ngspice("\n".join(lines), folder)
+        log = run("\n".join(lines), folder)
     found = values(log, [f"v({node})" for node in NODES] + ["idd"])
     result = {node: found[f"v({node})"] for node in NODES}
     result["idd"] = found["idd"]

@@ -6,7 +6,6 @@ PMOS table reads like an NMOS one.
 """
 
 import argparse
-import os
 import subprocess
 import sys
 import tempfile
@@ -15,6 +14,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from urbane.spice import model_library, run
 
 
 WIDTHS = (0.42, 1.0, 2.0, 4.0)
@@ -44,16 +45,6 @@ CORNERS = {
     "ff_cold": ("ff", -40.0),
     "ss_cold": ("ss", -40.0),
 }
-
-
-def model_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set, so the kit's models cannot be found")
-    path = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not path.is_file():
-        raise RuntimeError(f"no combined model library at {path}")
-    return path
 
 
 def device(name):
@@ -129,26 +120,6 @@ def read_raw(path):
     return plots
 
 
-def run_ngspice(text, folder, timeout=900):
-    """Runs a deck in batch, one thread, and fails on any error that ngspice reports."""
-    path = Path(folder) / "sweep.sp"
-    path.write_text(text)
-
-    # ngspice runs two OpenMP threads unless told otherwise, and two such runs on two cores crawl
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                            timeout=timeout, env=env)
-    log = result.stdout + result.stderr
-    bad = [line for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "could not find" in line.lower()
-           or "unknown subckt" in line.lower() or "no such vector" in line.lower()]
-    if result.returncode != 0 or bad:
-        detail = "\n".join(bad) or log[-2000:]
-        raise RuntimeError(f"ngspice failed on {path}:\n{detail}")
-    return log
-
-
 def sweep(model, corner_name, out):
     """Sweeps one device at one corner and writes its table as OUT/MODEL_CORNER.npz."""
     dev = device(model)
@@ -156,7 +127,7 @@ def sweep(model, corner_name, out):
     library = model_library()
     with tempfile.TemporaryDirectory(prefix="gmid-") as folder:
         raw = Path(folder) / "sweep.raw"
-        run_ngspice(deck(model, dev.lengths, process, temp, raw.name, library), folder)
+        run(deck(model, dev.lengths, process, temp, raw.name, library), folder, "sweep.sp")
         if not raw.is_file():
             raise RuntimeError(f"ngspice wrote no raw file for {model} at {corner_name}")
         plots = read_raw(raw)
@@ -166,8 +137,8 @@ def sweep(model, corner_name, out):
 
     shape = (len(dev.lengths), len(WIDTHS), len(VSB), len(VDS), len(VGS))
     table = {quantity: np.empty(shape) for quantity in QUANTITIES}
-    for run, plot in enumerate(plots):
-        b, d = divmod(run, len(VDS))
+    for position, plot in enumerate(plots):
+        b, d = divmod(position, len(VDS))
         for index in range(len(dev.lengths) * len(WIDTHS)):
             length, width = divmod(index, len(WIDTHS))
             for quantity in QUANTITIES:
