@@ -2,7 +2,7 @@ PYTHON ?= python3
 PRIM = $(PYTHON) -m urbane prim
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: prims gmid sizes netlist check-rings signoff test unit clean
+.PHONY: prims gmid sizes netlist check-rings noise noise-check noise-design taus signoff test unit clean
 
 prims:
 	$(PRIM) mosfet --dev nfet_g5v0d10v5 --w 2 --l 0.5 --fingers 2
@@ -33,6 +33,20 @@ netlist: build/netlist/ota.spice
 build/netlist/ota.spice: xschem/ota.sch xschem/ota.sym xschem/ota_sizes.spice urbane/netlist.py
 	$(PYTHON) -m urbane.netlist xschem/ota.sch --params xschem/ota_sizes.spice -o $@
 
+# the pipeline row paper's noise study, its exact network against ngspice .noise, and the design's estimate
+noise:
+	$(PYTHON) -m urbane.noise --out build/noise
+
+noise-check:
+	$(PYTHON) -m urbane.noise check --out build/noise
+
+noise-design: netlist
+	$(PYTHON) -m urbane.noise design --out build/noise
+
+# table I of the pipeline row paper recomputed
+taus:
+	$(PYTHON) -m urbane taus
+
 # every diff_pair cell in these layouts must sit in a closed tap ring of its well's kind
 RINGED = build/ring_ptap_pair.gds build/ring_ntap_pair_pfet.gds
 
@@ -48,7 +62,7 @@ signoff: prims sizes netlist
 unit:
 	$(PYTHON) -m pytest -q
 
-test: prims gmid netlist unit check-rings signoff
+test: prims gmid netlist unit check-rings noise noise-check noise-design taus signoff
 
 clean:
 	rm -rf build

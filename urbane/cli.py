@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from urbane import prims, tech
+from urbane import prims, taus, tech
 
 
 class Parser(argparse.ArgumentParser):
@@ -69,6 +69,9 @@ def build_parser():
     for sub in (one, ratio, diff, native, array, guard):
         sub.add_argument("--name", help="cell name (default from the parameters)")
         sub.add_argument("--out", default="build", help="folder for NAME.gds, NAME.spice and NAME.pins (default build)")
+
+    delays = commands.add_parser("taus", help="recompute the pixel array time constants of the pipeline row paper's Table I")
+    delays.add_argument("--table", help="TOML file of the table (default the packaged Table I)")
     return parser
 
 
@@ -86,8 +89,20 @@ def draw(args):
     return prims.ring(args.well, args.around, name=args.name)
 
 
+def report_taus(args):
+    try:
+        table = taus.load(args.table)
+    except (ValueError, OSError) as error:
+        print(f"python -m urbane taus: error: {error}", file=sys.stderr)
+        return 1
+    print(taus.report(table), end="")
+    return 0
+
+
 def main(argv=None):
     args = build_parser().parse_args(argv)
+    if args.command == "taus":
+        return report_taus(args)
     try:
         cell = draw(args)
         paths = cell.write(args.out)

@@ -1,0 +1,1 @@
+"""Read noise of the pipelined column after CDS, after section 5 of the pipeline row paper."""
