@@ -93,7 +93,10 @@ First review
      - Budget corrected, time step at most a fifth of Ron C or kT/C
        injected once a line.
      - the noise module run with the design's values beside the bench figure
-     - pending (``urbane:review_r8``)
+     - module run made (``doc/noise.rst``): 190.0, 198.6 and 180.0 uV at
+       tt, ss_hot and ff_cold with the OTA's simulated noise and a 2 um
+       native switch; the bench figure beside it is pending
+       (``urbane:review_r8``)
    * - R9
      - About 144 ngspice runs for ``pga`` and its faults leave 14 s a run on
        2 cores.

@@ -37,8 +37,8 @@ command exits with status 1. A missing file is refused the same way.
 Recomputed table
 ----------------
 
-The figures below were printed by ``python -m urbane taus`` on 2026-12-22 in
-a working tree based on commit baa049a. R is in kOhm, C in pF and tau in ns.
+The figures below were printed by ``python -m urbane taus`` at commit
+828eeb2 on 2026-12-22. R is in kOhm, C in pF and tau in ns.
 
 =======  =========  ======  ====  ===========  ==============  =========
 Signal   Direction  R       C     Printed tau  Recomputed tau  Deviation
