@@ -135,6 +135,16 @@ def test_grid_total_refuses_a_bad_grid(frequency, density):
         integrate.grid_total(np.array(frequency), np.array(density), 1e-6)
 
 
+def test_a_silent_source_adds_zero_beside_the_others(paper):
+    parts = study.contributions(paper.parameters(8, "pipelined", kf=0.0), "across_cin")
+    assert parts["pixel_flicker"] == 0.0 and parts["total"] > 0
+
+
+def test_zero_density_is_refused():
+    with pytest.raises(ValueError, match="integrates to zero"):
+        integrate.total(lambda frequency: np.zeros_like(frequency), ts=1e-6)
+
+
 def test_density_that_does_not_fall_is_refused():
     with pytest.raises(ValueError, match="1/f\\^2"):
         integrate.total(lambda frequency: 1e-16 / np.sqrt(frequency), ts=1e-6)

@@ -68,7 +68,7 @@ def total(density, ts=None, low=1e-6):
         raise ValueError(f"the density does not fall as 1/f^2 or faster by {TOP:.0e} Hz, "
                          "so its integral cannot be closed")
     result = near + far + mean * ends[..., 1] * TOP
-    if np.any(result <= 0):
+    if not np.sum(result) > 0:
         raise ValueError("the density integrates to zero")
     return result
 
