@@ -40,12 +40,7 @@ def test_exact_network_matches_the_nodal_equations_solved_by_hand(paper):
     frequency = np.logspace(2, 9, 8)
     s = 2j * np.pi * frequency
     r, cb, cl, cf, cin, gsf, gota = p.rs1, p.cb, p.cl, p.cf, p.cin, p.gm_sf, p.gm_ota
-    denominator = (cb * cl * cf * cin * r * s ** 3
-                   + s ** 2 * (cb * cl * cf + cb * cl * cin + cb * cf * cin * r * gota + cb * cf * cin
-                               + cl * cf * cin * r * gsf + cl * cf * cin)
-                   + s * (cb * cf * gota + cl * cf * gsf + cl * cin * gsf + cf * cin * r * gota * gsf
-                          + cf * cin * gota + cf * cin * gsf)
-                   + cf * gota * gsf)
+    denominator = hand_denominator(p, s)
     across = {"pixel_flicker": (cl * cf * gsf * s + cf * gota * gsf) / denominator,
               "pixel_thermal": (cl * cf * gsf * s + cf * gota * gsf) / denominator,
               "s1": (cb * cl * cf * s ** 2 + (cb * cf * gota + cl * cf * gsf) * s + cf * gota * gsf) / denominator,
@@ -54,6 +49,31 @@ def test_exact_network_matches_the_nodal_equations_solved_by_hand(paper):
     found = network.column_densities(p, frequency, "across_cin")
     for name in across:
         assert found[name] == pytest.approx(own[name] * np.abs(across[name]) ** 2, rel=1e-9)
+
+
+def test_paper_numerators_are_those_of_the_network_across_cin(paper):
+    # (7) and (3) exactly, and (5) short of one term, C_L C_f g_sf s, which the paper drops
+    p = paper.parameters(8, "pipelined")
+    frequency = np.logspace(3, 8, 6)
+    s = 2j * np.pi * frequency
+    exact = {name: response * hand_denominator(p, s)
+             for name, (response, _) in network.column(p).responses(frequency, ("b1", "c")).items()}
+    printed = {name: sum(term.coefficient(p) * s ** term.power for term in transfer.numerator)
+               for name, transfer in equations.FORMS["corrected"].items()}
+    assert exact["pixel_flicker"] == pytest.approx(printed["pixel_flicker"], rel=1e-9)
+    assert exact["ota"] == pytest.approx(-printed["ota"], rel=1e-9)
+    missing = p.cl * p.cf * p.gm_sf * s
+    assert exact["s1"] / p.rs1 == pytest.approx(-(printed["s1"] + missing), rel=1e-9)
+
+
+def hand_denominator(p, s):
+    r, cb, cl, cf, cin, gsf, gota = p.rs1, p.cb, p.cl, p.cf, p.cin, p.gm_sf, p.gm_ota
+    return (cb * cl * cf * cin * r * s ** 3
+            + s ** 2 * (cb * cl * cf + cb * cl * cin + cb * cf * cin * r * gota + cb * cf * cin
+                        + cl * cf * cin * r * gsf + cl * cf * cin)
+            + s * (cb * cf * gota + cl * cf * gsf + cl * cin * gsf + cf * cin * r * gota * gsf
+                   + cf * cin * gota + cf * cin * gsf)
+            + cf * gota * gsf)
 
 
 def test_corrected_form_without_the_ota_gives_the_plan_figures(paper):
@@ -164,6 +184,25 @@ def test_density_that_does_not_fall_is_refused():
 def test_bad_parameter_file_fails_with_its_reason(case, message):
     with pytest.raises(ValueError, match=message):
         model.load(CASES / f"{case}.toml")
+
+
+@pytest.mark.parametrize("changes, message", [({"temperature": 27.0}, "kelvin"), ({"temperature": 500.0}, "kelvin"),
+                                              ({"ota_exponent": 2.5}, "above 2"), ({"gamma": 0.0}, "positive")])
+def test_implausible_parameters_are_refused(paper, changes, message):
+    with pytest.raises(ValueError, match=message):
+        paper.parameters(8, "pipelined", **changes)
+
+
+def test_gain_is_cin_over_cf(paper):
+    assert paper.parameters(8, "pipelined").gain == 8
+    wider = model.Study(dict(paper.network, cf=80e-15), paper.modes, paper.largest)
+    assert wider.parameters(8, "pipelined").gain == 8
+    assert wider.parameters(8, "pipelined").cin == pytest.approx(640e-15)
+
+
+def test_flicker_without_cds_is_refused():
+    with pytest.raises(ValueError, match="rises toward 0 Hz"):
+        integrate.total(lambda frequency: 1e-12 / frequency)
 
 
 @pytest.mark.parametrize("gain, mode", [(0, "pipelined"), (17, "pipelined"), (2.5, "pipelined"), (8, "rolling")])

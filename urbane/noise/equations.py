@@ -1,8 +1,9 @@
 """The transfer functions of the pipeline row paper's section 5, as printed and as corrected.
 
 Each function is held as lists of terms, so that one description gives both its value and its
-dimension check. Equation (3) is absent from the paper's text. It is derived here from the same
-small-signal network, taken to V_B1 as the text says, over the denominator of (5) and (7).
+dimension check. Equation (3) is absent from the paper's text. The numerators of (5) and (7) are
+those of the voltage across C_in in the small-signal network, although the text says V_B1, so (3)
+is derived across C_in as well, over the denominator of (5) and (7).
 """
 
 from collections import Counter
@@ -125,7 +126,7 @@ PIXEL = Transfer.of(
 
 OTA = Transfer.of(
     "H_ota", "(3)", "derived",
-    ["s^2 C_f C_in g_ota C_B R_s1", "s C_f C_in g_ota g_sf R_s1", "s C_f C_in g_ota"],
+    ["s C_B C_f g_ota", "C_f g_ota g_sf"],
     DENOMINATOR)
 
 FORMS = {

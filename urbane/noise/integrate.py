@@ -56,7 +56,11 @@ def total(density, ts=None, low=1e-6):
         if not low > 0:
             raise ValueError(f"lowest frequency {low!r} must be positive")
         split = low
-        near = finite(density(np.array([low])), "the density")[..., 0] * low
+        start = finite(density(np.array([low, 10 * low])), "the density")
+        if np.any(start[..., 0] > 1.01 * start[..., 1]):
+            raise ValueError("the density rises toward 0 Hz, so without CDS its integral depends on the "
+                             "lowest frequency")
+        near = start[..., 0] * low
 
     frequency, weight = logarithmic(split, TOP)
     mean = 2.0 if ts is not None else 1.0

@@ -54,6 +54,11 @@ class Parameters:
                 raise ValueError(f"{field.name} = {value!r} is not a number")
             if value < 0 or (value == 0 and field.name not in MAY_BE_ZERO):
                 raise ValueError(f"{field.name} = {value!r} must be positive")
+        if not 200 <= self.temperature <= 450:
+            raise ValueError(f"temperature = {self.temperature!r} is not a plausible temperature in kelvin")
+        if self.ota_exponent > 2:
+            raise ValueError(f"ota_exponent = {self.ota_exponent!r} is above 2, where flicker noise is not 1/f-like "
+                             "and equation (9) diverges from 3 on")
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
@@ -88,10 +93,9 @@ class Parameters:
 
 @dataclass(frozen=True)
 class Study:
-    """A network's parameters with its sample intervals and gain steps."""
+    """A network's parameters with its sample intervals and gain steps, C_in = gain x C_f."""
     network: dict
     modes: dict
-    unit: float
     largest: int
 
     def parameters(self, gain, mode, **changes):
@@ -99,7 +103,7 @@ class Study:
             raise ValueError(f"unknown mode {mode!r}; the modes are {', '.join(self.modes)}")
         if not isinstance(gain, int) or not 1 <= gain <= self.largest:
             raise ValueError(f"gain {gain!r} is not a whole number from 1 to {self.largest}")
-        values = dict(self.network, cin=gain * self.unit, ts=self.modes[mode])
+        values = dict(self.network, cin=gain * self.network["cf"], ts=self.modes[mode])
         values.update(changes)
         return Parameters(**values)
 
@@ -147,15 +151,13 @@ def load(path=PAPER):
         raise ValueError(f"{path}: [modes] names no sample interval")
 
     gains = data["gains"]
-    for key in ("unit", "largest"):
-        if key not in gains:
-            raise ValueError(f"{path}: [gains] has no {key}")
-    unit = number(path, "gains", "unit", gains["unit"])
+    if set(gains) != {"largest"}:
+        raise ValueError(f"{path}: [gains] must hold largest and nothing else")
     largest = gains["largest"]
     if isinstance(largest, bool) or not isinstance(largest, int) or largest < 1:
         raise ValueError(f"{path}: [gains] largest = {largest!r} is not a positive whole number")
 
-    study = Study(network, modes, unit, largest)
+    study = Study(network, modes, largest)
     try:
         for mode in modes:
             study.parameters(1, mode)

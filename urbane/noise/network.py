@@ -86,6 +86,12 @@ class Network:
 
     def densities(self, frequency, output):
         """Each noise generator's density at the output (a node, or a pair of nodes), V^2/Hz."""
+        return {name: density * np.abs(response) ** 2
+                for name, (response, density) in self.responses(frequency, output).items()}
+
+    def responses(self, frequency, output):
+        """Each generator's complex response at the output per volt (source) or per ampere (resistor),
+        with the generator's own density."""
         if isinstance(output, str):
             output = (output, GROUND)
         for name in output:
@@ -123,8 +129,7 @@ class Network:
             raise ValueError("the network is singular: a node has no path to ground at some frequency") from None
         plus, minus = (None if name == GROUND else self.nodes[name] for name in output)
         response = (solution[:, plus, :] if plus is not None else 0) - (solution[:, minus, :] if minus is not None else 0)
-        return {name: density * np.abs(response[:, index]) ** 2
-                for index, (name, density) in enumerate(generators)}
+        return {name: (response[:, index], density) for index, (name, density) in enumerate(generators)}
 
 
 def column(parameters):

@@ -20,7 +20,6 @@ ota_exponent = 1.0
 
 # sample interval T_s of equation (8)
 
-# C_in from 40 fF to 640 fF with C_f fixed, so the gain is C_in / C_f
+# C_in from 40 fF to 640 fF in steps of C_f, so the gain is C_in / C_f
 [gains]
-unit = 40e-15
 largest = 16

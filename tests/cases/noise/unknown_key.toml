@@ -24,7 +24,6 @@ ota_exponent = 1.0
 pipelined = 1.25e-6
 conventional = 0.62e-6
 
-# C_in from 40 fF to 640 fF with C_f fixed, so the gain is C_in / C_f
+# C_in from 40 fF to 640 fF in steps of C_f, so the gain is C_in / C_f
 [gains]
-unit = 40e-15
 largest = 16
