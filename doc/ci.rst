@@ -15,28 +15,36 @@ sets ``num_threads`` to 1.
 Timing
 ------
 
-Measured on 2 cores with ``taskset -c 0,1``, on 2026-12-21, in a fresh clone
-of commit 1e4bb8e with an empty HOME and a copy of the shared lock beside
-it, after the OTA, its tables and the ``pga`` configuration were added.
+Measured on 2 cores with ``taskset -c 0,1``, on 2026-12-22, in a fresh clone
+of commit 05c9842 with an empty HOME and a copy of the shared lock beside
+it, after the noise study and the time constants were added. The noise
+steps were timed apart, on the same two cores, at commit e744763.
 
 =======================================  =========================
 Step                                     Wall time
 =======================================  =========================
-whole ``.ci/run``                        500 s
-``make gmid`` (12 tables)                143 s
-unit tests (419)                         173 s
-``signoff run signoff/prims.toml``       about 60 s
-``signoff run signoff/pga.toml``         about 80 s
+whole ``.ci/run``                        735 s
+unit tests (504)                         274 s
+``make noise``                           11 s
+``make noise-check``                     2.5 s
+``make noise-design``                    49 s
+``make taus``                            1.3 s
 =======================================  =========================
+
+The table sweep (``make gmid``, 12 tables) took 143 s at commit 1e4bb8e, and
+the two signoff runs about 60 s (prims) and 80 s (pga) then. The unit
+tests of the noise study's design values take about 40 s, nearly all of it
+the loading of the combined model library by each ngspice run (7.5 s for
+a deck that holds one resistor, on one core).
 
 The unit tests include 40 extracted mismatch samples of the capacitor
 array and three schematic runs of the OTA bench through ``signoff sim``,
 and the ngspice runs of the other bench and sizing tests. The prims run
 includes its four planted faults, each of which remakes the primitives in a
 copy of the project, and the pga run its one fault (17 s of rows and 55 s
-for the fault). The table sweep was timed apart from the whole run, on two
-other cores of the same machine. The two signoff times are read from the
-check times that each run prints.
+for the fault, at commit 1e4bb8e). The table sweep was timed apart from the
+whole run then, on two other cores of the same machine, and the two signoff
+times were read from the check times that each run prints.
 
 The ``rom`` configuration does not exist yet, and ``pga`` judges only the
 OTA so far, so the whole run will grow with the column's benches.

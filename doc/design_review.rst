@@ -336,3 +336,69 @@ supply ramps, and the area (about 210 um2 of gate, with the three 16 um long
 devices taking most of the column's 20 um width). These were not run again
 on the present design.
 
+
+Review of the noise module
+--------------------------
+
+When the noise module of the pipeline row paper's section 5 was first
+written, one fresh reviewer read it, its tests and ``doc/noise.rst`` against
+the paper, the plan and the first review, and ran its own scripts and decks
+against the module on 2026-12-22. The module was then changed as the last
+column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - N1
+     - Equation (3) was derived to V_B1, while the numerators of (5) and
+       (7) are those of the voltage across C_in, so the paper's form gave
+       the OTA 94.6 uV at x8 where the same derivation across C_in gives
+       108.8 uV, and the design's corrected form lost most of the OTA's
+       noise.
+     - serious
+     - (3) derived across C_in, and a test that holds the numerators of
+       (3), (5) and (7) to those of the network across C_in.
+     - done; the figures in ``doc/noise.rst`` come from the changed module.
+   * - N2
+     - The paper says that the difference between pipelined and
+       conventional noise shrinks with gain, and here it grows (4.1 uV at
+       x1 to 18.3 uV at x16 in the corrected form), since both modes share
+       one network and only T_s differs.
+     - medium
+     - Stated as a difference from the paper. Fig. 8 is missing from the
+       text, so no other reading of the conventional mode can be confirmed.
+     - stated in ``doc/noise.rst``.
+   * - N3
+     - The ngspice check passes a network fault shared by the module and
+       its deck (C_L moved to V_C moved the total from 152.2 uV to
+       207.0 uV and all comparisons still agreed).
+     - medium
+     - The check is described as a check of the solver, and the numerator
+       test of N1 ties the network to the paper.
+     - done.
+   * - N4
+     - The gain label assumed the gain step equal to C_f, so C_f = 80 fF
+       printed x8 for a gain of 4.
+     - low
+     - C_in is the gain times C_f, with no separate step.
+     - done, with a test.
+   * - N5
+     - A temperature given in Celsius, a flicker exponent of 3 and a 1/f
+       density integrated without CDS were accepted silently.
+     - low
+     - Each is refused with a message.
+     - done, with tests.
+
+The reviewer also found sound: the integration and the CDS weighting
+against a covariance calculation and a dense Simpson rule (within 5e-9),
+the ngspice noise generators at other gamma, temperature and flicker
+exponents, the reading of K_f as 2.5e-9 V^2 (the strict reading of
+(2.5 nV)^2 makes the two modes nearly equal, against the paper), the
+input-referred reading across C_in, and the design's OTA noise bench,
+noise factor, switch resistance and T_s.
