@@ -74,7 +74,7 @@ def paper(args):
     forms = tuple(study.FORMS)
     print()
     print("Total of equation (9), input-referred, uV rms")
-    for number, form in enumerate(forms, 1):
+    for form in forms:
         print(f"  {form}: {study.FORMS[form]}")
     rows = study.sweep(parameters, forms)
     for line in table(rows, forms):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from urbane.noise import integrate, network, study
+from urbane.noise import integrate, study
 from urbane.spice import run
 
 LIMIT = 0.01
