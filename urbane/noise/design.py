@@ -15,8 +15,9 @@ import numpy as np
 from scipy.constants import k as BOLTZMANN
 from scipy.optimize import least_squares
 
+from urbane.noise.check import read_density
 from urbane.sizing.check import read_vref, values
-from urbane.sizing.gmid import CORNERS
+from urbane.sizing.gmid import corner
 from urbane.spice import model_library, run
 
 NETLIST = Path("build/netlist/ota.spice")
@@ -48,12 +49,6 @@ class OtaNoise:
 
     def density(self, frequency):
         return self.white + self.flicker / np.asarray(frequency, dtype=float) ** self.exponent
-
-
-def corner(name):
-    if name not in CORNERS:
-        raise ValueError(f"unknown corner {name!r}; known corners are {', '.join(CORNERS)}")
-    return CORNERS[name]
 
 
 def fit(frequency, density):
@@ -110,21 +105,17 @@ print gm
 noise v(out) vinp dec 20 {low:g} {high:g}
 setplot previous
 set wr_singlescale
-set wr_vecnames
 wrdata spectrum.txt inoise_spectrum
 .endc
 .end
 """
     with tempfile.TemporaryDirectory(prefix="ota-noise-") as folder:
         log = run(deck, folder)
-        path = Path(folder) / "spectrum.txt"
-        if not path.is_file():
-            raise RuntimeError(f"ngspice wrote no noise spectrum for the OTA at {corner_name}")
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
+        frequency, density = read_density(Path(folder) / "spectrum.txt")
     gm = values(log, ["gm"])["gm"]
     if gm <= 0:
         raise RuntimeError(f"the OTA at {corner_name} shows no transconductance")
-    return gm, table[:, 0], table[:, 1] ** 2
+    return gm, frequency, density
 
 
 def ota_noise(corner_name, netlist=NETLIST, vref=None, band=BAND, limit=FIT_LIMIT):
