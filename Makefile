@@ -2,7 +2,7 @@ PYTHON ?= python3
 PRIM = $(PYTHON) -m urbane prim
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: prims gmid sizes netlist check-rings noise noise-check noise-design taus signoff test unit clean
+.PHONY: prims gmid sizes netlist control check-rings noise noise-check noise-design taus signoff test unit clean
 
 prims:
 	$(PRIM) mosfet --dev nfet_g5v0d10v5 --w 2 --l 0.5 --fingers 2
@@ -24,14 +24,27 @@ prims:
 gmid:
 	$(PYTHON) -m urbane.sizing.gmid --out build/gmid --jobs 2
 
-# sizes from the tables, written beside the committed copy that the schematic uses
+# sizes from the tables and the switch runs, written beside the committed copies that the schematics use
 sizes: gmid
 	$(PYTHON) -m urbane.sizing.ota --tables build/gmid --out build/ota_sizes.spice
+	$(PYTHON) -m urbane.sizing.switches --out build/pga_sizes.spice
 
-netlist: build/netlist/ota.spice
+netlist: build/netlist/ota.spice build/pga.spice
 
 build/netlist/ota.spice: xschem/ota.sch xschem/ota.sym xschem/ota_sizes.spice urbane/netlist.py
 	$(PYTHON) -m urbane.netlist xschem/ota.sch --params xschem/ota_sizes.spice -o $@
+
+build/pga.spice: xschem/pga.sch xschem/pga.sym xschem/ota.sch xschem/ota.sym xschem/ota_sizes.spice \
+		xschem/pga_sizes.spice urbane/netlist.py
+	$(PYTHON) -m urbane.netlist xschem/pga.sch --params xschem/ota_sizes.spice --params xschem/pga_sizes.spice -o $@
+
+# control sources and reading instants of the column's benches, from their row files
+BENCH_ROWS = gain settle supply
+
+control: $(BENCH_ROWS:%=build/control/%.spice)
+
+build/control/%.spice: benches/%_rows.toml urbane/control.py
+	$(PYTHON) -m urbane.control $< -o build/control/$*
 
 # the pipeline row paper's noise study, its exact network against ngspice .noise, and the design's estimate
 noise:
@@ -54,7 +67,7 @@ check-rings:
 	$(PYTHON) -m urbane.checks.rings $(RINGED)
 
 # every configuration runs, and the target fails if any of them did
-signoff: prims sizes netlist
+signoff: prims sizes netlist control
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -62,7 +75,7 @@ signoff: prims sizes netlist
 unit:
 	$(PYTHON) -m pytest -q
 
-test: prims gmid netlist unit check-rings noise noise-check noise-design taus signoff
+test: prims gmid netlist control unit check-rings noise noise-check noise-design taus signoff
 
 clean:
 	rm -rf build

@@ -464,8 +464,8 @@ def xschem_netlist(schematic):
 def netlist(schematic, params, out):
     """Writes the numeric netlist of schematic to out, and returns out as a Path.
 
-    params is a parameter file (read with read_params) or a dict of lower-case
-    names to floats. The top level is written as ``.subckt NAME PORTS``, NAME
+    params is a parameter file (read with read_params), a list of such files,
+    which must not set one name twice, or a dict of lower-case names to floats. The top level is written as ``.subckt NAME PORTS``, NAME
     being the schematic's base name and the ports in the order of NAME.sym
     beside it, if there is one. The file is written only when every step has
     passed, so a failure (NetlistError) writes nothing, not even part of it.
@@ -473,10 +473,19 @@ def netlist(schematic, params, out):
     schematic, out = Path(schematic), Path(out)
     if isinstance(params, dict):
         values, source = {key.lower(): value for key, value in params.items()}, "the parameters given"
+    elif isinstance(params, (list, tuple)):
+        values, origin = {}, {}
+        for path in params:
+            for name, value in read_params(path).items():
+                if name in values:
+                    raise NetlistError(f"{path}: {name} is set in {origin[name]} too")
+                values[name], origin[name] = value, path
+        source = " and ".join(str(path) for path in params)
     else:
         values, source = read_params(params), str(params)
     body = evaluate_netlist(xschem_netlist(schematic), values, source)
-    text = f"* {schematic.stem} from {schematic.name} with {Path(source).name}\n" + body
+    names = " and ".join(Path(path).name for path in params) if isinstance(params, (list, tuple)) else Path(source).name
+    text = f"* {schematic.stem} from {schematic.name} with {names}\n" + body
 
     out.parent.mkdir(parents=True, exist_ok=True)
     handle, staged = tempfile.mkstemp(dir=out.parent, prefix=f".{out.name}.")
@@ -494,11 +503,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m urbane.netlist",
                                      description="Numeric SPICE netlist of an xschem schematic and a parameter file.")
     parser.add_argument("schematic", metavar="SCHEMATIC.sch")
-    parser.add_argument("--params", required=True, metavar="PARAMFILE", help="file of '.param name = value' lines")
+    parser.add_argument("--params", required=True, action="append", metavar="PARAMFILE",
+                        help="file of '.param name = value' lines; give it again for another file")
     parser.add_argument("-o", "--out", required=True, metavar="OUT.spice", help="netlist to write")
     args = parser.parse_args(argv)
     try:
-        path = netlist(args.schematic, args.params, args.out)
+        params = args.params[0] if len(args.params) == 1 else args.params
+        path = netlist(args.schematic, params, args.out)
     except (NetlistError, OSError) as error:
         print(f"python -m urbane.netlist: error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,364 @@
+"""Control waveforms of the column amplifier, from a list of rows and the operation table's edge times.
+
+Row r (from 1) has its reset sampled in line r and is transferred in line r + 1.
+Rows of odd number are sampled on side a (S1) and rows of even number on side b
+(S2). A row keeps its gain code from its reset sampling to its transfer, so the
+code of row r is loaded at the code load of line r - 1, into side r's switches
+only, while the other side keeps the code of row r - 1 until its transfer ends.
+"""
+
+import argparse
+import json
+import math
+import os
+import sys
+import tempfile
+import tomllib
+from dataclasses import dataclass, fields, replace
+from pathlib import Path
+
+# groups in bit order of S1[4:0], S2[4:0] and P[4:0]
+GROUPS = ("1", "1p", "2", "4", "8")
+UNITS = (1, 1, 2, 4, 8)
+CODES = {1: {0}, 2: {0, 1}, 4: {0, 1, 2}, 8: {4}, 16: {0, 1, 2, 3, 4}}
+
+# the operation table's separations that the column's injection and bus rules need
+CODE_AFTER_HOLD = 20.0
+PARK_AFTER_CODE = 50.0
+PARK_BEFORE_INIT = 60.0
+BUS_AFTER_SAMPLE = 20.0
+
+LOWEST = 0.0
+HIGHEST = 3.3
+
+
+class ControlError(ValueError):
+    """A row list, a code or a set of edge times that the column cannot be driven with."""
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Edge times in ns from the start of a line; each edge starts there and takes `edge` ns."""
+
+    line: float = 1250.0
+    edge: float = 20.0
+    park_rise: float = 20.0
+    hold_rise: float = 150.0
+    park_fall: float = 300.0
+    init_fall: float = 360.0
+    sample_fall: float = 380.0
+    bus_signal: float = 420.0
+    read_reset: float = 500.0
+    transfer_rise: float = 520.0
+    hold_fall: float = 1180.0
+    code_load: float = 1220.0
+    init_rise: float = 1220.0
+    read_signal: float = 1240.0
+    bus_reset: float = 1240.0
+
+    def stretched(self, extra):
+        """The same line with the amplify phase longer by extra ns."""
+        later = ("line", "hold_fall", "code_load", "init_rise", "read_signal", "bus_reset")
+        return replace(self, **{name: getattr(self, name) + extra for name in later})
+
+    def check(self):
+        """Refuses edge times that break the operation table's rules, naming the rule."""
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ControlError(f"edge time {field.name} is not a number: {value!r}")
+        if self.edge <= 0:
+            raise ControlError(f"edges must take some time, not {self.edge} ns")
+        order = ("park_rise", "hold_rise", "park_fall", "init_fall", "sample_fall", "bus_signal", "read_reset",
+                 "transfer_rise", "hold_fall", "code_load", "bus_reset")
+        for earlier, later in zip(order, order[1:]):
+            if getattr(self, earlier) > getattr(self, later):
+                raise ControlError(f"{earlier} ({getattr(self, earlier)} ns) comes after {later} "
+                                   f"({getattr(self, later)} ns)")
+        if self.park_rise < 0 or max(self.code_load, self.init_rise) + self.edge > self.line \
+                or self.bus_reset >= self.line:
+            raise ControlError(f"the control edges must lie within the line of {self.line} ns")
+        gap = self.code_load - (self.hold_fall + self.edge)
+        if gap < CODE_AFTER_HOLD:
+            raise ControlError(f"the code load starts {gap:g} ns after S/H has fallen; "
+                               f"at least {CODE_AFTER_HOLD:g} ns are needed")
+        gap = self.park_rise + self.line - self.code_load
+        if gap < PARK_AFTER_CODE:
+            raise ControlError(f"P rises {gap:g} ns after the code load's S edges; "
+                               f"at least {PARK_AFTER_CODE:g} ns are needed")
+        gap = self.init_fall - self.park_fall
+        if gap < PARK_BEFORE_INIT:
+            raise ControlError(f"P falls {gap:g} ns before INIT starts to fall; "
+                               f"at least {PARK_BEFORE_INIT:g} ns are needed")
+        gap = self.bus_signal - (self.sample_fall + self.edge)
+        if gap < BUS_AFTER_SAMPLE:
+            raise ControlError(f"the bus moves {gap:g} ns after the sampling switches are off; "
+                               f"at least {BUS_AFTER_SAMPLE:g} ns are needed")
+        if self.init_rise < self.hold_fall + self.edge:
+            raise ControlError("INIT must not rise before S/H has fallen")
+        if self.read_signal < self.hold_fall + self.edge or self.read_reset < self.sample_fall + self.edge:
+            raise ControlError("a reading falls on an edge it depends on")
+        return self
+
+
+@dataclass(frozen=True)
+class Row:
+    code: int
+    reset: float
+    signal: float
+    label: str = ""
+
+
+def code_of(text):
+    """The gain of a code written as x1, x2, x4, x8 or x16."""
+    word = str(text).strip().lower()
+    if word.startswith("x") and word[1:].isdigit() and int(word[1:]) in CODES:
+        return int(word[1:])
+    raise ControlError(f"unknown gain code {text!r}; the codes are " + ", ".join(f"x{gain}" for gain in CODES))
+
+
+def groups_of(code):
+    if code not in CODES:
+        raise ControlError(f"unknown gain code x{code}")
+    return CODES[code]
+
+
+def side_of(row):
+    """Side a samples rows of odd number, side b rows of even number."""
+    return "a" if row % 2 else "b"
+
+
+def parked(codes, line):
+    """Groups that P parks in a line: those that neither side's current code uses."""
+    used = groups_of(codes[line]) | groups_of(codes[line - 1])
+    return set(range(len(GROUPS))) - used
+
+
+class Schedule:
+    """Every control line's edges for a list of rows."""
+
+    def __init__(self, rows, timing=None):
+        self.timing = (timing or Timing()).check()
+        if not rows:
+            raise ControlError("the row list is empty")
+        for number, row in enumerate(rows, 1):
+            groups_of(row.code)
+            for level in (row.reset, row.signal):
+                if not isinstance(level, (int, float)) or not math.isfinite(level) or not 0 <= level <= HIGHEST:
+                    raise ControlError(f"row {number}: level {level!r} is outside 0 V to {HIGHEST} V")
+        self.rows = list(rows)
+
+        # a row 0 before the first and a row n + 1 after the last copy their neighbours
+        count = len(rows)
+        self.lines = count + 1
+        extended = [rows[0]] + list(rows) + [rows[-1], rows[-1]]
+        self.codes = [row.code for row in extended]
+        self.extended = extended
+
+    def start(self, line):
+        return (line - 1) * self.timing.line
+
+    def switch_events(self, side):
+        """(time, set of groups on) for one side's switches, from t = 0."""
+        t = self.timing
+        events = []
+        for line in range(1, self.lines + 1):
+            begin = self.start(line)
+            if side_of(line) == side:
+                # this side samples row `line`, with the set that was loaded at the code load before
+                if line == 1:
+                    events.append((0.0, groups_of(self.codes[1])))
+                events.append((begin + t.sample_fall, set()))
+            else:
+                # this side transfers row line - 1, then takes the code of row line + 1
+                if line == 1:
+                    events.append((0.0, set()))
+                events.append((begin + t.transfer_rise, groups_of(self.codes[line - 1])))
+                events.append((begin + t.code_load, groups_of(self.codes[line + 1])))
+        return events
+
+    def park_events(self):
+        t = self.timing
+        events = [(0.0, set())]
+        for line in range(1, self.lines + 1):
+            begin = self.start(line)
+            events.append((begin + t.park_rise, parked(self.codes, line)))
+            events.append((begin + t.park_fall, set()))
+        return events
+
+    def init_events(self):
+        t = self.timing
+        events = [(0.0, True)]
+        for line in range(1, self.lines + 1):
+            begin = self.start(line)
+            events += [(begin + t.init_fall, False), (begin + t.init_rise, True)]
+        return events
+
+    def hold_events(self):
+        t = self.timing
+        events = [(0.0, False)]
+        for line in range(1, self.lines + 1):
+            begin = self.start(line)
+            events += [(begin + t.hold_rise, True), (begin + t.hold_fall, False)]
+        return events
+
+    def bus_events(self):
+        """(time, level) of PIX: the reset of row r until the row change, then the signal of row r - 1."""
+        t = self.timing
+        rows = self.extended
+        events = [(0.0, rows[1].reset)]
+        for line in range(1, self.lines + 1):
+            begin = self.start(line)
+            events.append((begin + t.bus_signal, rows[line - 1].signal if line > 1 else rows[1].reset))
+            events.append((begin + t.bus_reset, rows[line + 1].reset))
+        return events
+
+    def stop(self):
+        return self.start(self.lines + 1)
+
+    def readings(self):
+        """Each row's side, code, levels and the instants of its R and S readings, in ns."""
+        t = self.timing
+        result = []
+        for number, row in enumerate(self.rows, 1):
+            transfer = self.start(number + 1)
+            result.append({"row": number, "label": row.label, "side": side_of(number), "code": row.code,
+                           "reset": row.reset, "signal": row.signal,
+                           "transfer_ns": transfer + t.transfer_rise,
+                           "read_reset_ns": transfer + t.read_reset, "read_signal_ns": transfer + t.read_signal})
+        return result
+
+    def waveforms(self):
+        """Every control line as a list of (time in ns, volts), with an edge of `edge` ns at each change."""
+        edge = self.timing.edge
+        lines = {}
+        for side, name in (("a", "S1"), ("b", "S2")):
+            events = self.switch_events(side)
+            for bit in range(len(GROUPS)):
+                lines[f"{name}[{bit}]"] = steps([(time, bit in on) for time, on in events], edge)
+        events = self.park_events()
+        for bit in range(len(GROUPS)):
+            lines[f"P[{bit}]"] = steps([(time, bit in on) for time, on in events], edge)
+        lines["INIT"] = steps(self.init_events(), edge)
+        lines["SH"] = steps(self.hold_events(), edge)
+        lines["PIX"] = ramps(self.bus_events(), edge)
+        return lines
+
+
+def steps(events, edge):
+    return ramps([(time, HIGHEST if high else LOWEST) for time, high in events], edge)
+
+
+def ramps(events, edge):
+    """Points of a PWL source that holds each level and ramps over `edge` ns to the next."""
+    time, level = events[0]
+    points = [(time, level)]
+    for time, new in events[1:]:
+        if new == level:
+            continue
+        if time < points[-1][0]:
+            raise ControlError(f"an edge at {time} ns overlaps the one before")
+        points += [(time, level), (time + edge, new)]
+        level = new
+    return points
+
+
+def level_at(points, time):
+    """The value of a PWL waveform at a time, as ngspice interpolates it."""
+    if time <= points[0][0]:
+        return points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def read_rows(path):
+    """Rows and timing from a TOML file: rows = [[code, reset, signal, label], ...], optional stretch_ns."""
+    path = Path(path)
+    if not path.is_file():
+        raise ControlError(f"{path}: no such row file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ControlError(f"{path}: not a readable TOML file: {error}") from None
+    unknown = set(data) - {"rows", "stretch_ns"}
+    if unknown:
+        raise ControlError(f"{path}: unknown key(s) {', '.join(sorted(unknown))}")
+    entries = data.get("rows")
+    if not isinstance(entries, list) or not entries:
+        raise ControlError(f"{path}: 'rows' must be a non-empty list of [code, reset, signal, label]")
+    rows = []
+    for number, entry in enumerate(entries, 1):
+        if not isinstance(entry, list) or len(entry) != 4:
+            raise ControlError(f"{path}: row {number} is not [code, reset, signal, label]: {entry!r}")
+        code, reset, signal, label = entry
+        if isinstance(reset, bool) or isinstance(signal, bool) or not all(
+                isinstance(level, (int, float)) for level in (reset, signal)):
+            raise ControlError(f"{path}: row {number}: the levels must be numbers in volts: {entry!r}")
+        if not isinstance(label, str):
+            raise ControlError(f"{path}: row {number}: the label must be a string: {entry!r}")
+        try:
+            rows.append(Row(code_of(code), float(reset), float(signal), label))
+        except ControlError as error:
+            raise ControlError(f"{path}: row {number}: {error}") from None
+    stretch = data.get("stretch_ns", 0)
+    if isinstance(stretch, bool) or not isinstance(stretch, (int, float)) or stretch < 0:
+        raise ControlError(f"{path}: stretch_ns must be a number of ns, zero or more")
+    return rows, Timing().stretched(float(stretch))
+
+
+def spice_text(schedule, origin):
+    """The PWL sources and the run's length as an ngspice include."""
+    lines = [f"* generated by python -m urbane.control from {origin}; do not edit",
+             f".csparam tstop = {schedule.stop() * 1e-9:.6e}",
+             f".csparam tline = {schedule.timing.line * 1e-9:.6e}"]
+    for net, points in schedule.waveforms().items():
+        name = "v" + net.lower().replace("[", "").replace("]", "")
+        pairs = " ".join(f"{time:g}n {value:g}" for time, value in points)
+        lines.append(f"{name} {net} 0 pwl({pairs})")
+    return "\n".join(lines) + "\n"
+
+
+def write_atomically(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, staged = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(staged, path)
+    finally:
+        if os.path.exists(staged):
+            os.unlink(staged)
+
+
+def generate(rows_file, out):
+    """Writes OUT.spice (the sources) and OUT.json (the readings) for a row file."""
+    rows, timing = read_rows(rows_file)
+    schedule = Schedule(rows, timing)
+    out = Path(out)
+    readings = {"generator": "python -m urbane.control", "rows_file": str(rows_file),
+                "line_ns": schedule.timing.line, "stop_ns": schedule.stop(), "rows": schedule.readings()}
+    write_atomically(out.with_suffix(".spice"), spice_text(schedule, rows_file))
+    write_atomically(out.with_suffix(".json"), json.dumps(readings, indent=1) + "\n")
+    return schedule
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m urbane.control",
+                                     description="PWL control sources of the column amplifier from a row file.")
+    parser.add_argument("rows", metavar="ROWS.toml")
+    parser.add_argument("-o", "--out", required=True, metavar="OUT",
+                        help="writes OUT.spice (sources) and OUT.json (reading instants)")
+    args = parser.parse_args(argv)
+    try:
+        generate(args.rows, args.out)
+    except (ControlError, OSError) as error:
+        print(f"python -m urbane.control: error: {error}", file=sys.stderr)
+        return 1
+    print(Path(args.out).with_suffix(".spice"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

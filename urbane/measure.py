@@ -1,0 +1,286 @@
+"""Figures of the column's transient benches, from the waves that a deck writes and the generator's readings.
+
+A deck writes its waves with wr_vecnames and wr_singlescale set, so the first
+line names the columns (time, then one column a vector). The readings file is
+the JSON that `python -m urbane.control` writes beside the deck's sources.
+
+`python -m urbane.measure gain|settle` is the post script of a bench. It reads
+$SIGNOFF_DIR/BENCH.data and the readings file and prints one "name = value" line
+a figure.
+"""
+
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+GAINS = (1, 2, 4, 8, 16)
+CHANGES = ((1, 8), (8, 1), (4, 8), (16, 1), (1, 2))
+SETTLE_BAND = 0.010
+SETTLE_AFTER_NS = 3000.0
+
+
+class MeasureError(ValueError):
+    """Waves or readings that cannot give a figure."""
+
+
+def read_waves(path):
+    """{name: array} of a wrdata file with one time column and a header line; time in ns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such wave file")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty wave file")
+    names = lines[0].split()
+    if not names or names[0].lower() != "time" or len(names) < 2:
+        raise MeasureError(f"{path}: the first line must name the columns, time first; found {lines[0][:80]!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:80]!r}") from None
+        if len(values) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(values)} columns where the header names {len(names)}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    waves = {name.lower(): data[:, index] for index, name in enumerate(names)}
+    waves["time"] = waves["time"] * 1e9
+    return waves
+
+
+def wave(waves, name):
+    key = f"v({name.lower()})"
+    if key not in waves:
+        raise MeasureError(f"the waves hold no {key}; they hold {', '.join(sorted(waves))}")
+    return waves[key]
+
+
+def read_readings(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such readings file (make control writes it)")
+    try:
+        data = json.loads(path.read_text())
+        rows = data["rows"]
+        for row in rows:
+            for key in ("row", "label", "side", "code", "reset", "signal", "read_reset_ns", "read_signal_ns",
+                        "transfer_ns"):
+                row[key]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: not a readings file of urbane.control ({error})") from None
+    return rows
+
+
+def sample(waves, name, time):
+    times = waves["time"]
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"{time} ns is outside the run, {times[0]:g} to {times[-1]:g} ns")
+    return float(np.interp(time, times, wave(waves, name)))
+
+
+def rows_with_output(waves, readings):
+    """Each row with its R, S and S - R at SHO, in V."""
+    result = []
+    for row in readings:
+        reset = sample(waves, "sho", row["read_reset_ns"])
+        signal = sample(waves, "sho", row["read_signal_ns"])
+        result.append({**row, "r": reset, "s": signal, "sr": signal - reset})
+    return result
+
+
+def worst(values):
+    """The value of largest magnitude; the first of two equal magnitudes."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no value to pick the worst of")
+    return max(values, key=abs)
+
+
+def mean(values, what):
+    values = list(values)
+    if not values:
+        raise MeasureError(f"no row for {what}")
+    return sum(values) / len(values)
+
+
+def dark_reference(rows, code, side, row=None):
+    """Mean S - R of the dark rows of a code on one side, and their levels."""
+    darks = [r for r in rows if r["label"] == "dark" and r["code"] == code and r["side"] == side]
+    if not darks:
+        raise MeasureError(f"no dark row at x{code} on side {side}")
+    if row is not None and any((d["reset"], d["signal"]) != (row["reset"], row["signal"]) for d in darks):
+        raise MeasureError(f"row {row['row']} has other levels than the dark rows at x{code} on side {side}")
+    return mean((d["sr"] for d in darks), f"x{code} dark on side {side}")
+
+
+def gain_figures(rows):
+    """Two-point gain error in % and the worse side's dark level in mV at every gain."""
+    figures = {}
+    for gain in GAINS:
+        darks = [r for r in rows if r["label"] == "dark" and r["code"] == gain]
+        brights = [r for r in rows if r["label"] == "bright" and r["code"] == gain]
+        if not darks or not brights:
+            raise MeasureError(f"x{gain} needs dark and bright rows for its two-point slope")
+        for side in "ab":
+            if not any(r["side"] == side for r in darks) or not any(r["side"] == side for r in brights):
+                raise MeasureError(f"x{gain} needs a dark and a bright row on side {side}")
+        step = mean((r["reset"] - r["signal"] for r in brights), "bright") - \
+            mean((r["reset"] - r["signal"] for r in darks), "dark")
+        if step <= 0:
+            raise MeasureError(f"the bright rows at x{gain} must fall below their reset further than the dark ones")
+        slope = (mean((r["sr"] for r in brights), "bright") - mean((r["sr"] for r in darks), "dark")) / step
+        figures[f"error_x{gain}_pct"] = 100 * (slope / gain - 1)
+        figures[f"dark_x{gain}_mv"] = 1e3 * worst(dark_reference(rows, gain, side) for side in "ab")
+    return figures
+
+
+def carry_figures(rows):
+    """Carry-over into the two dark rows after each bright row, in % of the bright row's step.
+
+    Each figure is per gain, mode (range or clip) and dark row, the worse of the
+    two parities, and every single case is printed as well.
+    """
+    figures, cases = {}, {}
+    for index, row in enumerate(rows):
+        if not row["label"].startswith("carry_"):
+            continue
+        mode = row["label"][len("carry_"):]
+        if mode not in ("range", "clip"):
+            raise MeasureError(f"row {row['row']}: unknown carry-over mode {mode!r}")
+        darks = rows[index + 1:index + 3]
+        if len(darks) != 2 or [d["label"] for d in darks] != ["dark1", "dark2"]:
+            raise MeasureError(f"row {row['row']}: a bright row of carry-over needs rows dark1 and dark2 after it")
+        step = row["sr"] - dark_reference(rows, row["code"], row["side"])
+        if abs(step) < 1e-3:
+            raise MeasureError(f"row {row['row']}: the bright row moved OUT by only {step * 1e3:.3f} mV")
+        parity = "odd" if row["row"] % 2 else "even"
+        for number, dark in enumerate(darks, 1):
+            if dark["code"] != row["code"]:
+                raise MeasureError(f"row {dark['row']}: a dark row of carry-over must keep the bright row's code")
+            shift = dark["sr"] - dark_reference(rows, dark["code"], dark["side"], dark)
+            name = f"carry_x{row['code']}_{mode}_dark{number}"
+            cases[f"{name}_{parity}_pct"] = 100 * shift / step
+            figures.setdefault(f"{name}_pct", []).append(100 * shift / step)
+    return {name: worst(values) for name, values in figures.items()}, cases
+
+
+def change_figures(rows):
+    """Rows around each gain change of the chain less a steady dark row of the same code, side and input, in mV.
+
+    Per change the figure is the worst of the last row at the old code and the
+    first and second rows at the new code, over every time that change is made.
+    """
+    figures, cases = {}, {}
+    chain = [index for index, row in enumerate(rows) if row["label"] == "chain"]
+    for index in chain:
+        if index - 1 not in chain or rows[index - 1]["code"] == rows[index]["code"]:
+            continue
+        old, new = rows[index - 1]["code"], rows[index]["code"]
+        if index + 1 not in chain or rows[index + 1]["code"] != new:
+            raise MeasureError(f"row {rows[index]['row']}: a change needs a second chain row at the new code")
+        parity = "odd" if rows[index]["row"] % 2 else "even"
+        name = f"change_x{old}_x{new}"
+        for role, row in (("last", rows[index - 1]), ("first", rows[index]), ("second", rows[index + 1])):
+            shift = 1e3 * (row["sr"] - dark_reference(rows, row["code"], row["side"], row))
+            cases[f"{name}_{role}_{parity}_mv"] = shift
+            figures.setdefault(f"{name}_mv", []).append(shift)
+    missing = [f"x{old} to x{new}" for old, new in CHANGES if f"change_x{old}_x{new}_mv" not in figures]
+    if missing:
+        raise MeasureError("the chain makes no change " + ", ".join(missing))
+    return {name: worst(values) for name, values in figures.items()}, cases
+
+
+def settle_time(waves, start, band=SETTLE_BAND, after=SETTLE_AFTER_NS):
+    """ns from start to the last exit of OUT from a band around its value `after` ns later."""
+    times = waves["time"]
+    out = wave(waves, "out")
+    end = start + after
+    if start < times[0] or end > times[-1]:
+        raise MeasureError(f"the run must cover {start:g} to {end:g} ns")
+    final = sample(waves, "out", end)
+    inside = (times >= start) & (times <= end)
+    t, v = times[inside], np.abs(out[inside] - final) - band
+    outside = np.nonzero(v > 0)[0]
+    if not len(outside):
+        raise MeasureError(f"OUT never left the {band * 1e3:g} mV band after {start:g} ns, so nothing moved")
+    last = outside[-1]
+    if last + 1 >= len(t):
+        return after
+    t0, t1, v0, v1 = t[last], t[last + 1], v[last], v[last + 1]
+    crossing = t0 + (t1 - t0) * v0 / (v0 - v1)
+    return crossing - start
+
+
+def settle_figures(waves, readings):
+    """Settling of each row labelled settle, from its transfer edge, and the step that OUT made."""
+    figures = {}
+    for row in readings:
+        if row["label"] != "settle":
+            continue
+        start = row["transfer_ns"]
+        name = f"settle_x{row['code']}"
+        if f"{name}_ns" in figures:
+            raise MeasureError(f"two settle rows at x{row['code']}")
+        before = sample(waves, "out", start)
+        after = sample(waves, "out", start + SETTLE_AFTER_NS)
+        figures[f"{name}_ns"] = settle_time(waves, start)
+        figures[f"{name}_step_v"] = after - before
+    if not figures:
+        raise MeasureError("no row is labelled settle")
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m urbane.measure", description="Figures of a column bench.")
+    parser.add_argument("bench", choices=("gain", "settle"))
+    parser.add_argument("--waves", help="wave file; $SIGNOFF_DIR/BENCH.data by default")
+    parser.add_argument("--readings", help="readings file; build/control/BENCH.json by default")
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    waves_path = args.waves or Path(folder) / f"{args.bench}.data"
+    readings_path = args.readings or Path("build/control") / f"{args.bench}.json"
+    try:
+        waves = read_waves(waves_path)
+        readings = read_readings(readings_path)
+        if args.bench == "gain":
+            rows = rows_with_output(waves, readings)
+            figures = gain_figures(rows)
+            carry, carry_cases = carry_figures(rows)
+            change, change_cases = change_figures(rows)
+            figures.update(carry)
+            figures.update(change)
+            figures.update(carry_cases)
+            figures.update(change_cases)
+        else:
+            figures = settle_figures(waves, readings)
+        print_figures(figures)
+    except MeasureError as error:
+        print(f"python -m urbane.measure: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
