@@ -9,7 +9,7 @@ xpga PIX vref out sho S1[4] S1[3] S1[2] S1[1] S1[0] S2[4] S2[3] S2[2] S2[1] S2[0
 + INIT SH ibias vdd 0 pga
 
 .control
-tran 1n $&tstop 0 5n
+tran 0.2n $&tstop 0 1n
 set wr_vecnames
 set wr_singlescale
 wrdata gain.data v(out) v(sho)

@@ -303,3 +303,23 @@ def test_evaluated_netlist_simulates_as_the_raw_one(tmp_path, good_netlist):
     assert found["source_area"] == pytest.approx(1.74e-12, rel=1e-6)
     assert (found["drain_area"], found["source_area"]) == pytest.approx(
         (expected["drain_area"], expected["source_area"]), rel=1e-6)
+
+
+# sizes split over two parameter files, as the column takes the OTA's and its own
+
+def test_two_parameter_files_give_the_netlist_of_one(tmp_path):
+    whole = tmp_path / "whole.spice"
+    split = tmp_path / "split.spice"
+    assert run(INVERTER, "--params", GOOD, "-o", whole).returncode == 0
+    result = run(INVERTER, "--params", CASES / "good_nmos.spice", "--params", CASES / "good_rest.spice", "-o", split)
+    assert result.returncode == 0, result.stderr
+    assert whole.read_text().splitlines()[1:] == split.read_text().splitlines()[1:]
+    assert "with good_nmos.spice and good_rest.spice" in split.read_text().splitlines()[0]
+
+
+def test_a_name_set_in_two_parameter_files_fails(tmp_path):
+    out = tmp_path / "out" / "inv.spice"
+    result = run(INVERTER, "--params", GOOD, "--params", CASES / "good_nmos.spice", "-o", out)
+    assert result.returncode != 0
+    assert "good_nmos.spice: w_n is set in" in result.stderr
+    assert not out.parent.exists()

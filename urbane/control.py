@@ -335,7 +335,10 @@ def write_atomically(path, text):
 def generate(rows_file, out):
     """Writes OUT.spice (the sources) and OUT.json (the readings) for a row file."""
     rows, timing = read_rows(rows_file)
-    schedule = Schedule(rows, timing)
+    try:
+        schedule = Schedule(rows, timing)
+    except ControlError as error:
+        raise ControlError(f"{rows_file}: {error}") from None
     out = Path(out)
     readings = {"generator": "python -m urbane.control", "rows_file": str(rows_file),
                 "line_ns": schedule.timing.line, "stop_ns": schedule.stop(), "rows": schedule.readings()}

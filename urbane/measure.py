@@ -81,7 +81,7 @@ def read_readings(path):
             for key in ("row", "label", "side", "code", "reset", "signal", "read_reset_ns", "read_signal_ns",
                         "transfer_ns"):
                 row[key]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
+    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
         raise MeasureError(f"{path}: not a readings file of urbane.control ({error})") from None
     return rows
 
@@ -139,12 +139,17 @@ def gain_figures(rows):
         for side in "ab":
             if not any(r["side"] == side for r in darks) or not any(r["side"] == side for r in brights):
                 raise MeasureError(f"x{gain} needs a dark and a bright row on side {side}")
-        step = mean((r["reset"] - r["signal"] for r in brights), "bright") - \
-            mean((r["reset"] - r["signal"] for r in darks), "dark")
-        if step <= 0:
-            raise MeasureError(f"the bright rows at x{gain} must fall below their reset further than the dark ones")
-        slope = (mean((r["sr"] for r in brights), "bright") - mean((r["sr"] for r in darks), "dark")) / step
-        figures[f"error_x{gain}_pct"] = 100 * (slope / gain - 1)
+        # one slope a side, so that a side with more rows does not carry its offset into the gain
+        slopes = []
+        for side in "ab":
+            bright = [r for r in brights if r["side"] == side]
+            dark = [r for r in darks if r["side"] == side]
+            step = mean((r["reset"] - r["signal"] for r in bright), "bright") - \
+                mean((r["reset"] - r["signal"] for r in dark), "dark")
+            if step <= 0:
+                raise MeasureError(f"the bright rows at x{gain} must fall below their reset further than the dark ones")
+            slopes.append((mean((r["sr"] for r in bright), "bright") - mean((r["sr"] for r in dark), "dark")) / step)
+        figures[f"error_x{gain}_pct"] = 100 * (sum(slopes) / len(slopes) / gain - 1)
         figures[f"dark_x{gain}_mv"] = 1e3 * worst(dark_reference(rows, gain, side) for side in "ab")
     return figures
 

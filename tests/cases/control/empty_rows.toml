@@ -1,0 +1,2 @@
+# faulty: no rows
+rows = []

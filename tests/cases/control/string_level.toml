@@ -1,0 +1,4 @@
+# faulty: the reset level of row 1 is quoted
+rows = [
+  ["x1", "2.1", 2.1, "dark"],
+]

@@ -1,0 +1,252 @@
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from urbane.control import CODES, GROUPS, HIGHEST, ControlError, Row, Schedule, Timing, level_at, read_rows
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/control"
+LINE = 1250.0
+BITS = range(len(GROUPS))
+SWITCHES = [f"{name}[{bit}]" for name in ("S1", "S2") for bit in BITS]
+NETS = SWITCHES + [f"P[{bit}]" for bit in BITS] + ["INIT", "SH", "PIX"]
+
+
+def chain(shift, repeat=2):
+    codes = [1] * shift + [code for code in (1, 8, 1, 2, 4, 8, 16, 1) for _ in range(repeat)]
+    return [Row(code, 2.1, 2.1) for code in codes]
+
+
+# "odd" writes every change in an odd line, "even" in an even line
+ROWS = {"odd": (chain(1), Timing()), "even": (chain(0), Timing()), "every": (chain(0, 1), Timing()),
+        "bench": read_rows(ROOT / "benches/gain_rows.toml")}
+
+
+def code(rows, number):
+    """The code of row `number`, with row 0 and row n + 1 copying their neighbours."""
+    return rows[min(max(number, 1), len(rows)) - 1].code
+
+
+def side(number):
+    return "S1" if number % 2 else "S2"
+
+
+def at(line, ns):
+    return (line - 1) * LINE + ns
+
+
+def levels(gain):
+    return tuple(HIGHEST if bit in CODES[gain] else 0.0 for bit in BITS)
+
+
+def switches(waves, name, time):
+    return tuple(level_at(waves[f"{name}[{bit}]"], time) for bit in BITS)
+
+
+def instants(waves, line):
+    """Every breakpoint and line start, and the midpoints between them, where the PWL lines are linear."""
+    stop = max(points[-1][0] for points in waves.values())
+    times = {time for points in waves.values() for time, _ in points}
+    times = sorted(times | {line * count for count in range(int(stop // line) + 1)})
+    return times + [(first + second) / 2 for first, second in zip(times, times[1:])]
+
+
+def edges(points):
+    return [(start, end, after > before) for (start, before), (end, after) in zip(points, points[1:])
+            if after != before]
+
+
+def starts(waves, nets, rising=None):
+    return sorted(start for net in nets for start, _, up in edges(waves[net]) if rising in (None, up))
+
+
+def code_gaps(waves):
+    """From the end of the S/H fall before each S edge to the S edge's start."""
+    falls = [(start, end) for start, end, up in edges(waves["SH"]) if not up]
+    gaps = []
+    for begin in starts(waves, SWITCHES):
+        ends = [end for start, end in falls if start <= begin]
+        if ends:
+            gaps.append(begin - ends[-1])
+    return gaps
+
+
+def rise_gaps(waves):
+    """From the start of the last S edge before each P rise to the P rise."""
+    switch_starts = starts(waves, SWITCHES)
+    gaps = []
+    for rise in starts(waves, [f"P[{bit}]" for bit in BITS], rising=True):
+        before = [begin for begin in switch_starts if begin <= rise]
+        if before:
+            gaps.append(rise - before[-1])
+    return gaps
+
+
+def fall_gaps(waves):
+    """From the start of each P fall to the start of the next INIT fall."""
+    inits = starts(waves, ["INIT"], rising=False)
+    return [min(init for init in inits if init >= fall) - fall
+            for fall in starts(waves, [f"P[{bit}]" for bit in BITS], rising=False)]
+
+
+def run(rows_file, out):
+    command = [sys.executable, "-m", "urbane.control", str(rows_file), "-o", str(out)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_park_avoids_used_groups(name):
+    rows, timing = ROWS[name]
+    waves = Schedule(rows, timing).waveforms()
+    for time in instants(waves, timing.line):
+        line = int(time // timing.line) + 1
+        for bit in CODES[code(rows, line)] | CODES[code(rows, line - 1)]:
+            assert level_at(waves[f"P[{bit}]"], time) == 0, (name, bit, time)
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_unused_groups_parked_every_line(name):
+    rows, timing = ROWS[name]
+    waves = Schedule(rows, timing).waveforms()
+    for line in range(1, len(rows) + 1):
+        unused = set(BITS) - CODES[code(rows, line)] - CODES[code(rows, line - 1)]
+        parked = {bit for bit in BITS if level_at(waves[f"P[{bit}]"], at(line, 160)) == HIGHEST}
+        assert parked == unused, (name, line)
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_switch_and_park_never_together(name):
+    rows, timing = ROWS[name]
+    waves = Schedule(rows, timing).waveforms()
+    for time in instants(waves, timing.line):
+        for bit in BITS:
+            if level_at(waves[f"P[{bit}]"], time) > 0:
+                assert level_at(waves[f"S1[{bit}]"], time) == 0, (name, bit, time)
+                assert level_at(waves[f"S2[{bit}]"], time) == 0, (name, bit, time)
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_row_samples_and_transfers_with_one_set(name):
+    rows, timing = ROWS[name]
+    waves = Schedule(rows, timing).waveforms()
+    for number, row in enumerate(rows, 1):
+        sampling = switches(waves, side(number), at(number, 200))
+        transfer = switches(waves, side(number), at(number + 1, 800))
+        assert sampling == transfer == levels(row.code), (name, number)
+
+
+@pytest.mark.parametrize("name", ["odd", "even", "every"])
+def test_code_loads_into_next_sampling_side(name):
+    rows, timing = ROWS[name]
+    waves = Schedule(rows, timing).waveforms()
+    changes = [number for number in range(2, len(rows) + 1) if code(rows, number) != code(rows, number - 1)]
+    assert changes
+    for number in changes:
+        loading, holding = side(number), side(number - 1)
+        moving = CODES[code(rows, number - 2)] ^ CODES[code(rows, number)]
+
+        # loading side
+        assert switches(waves, loading, at(number - 1, 1210)) == levels(code(rows, number - 2))
+        during = switches(waves, loading, at(number - 1, 1230))
+        assert [0 < level < HIGHEST for level in during] == [bit in moving for bit in BITS], (name, number)
+        assert switches(waves, loading, at(number, 10)) == levels(code(rows, number))
+
+        # holding side
+        assert switches(waves, holding, at(number - 1, 1230)) == switches(waves, holding, at(number - 1, 1210))
+        assert switches(waves, holding, at(number, 1100)) == levels(code(rows, number - 1)), (name, number)
+
+
+@pytest.mark.parametrize("name", ["odd", "even", "every"])
+@pytest.mark.parametrize("timing", [Timing(), Timing().stretched(100.0), Timing(park_rise=40.0, park_fall=280.0)])
+def test_limits_on_waveforms(name, timing):
+    waves = Schedule(ROWS[name][0], timing).waveforms()
+    assert min(code_gaps(waves)) >= 20
+    assert min(rise_gaps(waves)) >= 50
+    assert min(fall_gaps(waves)) >= 60
+    for init in starts(waves, ["INIT"], rising=False):
+        assert all(level_at(waves[f"P[{bit}]"], init) == 0 for bit in BITS)
+
+
+@pytest.mark.parametrize("timing, measure, limit", [
+    (Timing(), code_gaps, 20),
+    (Timing(hold_fall=1179.0, code_load=1219.0), code_gaps, 20),
+    (Timing(), rise_gaps, 50),
+    (Timing(park_rise=19.0, hold_fall=1179.0, code_load=1219.0), rise_gaps, 50),
+    (Timing(), fall_gaps, 60),
+    (Timing(park_fall=299.0, init_fall=359.0), fall_gaps, 60),
+])
+def test_timing_exactly_at_limit_accepted(timing, measure, limit):
+    waves = Schedule(ROWS["every"][0], timing).waveforms()
+    assert min(measure(waves)) == limit
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"code_load": 1219.0}, "code load starts 19 ns after S/H has fallen"),
+    ({"park_rise": 19.0}, "P rises 49 ns after the code load"),
+    ({"park_fall": 301.0}, "P falls 59 ns before INIT"),
+    ({"bus_signal": 419.0}, "bus moves 19 ns after the sampling switches"),
+])
+def test_timing_past_limit_refused(change, message):
+    with pytest.raises(ControlError, match=re.escape(message)):
+        Schedule(ROWS["every"][0], Timing(**change))
+
+
+BAD = [
+    ("unknown_code", 2, "'x3'"),
+    ("bare_number", 3, "'8'"),
+    ("not_toml", None, "TOML"),
+    ("three_fields", 2, "[code, reset, signal, label]"),
+    ("string_level", 1, "levels must be numbers"),
+    ("empty_rows", None, "non-empty"),
+    ("unknown_key", None, "gain"),
+    ("missing", None, "no such row file"),
+]
+
+
+@pytest.mark.parametrize("case, number, word", BAD)
+def test_bad_rows_refused(case, number, word):
+    path = CASES / f"{case}.toml"
+    with pytest.raises(ControlError) as error:
+        read_rows(path)
+    message = str(error.value)
+    assert str(path) in message and word in message
+    if number:
+        assert f"row {number}" in message
+
+
+@pytest.mark.parametrize("case, number, word", BAD)
+def test_bad_rows_fail_the_command(case, number, word, tmp_path):
+    result = run(CASES / f"{case}.toml", tmp_path / "out")
+    assert result.returncode != 0
+    assert "error" in result.stderr and word in result.stderr
+    assert not (tmp_path / "out.spice").exists() and not (tmp_path / "out.json").exists()
+
+
+def test_command_writes_sources_and_readings(tmp_path):
+    result = run(CASES / "good.toml", tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+
+    lines = (tmp_path / "out.spice").read_text().splitlines()
+    assert "generated by python -m urbane.control" in lines[0]
+    sources = [line for line in lines if " pwl(" in line]
+    assert len(sources) == len(NETS)
+    for net in NETS:
+        assert len([line for line in sources if line.split()[1] == net]) == 1, net
+
+    readings = json.loads((tmp_path / "out.json").read_text())
+    assert [row["row"] for row in readings["rows"]] == [1, 2, 3, 4, 5]
+    assert [row["code"] for row in readings["rows"]] == [1, 8, 8, 16, 16]
+
+
+@pytest.mark.parametrize("gain", CODES)
+def test_steady_code_keeps_switches_at_line_boundary(gain):
+    rows = [Row(gain, 2.1, 2.1)] * 6
+    waves = Schedule(rows).waveforms()
+    for line in range(1, len(rows) + 1):
+        for net in SWITCHES:
+            seen = {level_at(waves[net], at(line, 1200 + ns)) for ns in range(71)}
+            assert len(seen) == 1, (gain, line, net)

@@ -1,0 +1,299 @@
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from urbane import measure
+from urbane.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases/measure"
+CHAIN = (1, 8, 1, 2, 4, 8, 16, 1, 8, 1, 2, 4, 8, 16, 1)
+
+
+def row(number, label, code, sr, reset=2.1, signal=2.1):
+    return {"row": number, "label": label, "side": "a" if number % 2 else "b", "code": code,
+            "reset": reset, "signal": signal, "sr": sr}
+
+
+# wave and readings files
+
+def test_good_wave_file_gives_time_in_ns():
+    waves = measure.read_waves(CASES / "good.data")
+    assert sorted(waves) == ["time", "v(out)", "v(sho)"]
+    assert waves["time"] == pytest.approx([0.0, 1.0, 2.0])
+    assert waves["v(out)"] == pytest.approx([0.5, 0.6, 0.7])
+    assert waves["v(sho)"] == pytest.approx([1.0, 1.1, 1.2])
+
+
+@pytest.mark.parametrize("case", ["absent", "empty", "no_time", "word", "columns", "nan", "inf", "backwards",
+                                  "one_point"])
+def test_bad_wave_file_fails_with_its_name(case):
+    path = CASES / f"{case}.data"
+    with pytest.raises(MeasureError, match=re.escape(path.name)):
+        measure.read_waves(path)
+
+
+def test_good_readings_file_gives_its_rows():
+    rows = measure.read_readings(CASES / "good.json")
+    assert [(entry["row"], entry["label"], entry["code"]) for entry in rows] == [(1, "dark", 8)]
+
+
+@pytest.mark.parametrize("case", [
+    "absent", "not_json", "no_rows", "no_transfer",
+    "binary",
+])
+def test_bad_readings_file_fails_with_its_name(case):
+    path = CASES / f"{case}.json"
+    with pytest.raises(MeasureError, match=re.escape(path.name)):
+        measure.read_readings(path)
+
+
+# worst
+
+@pytest.mark.parametrize("values, expected", [([-2, 1], -2), ([1, -2], -2), ([2, -1], 2), ([-1, 2], 2)])
+def test_worst_is_the_larger_magnitude_in_either_order(values, expected):
+    assert measure.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        measure.worst([])
+
+
+# gain error and dark level
+
+def gain_rows(factor=1.0, dark=(0.0, 0.0), sense=1.0):
+    """Dark and bright rows on both sides at every gain, with S - R = dark + factor * gain * (reset - signal)."""
+    rows = []
+    for gain in measure.GAINS:
+        for label, signal in (("dark", 2.1), ("bright", 2.1 - 1 / gain)):
+            for offset in dark:
+                sr = sense * (offset + factor * gain * (2.1 - signal))
+                rows.append(row(len(rows) + 1, label, gain, sr, signal=signal))
+    return rows
+
+
+@pytest.mark.parametrize("factor, sense, expected", [(1.0, 1.0, 0.0), (1.05, 1.0, 5.0), (0.95, 1.0, -5.0),
+                                                     (2.0, 1.0, 100.0), (1.0, -1.0, -200.0)])
+def test_gain_error(factor, sense, expected):
+    figures = measure.gain_figures(gain_rows(factor, (-0.02, 0.01), sense))
+    for gain in measure.GAINS:
+        assert figures[f"error_x{gain}_pct"] == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("dark, expected", [((-0.030, -0.010), -30.0), ((-0.010, -0.030), -30.0),
+                                            ((0.020, -0.025), -25.0), ((-0.025, 0.020), -25.0)])
+def test_dark_level_is_the_worse_side(dark, expected):
+    figures = measure.gain_figures(gain_rows(dark=dark))
+    for gain in measure.GAINS:
+        assert figures[f"dark_x{gain}_mv"] == pytest.approx(expected)
+        assert figures[f"error_x{gain}_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_side_with_more_rows_carries_no_offset_into_the_gain():
+    rows = []
+    for gain in measure.GAINS:
+        for side, offset, brights in (("a", -0.030, 1), ("b", -0.010, 3)):
+            for label, signal, count in (("dark", 2.1, 1), ("bright", 2.1 - 1 / gain, brights)):
+                for _ in range(count):
+                    entry = row(len(rows) + 1, label, gain, offset + gain * (2.1 - signal), signal=signal)
+                    rows.append({**entry, "side": side})
+    figures = measure.gain_figures(rows)
+    for gain in measure.GAINS:
+        assert figures[f"error_x{gain}_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("dropped, message", [(("bright", None), "x4 needs dark and bright"),
+                                              (("dark", None), "x4 needs dark and bright"),
+                                              (("bright", "b"), "x4 needs a dark and a bright row on side b"),
+                                              (("dark", "a"), "x4 needs a dark and a bright row on side a")])
+def test_gain_lacking_rows_fails(dropped, message):
+    label, side = dropped
+    rows = [entry for entry in gain_rows()
+            if not (entry["code"] == 4 and entry["label"] == label and side in (None, entry["side"]))]
+    with pytest.raises(MeasureError, match=message):
+        measure.gain_figures(rows)
+
+
+# carry-over
+
+def carry_rows(dark1, dark2, mode="range"):
+    """Reference dark rows at x8, then a bright row and two dark rows from an odd and an even line.
+
+    dark1 and dark2 are (odd, even) shifts in % of the step, which is 1 V from the odd line and 0.5 V from
+    the even one.
+    """
+    reference = {"a": -0.02, "b": -0.01}
+    rows = [row(1, "dark", 8, reference["a"]), row(2, "dark", 8, reference["b"])]
+    for parity, step in ((0, 1.0), (1, 0.5)):
+        number = len(rows) + 1
+        bright = row(number, f"carry_{mode}", 8, 0.0, signal=1.95)
+        bright["sr"] = reference[bright["side"]] + step
+        rows.append(bright)
+        for offset, label, shifts in ((1, "dark1", dark1), (2, "dark2", dark2)):
+            dark = row(number + offset, label, 8, 0.0)
+            dark["sr"] = reference[dark["side"]] + shifts[parity] / 100 * step
+            rows.append(dark)
+    return rows
+
+
+@pytest.mark.parametrize("dark1, expected", [((0.2, -0.4), -0.4), ((-0.4, 0.2), -0.4),
+                                             ((0.3, -0.1), 0.3), ((-0.1, 0.3), 0.3)])
+def test_carry_is_the_worse_parity_in_percent_of_the_step(dark1, expected):
+    figures, cases = measure.carry_figures(carry_rows(dark1, (0.05, -0.03)))
+    assert figures["carry_x8_range_dark1_pct"] == pytest.approx(expected)
+    assert figures["carry_x8_range_dark2_pct"] == pytest.approx(0.05)
+    assert cases["carry_x8_range_dark1_odd_pct"] == pytest.approx(dark1[0])
+    assert cases["carry_x8_range_dark1_even_pct"] == pytest.approx(dark1[1])
+
+
+def test_clipped_carry_has_its_own_figures():
+    figures, _ = measure.carry_figures(carry_rows((0.1, 0.2), (0.0, 0.0), mode="clip"))
+    assert sorted(figures) == ["carry_x8_clip_dark1_pct", "carry_x8_clip_dark2_pct"]
+    assert figures["carry_x8_clip_dark1_pct"] == pytest.approx(0.2)
+
+
+def test_carry_without_its_dark_rows_fails():
+    with pytest.raises(MeasureError, match="needs rows dark1 and dark2"):
+        measure.carry_figures(carry_rows((0.0, 0.0), (0.0, 0.0))[:-1])
+
+    rows = carry_rows((0.0, 0.0), (0.0, 0.0))
+    rows[3]["label"], rows[4]["label"] = "dark2", "dark1"
+    with pytest.raises(MeasureError, match="needs rows dark1 and dark2"):
+        measure.carry_figures(rows)
+
+
+def test_carry_dark_row_at_other_levels_fails():
+    rows = carry_rows((0.0, 0.0), (0.0, 0.0))
+    rows[3]["signal"] = 2.0
+    with pytest.raises(MeasureError, match="row 4 has other levels"):
+        measure.carry_figures(rows)
+
+
+def test_unknown_carry_mode_fails():
+    with pytest.raises(MeasureError, match="unknown carry-over mode 'foo'"):
+        measure.carry_figures(carry_rows((0.0, 0.0), (0.0, 0.0), mode="foo"))
+
+
+# gain changes
+
+def chain_rows(codes=CHAIN, shifts=None):
+    """Dark rows at every gain, then three chain rows a code, each at its dark level plus shifts[number] in mV."""
+    shifts = shifts or {}
+    level = lambda number, code: (1 if number % 2 else -1) * 1e-3 * code
+    rows = []
+    for code in measure.GAINS:
+        for _ in range(2):
+            rows.append(row(len(rows) + 1, "dark", code, level(len(rows) + 1, code)))
+    for code in codes:
+        for _ in range(3):
+            number = len(rows) + 1
+            rows.append(row(number, "chain", code, level(number, code) + 1e-3 * shifts.get(number, 0.0)))
+    return rows
+
+
+# x4 to x8 is made at rows 25, 26, 27 from an even line and at rows 46, 47, 48 from an odd one
+@pytest.mark.parametrize("first, second", [((25, "last_even"), (48, "second_odd")),
+                                           ((27, "second_even"), (46, "last_odd")),
+                                           ((26, "first_even"), (47, "first_odd"))])
+@pytest.mark.parametrize("values", [(0.4, -0.7), (-0.7, 0.4)])
+def test_change_is_the_worst_row_over_both_parities(first, second, values):
+    shifts = {first[0]: values[0], second[0]: values[1]}
+    figures, cases = measure.change_figures(chain_rows(shifts=shifts))
+    assert figures["change_x4_x8_mv"] == pytest.approx(-0.7)
+    assert cases[f"change_x4_x8_{first[1]}_mv"] == pytest.approx(values[0])
+    assert cases[f"change_x4_x8_{second[1]}_mv"] == pytest.approx(values[1])
+    for old, new in measure.CHANGES[:2] + measure.CHANGES[3:]:
+        assert figures[f"change_x{old}_x{new}_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("codes, missing", [(CHAIN[:7], "x16 to x1"), ((1, 8, 1, 4, 8, 16, 1), "x1 to x2")])
+def test_chain_missing_a_change_fails_naming_it(codes, missing):
+    with pytest.raises(MeasureError, match=f"no change {missing}$"):
+        measure.change_figures(chain_rows(codes))
+
+
+def test_change_without_a_second_row_fails():
+    with pytest.raises(MeasureError, match="second chain row at the new code"):
+        measure.change_figures(chain_rows()[:-2])
+
+
+# settling
+
+def step_waves(tau, start=100.0, stop=3200.0, falling=False):
+    time = np.arange(0.0, stop + 0.25, 0.5)
+    rise = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    return {"time": time, "v(out)": 1 - rise if falling else rise}
+
+
+def test_settle_time_matches_the_hand_calculation():
+    assert measure.settle_time(step_waves(40.0), 100.0) == pytest.approx(40.0 * math.log(100), rel=0.01)
+
+
+def test_settle_time_doubles_with_tau():
+    ratio = measure.settle_time(step_waves(80.0), 100.0) / measure.settle_time(step_waves(40.0), 100.0)
+    assert ratio == pytest.approx(2.0, rel=0.01)
+
+
+def test_falling_step_settles_as_a_rising_one():
+    rising = measure.settle_time(step_waves(40.0), 100.0)
+    assert measure.settle_time(step_waves(40.0, falling=True), 100.0) == pytest.approx(rising, rel=1e-3)
+
+
+@pytest.mark.parametrize("bump, moved", [(0.0105, True), (-0.0105, True), (0.0095, False), (-0.0095, False)])
+def test_bump_past_the_band_moves_the_settle_time(bump, moved):
+    waves = step_waves(40.0)
+    waves["v(out)"][(waves["time"] >= 1600.0) & (waves["time"] <= 1602.0)] += bump
+    result = measure.settle_time(waves, 100.0)
+    if moved:
+        assert 1502.0 < result < 1502.5
+    else:
+        assert result == pytest.approx(40.0 * math.log(100), rel=0.01)
+
+
+def test_out_that_never_leaves_the_band_fails():
+    waves = {"time": np.arange(0.0, 3200.0, 0.5), "v(out)": np.full(6400, 0.9)}
+    with pytest.raises(MeasureError, match="never left"):
+        measure.settle_time(waves, 100.0)
+
+
+def test_run_too_short_for_the_settle_time_fails():
+    with pytest.raises(MeasureError, match="must cover 100 to 3100 ns"):
+        measure.settle_time(step_waves(40.0, stop=3099.0), 100.0)
+
+
+def settle_readings(*labels):
+    return [{"row": number, "label": label, "code": 8, "transfer_ns": 100.0}
+            for number, label in enumerate(labels, 1)]
+
+
+def test_settle_figures_of_one_row():
+    figures = measure.settle_figures(step_waves(40.0), settle_readings("fill", "settle"))
+    assert figures["settle_x8_ns"] == pytest.approx(40.0 * math.log(100), rel=0.01)
+    assert figures["settle_x8_step_v"] == pytest.approx(1.0)
+
+
+def test_two_settle_rows_at_one_code_fail():
+    with pytest.raises(MeasureError, match="two settle rows at x8"):
+        measure.settle_figures(step_waves(40.0), settle_readings("settle", "settle"))
+
+
+def test_no_settle_row_fails():
+    with pytest.raises(MeasureError, match="no row is labelled settle"):
+        measure.settle_figures(step_waves(40.0), settle_readings("fill", "dark"))
+
+
+# command line
+
+@pytest.mark.parametrize("case", ["absent", "word"])
+def test_command_fails_on_a_bad_wave_file(case):
+    command = [sys.executable, "-m", "urbane.measure", "gain", "--waves", str(CASES / f"{case}.data"),
+               "--readings", str(CASES / "good.json")]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "error" in result.stderr and f"{case}.data" in result.stderr
