@@ -46,5 +46,31 @@ for the fault, at commit 1e4bb8e). The table sweep was timed apart from the
 whole run then, on two other cores of the same machine, and the two signoff
 times were read from the check times that each run prints.
 
-The ``rom`` configuration does not exist yet, and ``pga`` judges only the
-OTA so far, so the whole run will grow with the column's benches.
+The column's schematic
+----------------------
+
+A whole ``signoff run signoff/pga.toml`` took 149 s on 2 cores
+(``taskset -c 0,1``) on 2026-12-22 at commit 21a559f, with the gain, settle
+and supply benches at three corners and the OTA bench. Of that the rows took
+75 s and the two planted faults 73 s, most of it the park fault's gain run at
+tt in a copy of the project. One run of each column bench at ss_hot on one
+core (``taskset -c 0``, ``signoff sim`` on the schematic) took:
+
+=================  ==========
+Bench              Wall time
+=================  ==========
+gain (140 lines)   29.2 s
+settle             4.1 s
+supply             1.4 s
+=================  ==========
+
+The gain bench was first run with a 5 ns step limit at the default reltol in
+about 7 s, but its gain-change figures then moved by up to 0.6 mV with the
+solver's settings, so it runs with a 1 ns step at reltol 1e-4.
+
+The unit tests, 668 of them, took 248 s on six other cores of the same
+machine, run by one pytest process, so on one core at a time. They now include
+a gain run at tt through ``signoff sim`` (about 30 s) and the stand-in runs
+of the three benches.
+
+The ``rom`` configuration does not exist yet.

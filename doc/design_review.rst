@@ -28,7 +28,9 @@ First review
        100 ns after S1 opens.
      - a gain bench line with a bright row followed by a dark row, with the
        carry-over printed and within 0.1 %
-     - pending (``urbane:review_r1``)
+     - met on the schematic: the first dark row after a bright row, where a
+       stale CL shows, moves by at most 0.011 % at x8 and x16, in range and
+       clipped, at the three corners (rows ``carry_*_dark1``, ``doc/pga.rst``)
    * - R2
      - The charge that S2 leaves on the floating plate of Cin_b appears one
        line later in S but not in R, about -0.2 V at x8 for a 16 um switch.
@@ -37,7 +39,9 @@ First review
        slopes for gain and mismatch, and the dark level as its own figure.
      - dark-level rows at every gain, two-point slopes in the gain and
        mismatch benches
-     - pending (``urbane:review_r2``)
+     - met on the schematic: dark levels of -1.2 mV to -36.6 mV (rows
+       ``dark_x1`` to ``dark_x16``) and two-point gain slopes in the gain
+       bench; the mismatch bench is not built yet
    * - R3
      - A row change at 380 ns while S1 is still opening lets 7 % to 14 % of
        row N into the held reset.
@@ -130,8 +134,8 @@ Second review
 -------------
 
 These cases were found by reading the plan, with nothing simulated. Both
-hold for the plan as written. Neither block that they concern is built yet,
-so each stands as a rule in ``doc/pga.rst`` and as a pending row.
+held for the plan as it was then written, and each is now a rule of
+``doc/pga.rst`` that a bench of the column holds.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +155,9 @@ so each stands as a rule in ``doc/pga.rst`` and as a pending row.
      - The array edge keeps each row's gain code from its reset sampling to
        its transfer, and parks a group only when neither side's current
        code uses it. A bench changes the gain between consecutive rows.
-     - pending (``urbane:case_gain_change``)
+     - met on the schematic: the gain bench's chain makes the changes x1 to
+       x8, x8 to x1, x4 to x8, x16 to x1 and x1 to x2 from both parities, and
+       each stays within 0.72 mV of a steady row (rows ``change_*``)
    * - C2
      - The bus goes from row N's signal straight to row N+2's reset on the
        same capacitor, so incomplete bus settling (5.6 time constants, 1.5
@@ -161,7 +167,8 @@ so each stands as a rule in ``doc/pga.rst`` and as a pending row.
      - The pixel bench drives one bright row and at least two dark rows,
        starting on either parity, and reports the carry-over into the
        first and second dark rows against an all-dark run.
-     - pending (``urbane:case_carryover_two_rows``)
+     - the gain bench reports both dark rows with an ideal source; the pixel
+       bench is not built yet (``urbane:case_carryover_two_rows``)
 
 Review of the gain-gating and carry-over rules
 ----------------------------------------------
@@ -191,7 +198,9 @@ on the transistor-level ``pga``. Every fix below is now a rule in
      - serious
      - P falls at least 60 ns before INIT falls, which gives 0.4 mV or less
        (model). The dark level is measured again.
-     - pending (``urbane:gating_first_row_offset``)
+     - met: the generator refuses P falling 59 ns before INIT
+       (``tests/test_control.py``), and the first rows at a new code stay
+       within 0.72 mV at OUT on the schematic (rows ``change_*``)
    * - G2
      - A group handed from S to P at the line start ties the bus to VREF
        while the edges cross, 1.22 pC a column (model), about 120 mA over
@@ -199,7 +208,9 @@ on the transistor-level ``pga``. Every fix below is now a rule in
      - serious
      - Break before make, with P rising only after every S edge is
        complete.
-     - pending (``urbane:gating_break_before_make``)
+     - met: the generator's tests find no instant at which S and P of one
+       group are both above 0 V, and P rising 49 ns after the code load is
+       refused (``tests/test_control.py``)
    * - G3
      - A wrong park that follows the new code only gives -12 mV with the
        reset at VREF, the size of G1, and nothing on a change that only adds
@@ -207,7 +218,9 @@ on the transistor-level ``pga``. Every fix below is now a rule in
      - minor
      - Reset at 2.1 V or above, downward and disjoint changes, rows against
        a steady run of the same code, and a planted fault.
-     - pending (``urbane:gating_bench_sensitivity``)
+     - met: the fault ``park_from_new_code`` moves the four downward and
+       disjoint changes by -647 mV to -1030 mV at tt and the change that only
+       adds groups by 0.026 mV (``doc/pga.rst``)
    * - G4
      - With interleaved codes a group floats for more than one line, at a
        signal down to 0.8 V. The drift measured 1.6 mV once at ff, 85 C
@@ -222,13 +235,16 @@ on the transistor-level ``pga``. Every fix below is now a rule in
        estimate).
      - minor
      - Both codes are latched once a line, at the fall of S/H.
-     - pending (``urbane:gating_code_latch``)
+     - replaced by D1 and D2 below: a code is loaded at 1220 ns into the side
+       that samples next, and the generator's tests check it
    * - G6
      - No block implements the rule, since ``pga`` takes the raw lines.
      - minor
      - The rule binds the bench's control generator and a later array-edge
        block, with unit tests of the generator.
-     - pending (``urbane:gating_generator``)
+     - generator built (``urbane.control``) with its tests
+       (``tests/test_control.py``); the array-edge block belongs to a later
+       release
    * - G7
      - The INIT loop's leftover error from a bright row lands in the second
        dark row, -1.0 mV at x8 in range and -1.35 mV clipped (model), at
@@ -236,7 +252,10 @@ on the transistor-level ``pga``. Every fix below is now a rule in
      - minor
      - The gain bench holds both dark rows to 0.1 % at x8 and x16, in range
        and clipped.
-     - pending (``urbane:carryover_second_dark_row``)
+     - rows built. Missed at ss_hot on the schematic: -0.107 % (x8 clipped),
+       -0.211 % (x16 in range), -0.321 % (x16 clipped), the rest within
+       0.1 %. They stand in ``signoff/pending`` with the attempts of
+       ``doc/pga.rst``.
    * - G8
      - The carry-over rule of C2 names no gain, level or limit, and the
        plan's own estimate of 0.12 % to 0.37 % exceeds 0.1 %.
@@ -312,13 +331,17 @@ schematic on 2026-12-21.
        P falls.
      - minor
      - Less load on OUT (O1).
-     - to be seen in the gain-change rows of the pga cell.
+     - seen in the gain-change rows: the first rows at a new code stay within
+       0.72 mV at OUT at the three corners.
    * - O6
      - The x8 gain error from settling is -0.49 % at ss_hot, so with the
        0.9 % of S/H injection about 1.4 %, not the plan's under 1 %.
      - minor
      - Quote the budget from the gain bench.
-     - open until the gain bench exists (``urbane:budget_gain_error_x8``).
+     - the x8 two-point gain error on the schematic is -0.005 %, -0.091 % and
+       +0.030 % at tt, ss_hot and ff_cold (``doc/pga.rst``), with S/H at
+       0.42 um. The S/H injection is mostly an offset in S - R, which a
+       two-point slope cancels.
    * - O7
      - At 2.97 V the 60 dB swing reaches 2.35 V at tt and ss_hot, and the
        span within 0.5 % of a line 1.08 V to 1.22 V.
@@ -402,3 +425,61 @@ exponents, the reading of K_f as 2.5e-9 V^2 (the strict reading of
 (2.5 nV)^2 makes the two modes nearly equal, against the paper), the
 input-referred reading across C_in, and the design's OTA noise bench,
 noise factor, switch resistance and T_s.
+
+
+Review of the gain-code and parking change
+------------------------------------------
+
+These findings come from the review of the gain-code rules when they were
+written into the plan, in the architecture's own design review. Each is now
+held by a test or a run of the column's schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Loading both codes at once parks the group that holds the next row's
+       reset, and OUT heads for -2.95 V at x1 to x8.
+     - serious
+     - A written code is loaded only into the side that samples next.
+     - ``tests/test_control.py`` checks that only that side's switches move
+       at a code load, and the gain-change rows stay within 0.72 mV on the
+       schematic; the fault ``park_from_new_code`` moves them by up to
+       -1030 mV.
+   * - D2
+     - A code edge on the S sample moves the last row at the old code by
+       -1.9 mV to -8.4 mV.
+     - serious
+     - The code is loaded at 1220 ns, 20 ns after S/H is complete.
+     - The generator refuses a code load 19 ns after S/H has fallen, its tests
+       measure the gap on the waveforms, and the last rows at the old code are
+       part of the change rows (within 0.72 mV).
+   * - D3
+     - P falling with INIT shifts the first row at a new code by -6.1 mV to
+       -19.3 mV.
+     - serious
+     - P from 20 ns to 300 ns, 60 ns before INIT falls.
+     - The generator refuses P falling 59 ns before INIT, and the first rows
+       at a new code are in the change rows.
+   * - D4
+     - As separate runs the new cases add 78 runs and 11 to 14 minutes.
+     - serious
+     - One continuous gain run per corner, and the generator's fault judged at
+       one corner.
+     - The gain bench is one run per corner (140 rows), and the fault runs the
+       gain bench at tt. The whole pga run is timed in ``doc/ci.rst``.
+   * - D5
+     - The reset window was quoted as 380 ns, where 360 ns was left.
+     - minor
+     - INIT closes at 1220 ns and the bus moves from 1240 ns, so the window
+       is 390 ns.
+     - The generator's timing puts the bus's move at 1240 ns and the
+       sampling switches' opening at 380 ns of the next line. The pixel
+       bench, which needs the window, is not built yet
+       (``urbane:carryover_limit``).

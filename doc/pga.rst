@@ -1,60 +1,242 @@
 Column amplifier
 ================
 
-The ``pga`` cell is not built yet. Its plan is the architecture of the
-project, and its open rows stand in ``signoff/pending``. The rules below
-come from the second design review and from the review of its fixes (C1,
-C2 and G1 to G8 in ``doc/design_review.rst``). They bind the control
-generator of the gain bench and any later array-edge block, because the
-``pga`` cell itself takes the raw S1, S2 and P lines. The timing changes in
-them (G1, G2) alter the plan's operation table and have not been reviewed
-on their own yet.
+The ``pga`` cell is one column of the readout: a switched-capacitor amplifier
+whose two input capacitors, Cin_a and Cin_b, take turns. While one holds the
+reset level of the next row, the other moves the current row's reset-to-signal
+difference onto Cf, so that OUT = VREF + (Cin/Cf)(Vrst - Vsig). The cell is
+drawn as a schematic, ``xschem/pga.sch``, and has no layout yet, so every
+row is judged on the schematic through its item ROW/schematic.
 
-Gain changes
+Schematic
+---------
+
+Every capacitor is a cap_mim_m3_1 of w = l = 4.32 um (39.96 fF in the kit's
+model), each unit its own instance, so that each draws its own mismatch. The
+sizes come from ``xschem/pga_sizes.spice``, which ``python -m
+urbane.sizing.switches`` writes, and the OTA's from ``xschem/ota_sizes.spice``.
+``make netlist`` writes ``build/pga.spice`` with every size as a number.
+
+===================  ====================================  ==========================================
+Element              Value                                 Device
+===================  ====================================  ==========================================
+Cin_a, Cin_b         groups 1, 1', 2, 4, 8 units a side    cap_mim_m3_1, bottom plates A*, B*
+Cf                   1 unit, SUM to OUT                    cap_mim_m3_1, top plate on SUM
+CL                   5 units, SHO to VSS                   cap_mim_m3_1
+S1[k], S2[k]         one a group, PIX to its plate         nfet_03v3_nvt, 0.42 um by 0.5 um
+P[k]                 one a group and side, plate to VREF   nfet_03v3_nvt, 0.42 um by 0.5 um
+INIT                 OUT to SUM                            nfet_g5v0d10v5, 0.42 um by 0.5 um
+S/H                  OUT to SHO                            nfet_03v3_nvt, 0.42 um by 0.5 um
+OTA                  VREF on INP, SUM on INN               the ``ota`` schematic with its bias
+===================  ====================================  ==========================================
+
+Bit k of S1, S2 and P selects group 1, 1', 2, 4 and 8 for k = 0 to 4.
+
+Ports
+-----
+
+===================  =========  ====================  ===========================================
+Port                 Direction  Level                 Meaning
+===================  =========  ====================  ===========================================
+PIX                  in         0.8 V to 2.2 V        column bus
+VREF                 in         1.45 V                OTA reference and reset level of OUT
+OUT                  out        VREF to 2.8 V         OTA output
+SHO                  out        as OUT                held output for the column ADC
+S1[4:0], S2[4:0]     in         0 V or 3.3 V          input switches of side a and side b
+P[4:0]               in         0 V or 3.3 V          park switches, both sides
+INIT, SH             in         0 V or 3.3 V          reset across Cf, sample and hold
+IBIAS                in         0.5 uA sunk           bias reference
+VDD, VSS             supply     3.3 V, 0 V            VSS is also the substrate
+===================  =========  ====================  ===========================================
+
+Operation
+---------
+
+A line is 1.25 us. Row r has its reset sampled in line r and is transferred
+in line r + 1, on side a (S1) for odd r and on side b (S2) for even r. Every
+control edge takes 20 ns and is given by the time at which it starts.
+
+=====================  =========  =============================================================
+Edge                   Start      Rule
+=====================  =========  =============================================================
+P rises                20 ns      at least 50 ns after the code load's S edges
+S/H rises              150 ns     INIT still holds unity feedback
+P falls                300 ns     at least 60 ns before INIT starts to fall
+INIT falls             360 ns
+sampling side opens    380 ns
+bus moves to signal    420 ns     at least 20 ns after the sampling switches are off
+R read at SHO          500 ns
+transfer side closes   520 ns
+S/H falls              1180 ns    complete at 1200 ns
+code load, INIT rises  1220 ns    at least 20 ns after S/H has fallen
+S read at SHO          1240 ns
+bus moves to reset     1240 ns    the OTA is already in unity feedback
+=====================  =========  =============================================================
+
+A row keeps its gain code from its reset sampling to its transfer. The code
+of row r is loaded at 1220 ns of line r - 1, only into the side that samples
+row r, while the other side keeps the code of row r - 1 until its transfer
+ends. The codes are x1 = {1}, x2 = {1, 1'}, x4 = {1, 1', 2}, x8 = {8} and
+x16 = all groups. P[k] parks group k in line r only while neither the code
+of row r nor that of row r - 1 uses it, so a group that holds a reset is
+never parked, and no S and P of one group are high together.
+
+``urbane.control`` turns a row file (``benches/*_rows.toml``, rows of gain
+code, reset level, signal level and label) into the PWL sources of every
+control line and of an ideal PIX source, and into a file of the instants at
+which R and S of each row are read. ``make control`` writes them under
+``build/control/``. Edge times that break one of the rules above are refused
+with the rule named, and so are an unknown code, a garbled row file and a
+missing one.
+
+Switch sizes
 ------------
 
-Both sides' gain codes are latched once a line, at the fall of S/H at
-1200 ns, so a code written during a line takes effect at the next reset
-sampling. A row's code is kept from its reset sampling on one side to its
-transfer on the same side a line later, so a code change applies first to
-the row whose reset is sampled after it. P[k] parks group k only while
-neither side's current code uses it, because P[4:0] serves both sides and
-would otherwise discharge the group that holds the next row's reset.
+The charge that an input switch leaves on its floating plate when it opens is
+not cancelled by S - R, because it comes back in S one line later, so it
+sets the dark level. ``python -m urbane.sizing.switches`` simulates the charge
+that a native switch of each candidate width leaves on its group's capacitance
+when it opens from 2.1 V with a 20 ns edge, adds the charge that S/H leaves on
+CL, and takes the widest width whose x16 dark level stays within 50 mV at tt,
+ss_hot and ff_cold. Its estimate with the plates on an ideal ground is
+-51.6 mV to -55.6 mV even at the minimum width of 0.42 um, so the minimum is
+written and the file says that the estimate misses. The column settles its
+summing node more slowly than that ground, and its own gain bench gives
+-26.2 mV to -36.6 mV at x16 (table below). Wider input switches only add
+charge, since the sampling time constant at 0.42 um is a few nanoseconds
+against a 390 ns window.
 
-P rises only after every S edge of the line is complete at both ends of the
-control lines (from 20 ns), so a group handed from S to P never ties the
-column bus to VREF. P falls at least 60 ns before INIT falls (off by
-300 ns), so the injection of the parked set settles before the reset is
-held. The dark level is measured again after that change.
+The S/H switch was first 1 um wide. Its charge on CL added about 9 mV of dark
+level at ff_cold, and the gain bench of 2026-12-22 at the default reltol read
+-53.1 mV at x16 there. At 0.42 um the same run read -44.1 mV, and the x8 gain
+error at ss_hot moved from +0.13 % to -0.09 %.
 
-With interleaved codes a group can float for more than one line, at the
-last signal it carried, so the plan's statement that every floating plate
-is refreshed each line holds only while the code is steady.
+Benches
+-------
 
-The gain bench drives a code change between consecutive rows with the reset
-level at 2.1 V or above, for x1 to x8, x8 to x1, x4 to x8, x16 to x1 and one
-change that only adds groups. It prints the last row at the old code and
-the first and second rows at the new code, each minus the S - R of a steady
-run at the same code and input, and the charge taken from VREF in the first
-60 ns of each line. A two-point slope cancels these offsets, so the slope
-alone cannot show them. A planted fault that parks from the new code only
-must fail that bench. Unit tests of the generator check that P[k] is high
-only while neither side's code uses group k, that S and P of one side are
-never high together, and that a row uses the same S set at sampling and at
-transfer.
+Each bench is a plain deck in ``benches/`` that drives the cell from ideal
+sources and probes OUT and SHO only. ``[spice] options`` sets reltol to 1e-4
+for the whole configuration, and the gain bench limits its step to 1 ns. At
+the default reltol and a 5 ns step the gain-change figures moved by up to
+0.6 mV from run settings alone, while at 1 ns they agree within 0.01 mV for
+reltol 1e-4, 1e-5 and 1e-6 (ss_hot, 2026-12-22).
 
-Carry-over
-----------
+- ``gain`` runs the 140 rows of ``benches/gain_rows.toml`` in one run per
+  corner. Dark rows (signal equal to the reset, 2.1 V) at every gain come
+  first, two lines after each code change. They are the references of the
+  two-point slopes, of the carry-over and of the gain changes. Bright rows
+  (1 V at OUT) follow, three lines after any other bright row, because a
+  bright row upsets the OTA for about three lines. Then one bright and two
+  dark rows at x8 and x16, in range (1.2 V at OUT) and clipped (2.4 V asked),
+  from an odd and an even line. Last comes the chain x1, x8, x1, x2, x4, x8,
+  x16, x1, twice, three dark rows a code, so that the second pass makes every
+  change from the other parity. ``python -m urbane.measure gain`` reads R and
+  S of every row at SHO and prints the gain error of each gain (the mean of
+  the two sides' slopes), the dark level of the worse side, the carry-over of
+  each dark row in % of its bright row's step (the worse parity), and for each
+  change the worst of the last row at the old code and the first and second
+  rows at the new code, each less the dark reference of its code and side.
+  Every single case is printed too.
+- ``settle`` stretches the amplify phase by 3 us and times the last exit of
+  OUT from a 10 mV band around its value 3 us after the S2 edge, for a 1 V
+  step at x8 and at x16.
+- ``supply`` averages the current of VDD, which also feeds IBIAS, over the
+  fourth of four lines at x8 with 0.8 V at OUT.
 
-The column bus moves from the signal of row N to the reset of row N+2 on
-the same input capacitor, so incomplete bus settling shows two rows after a
-bright row. The INIT loop's leftover error from a bright row also lands in
-the reset of row N+2. The gain bench, with an ideal source on PIX, drives
-one bright row and two dark rows at x8 and x16, in range and clipped, and
-holds both dark rows to 0.1 % of the step. The ``pixel`` bench drives a
-1.2 V bright step at x8 followed by two dark rows, starting on an odd and on
-an even line, and prints the carry-over into each dark row against an
-all-dark run. This replaces the plan's pixel bench, which reads only the
-first dark row. The plan's bus time constant leaves 0.12 % to 0.37 % of the
-step after the reset window, so that row is expected to miss 0.1 % unless
-the reset window grows.
+Each measurement was checked once on a stand-in network in
+``tests/cases/standin/`` (``tests/test_bench_standins.py``). An ideal
+switched-capacitor amplifier with Cf of 40 fF/1.05 reads +4.98 % to +4.99 %
+against +4.98 % to +5.00 % by hand, with Cf halved +99.9 % to +100.0 %, with
+SHO inverted -200 %, and a 20 mV offset that exists only while S/H is open
+reads +20.000 mV as dark level. A single RC reads its settling time within 0.1 ns
+of 10 ns plus tau ln 100, and a doubled R doubles the tau part within 2 %. Known branch
+currents read 12.053 uA against 12.04 uA by hand.
+
+Results
+-------
+
+``signoff run signoff/pga.toml`` of 2026-12-22 on the sources of commit
+21a559f, on the schematic.
+
+==============================  ========  ========  ========  ==============
+Row                             tt        ss_hot    ff_cold   Limit
+==============================  ========  ========  ========  ==============
+gain_error_x1 (%)               +0.064    +0.065    +0.043    ±3
+gain_error_x2 (%)               +0.066    +0.058    +0.058    ±3
+gain_error_x4 (%)               +0.052    +0.030    +0.060    ±3
+gain_error_x8 (%)               -0.005    -0.091    +0.030    ±3
+gain_error_x16 (%), stretch     -0.391    -1.547    -0.071    ±3
+dark_x1 (mV)                    -10.6     -8.7      -13.0     ±50
+dark_x2 (mV)                    -16.7     -13.7     -20.8     ±50
+dark_x4 (mV)                    -21.5     -17.9     -27.0     ±50
+dark_x8 (mV)                    -2.4      -1.2      -4.3      ±50
+dark_x16 (mV)                   -30.4     -26.2     -36.6     ±50
+carry_x8_range_dark1 (%)        -0.009    -0.008    -0.010    ±0.1
+carry_x8_range_dark2 (%)        -0.013    -0.085    -0.012    ±0.1
+carry_x8_clip_dark1 (%)         -0.007    -0.007    -0.007    ±0.1
+carry_x8_clip_dark2 (%)         -0.012    -0.107    -0.009    ±0.1, missed
+carry_x16_range_dark1 (%)       -0.004    -0.005    -0.001    ±0.1
+carry_x16_range_dark2 (%)       -0.016    -0.211    -0.005    ±0.1, missed
+carry_x16_clip_dark1 (%)        -0.003    -0.005    -0.001    ±0.1
+carry_x16_clip_dark2 (%)        -0.025    -0.321    -0.006    ±0.1, missed
+change_x1_x8 (mV)               -0.161    -0.279    -0.126    ±1
+change_x8_x1 (mV)               -0.059    -0.042    -0.086    ±1
+change_x4_x8 (mV)               -0.312    -0.722    -0.139    ±1
+change_x16_x1 (mV)              +0.024    +0.038    -0.025    ±1
+change_x1_x2 (mV)               -0.024    -0.021    -0.029    ±1
+settle_x8 (ns)                  315       423       223       800
+settle_x16 (ns), stretch        536       724       374       800
+supply_current (uA)             7.37      7.38      7.35      12
+==============================  ========  ========  ========  ==============
+
+The dark level is largest at x16, where all five input switches of a side
+leave their charge, and smallest at x8, where one switch does. The x16 gain
+error at ss_hot is the settling of its slowest loop, with a feedback factor
+near 0.06.
+
+Carry-over into the second dark row
+-----------------------------------
+
+At ss_hot the second dark row after a bright row at x16 moves by -0.21 % of
+the step in range and -0.32 % clipped, and at x8 clipped by -0.107 %, against
+0.1 %. The first dark row, which is where a stale CL would show, stays under
+0.011 % everywhere. The second dark row is sampled on the side that has just
+transferred the bright row, in the line in which S/H returns the bright row's
+S from CL onto OUT at 150 ns while INIT holds the OTA in unity feedback. A
+probe of the summing node at 379 ns (ss_hot, x16 clipped) read 0.32 mV above
+its steady value, and the sampled error is multiplied by Cin/Cf. The OTA's
+bias nodes VCP and VCN were 3 mV and 2.4 mV off their steady values at the
+same instant. These figures come from inner-node probes of a copy of the
+bench and are not in the bench itself.
+
+Recorded attempts, each on the gain bench at ss_hot on 2026-12-22:
+
+====================================================  =========================================
+Change                                                x16 second dark row, range and clipped
+====================================================  =========================================
+design as drawn (default reltol, 5 ns step)           -0.186 %, -0.290 %
+INIT 1 um, 2 um, 4 um wide (same settings)            -0.32 % to -0.43 %, -0.46 % to -0.58 %
+200 fF, then 1 pF, from VCP to VDD and VCN to VSS     -0.179 % and -0.196 %, -0.279 % and -0.299 %
+====================================================  =========================================
+
+A wider INIT also made the gain changes worse (x8 to x16 up to 3.9 mV) and
+moved the dark level at x16 by up to +118 mV, since its injection at 360 ns
+has not settled on the summing node when the sampling side opens 20 ns later.
+The bypass capacitors were ideal elements in a copy of the netlist, tried to
+test the bias nodes as the cause, and they do not explain it. Closing S/H
+earlier than 150 ns would leave the reset loop more time, but it changes the
+operation table and needs its own review. The three rows stand in
+``signoff/pending`` with their figures.
+
+Planted fault
+-------------
+
+``tests/faults/park_from_new_code.patch`` makes the generator park every group
+that the newest code leaves out. It is caught by the gain-change rows at tt,
+through the [[fault]] entry's command, which runs the gain bench on the
+schematic with ``signoff sim`` in ``tests/test_gain_bench.py``. A fault with
+``fails = "spec:ROW"`` would judge the extracted netlist, which does not exist
+while ``pga`` has no layout. Under the fault the changes x1 to x8, x8 to x1,
+x4 to x8 and x16 to x1 read -647 mV to -1030 mV, and x1 to x2, which only adds
+groups, reads +0.026 mV, as finding G3 expects. The generator's own tests
+(``tests/test_control.py``) also fail under it.

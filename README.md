@@ -19,6 +19,8 @@ The devices are nfet_g5v0d10v5, pfet_g5v0d10v5 and nfet_03v3_nvt, and the capaci
 
 The column's OTA is an xschem schematic, `xschem/ota.sch`, whose device sizes come from gm/ID tables of the kit's models. `make gmid` sweeps the tables into `build/gmid/`, `python -m urbane.sizing.ota` writes the sizes into `xschem/ota_sizes.spice`, and `make netlist` writes `build/netlist/ota.spice` with every size as a number. `doc/ota.rst` is its datasheet.
 
+The column amplifier is the schematic `xschem/pga.sch`, built from the OTA, the kit's MIM capacitors and native switches. `python -m urbane.sizing.switches` sizes its switches into `xschem/pga_sizes.spice`, and `make netlist` writes `build/pga.spice`. `python -m urbane.control ROWS.toml -o OUT` turns a list of rows (gain code, reset level, signal level) into the PWL sources of its control lines and PIX, following the operation table and the gain-code rules, and `make control` writes those of the gain, settle and supply benches under `build/control/`. `doc/pga.rst` is its datasheet.
+
 `python -m urbane.noise` computes the read noise after CDS by section 5 of the pipeline row paper ("A pipeline row operation method of CMOS image sensors"), with the paper's own equations, their correction and the exact network, and `python -m urbane.noise check` holds the exact network against ngspice `.noise`. `python -m urbane.noise design` runs it with the OTA's and the switch's simulated noise. `python -m urbane taus` recomputes the paper's Table I of control-line time constants. `doc/noise.rst` and `doc/taus.rst` give the results.
 
 ## Quick start
@@ -27,7 +29,7 @@ On a fresh machine with the tools below, from the project's root, this draws the
 
     python3 -m pip install -e . && make prims && python3 -m urbane prim mirror --dev nfet_g5v0d10v5 --ratio 1:4 --dummies 1
 
-This builds every cell, the gm/ID tables and the netlists, runs the unit tests, the ring check, the noise study with its ngspice check and the time constants, and runs the sign-off on each configuration:
+This builds every cell, the gm/ID tables, the netlists and the benches' control sources, runs the unit tests, the ring check, the noise study with its ngspice check and the time constants, and runs the sign-off on each configuration:
 
     python3 -m pip install -e '.[test]' && make test
 
@@ -39,9 +41,9 @@ The SKY130A kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and xschem, a
 
 | Folder | Contents |
 |---|---|
-| `urbane/` | the package: `tech` (layers, rules, devices), `prims`, `sizing`, `netlist`, `noise`, `taus`, `checks`, `study`, `cli` |
+| `urbane/` | the package: `tech` (layers, rules, devices), `prims`, `sizing`, `netlist`, `control`, `measure`, `noise`, `taus`, `checks`, `study`, `cli` |
 | `xschem/` | schematics, symbols and the generated sizes |
-| `benches/` | ngspice decks that signoff runs |
+| `benches/` | ngspice decks that signoff runs, and the row files of the column's benches |
 | `signoff/` | configurations, copies of the locked limits files, the open list |
 | `tests/` | unit tests, `cases/` written here, `faults/` planted bugs |
 | `doc/` | datasheets, the design review table, CI timing |
