@@ -10,12 +10,12 @@ only, while the other side keeps the code of row r - 1 until its transfer ends.
 import argparse
 import json
 import math
-import os
 import sys
-import tempfile
 import tomllib
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
+
+from urbane.netlist import write_atomically
 
 # groups in bit order of S1[4:0], S2[4:0] and P[4:0]
 GROUPS = ("1", "1p", "2", "4", "8")
@@ -318,18 +318,6 @@ def spice_text(schedule, origin):
         pairs = " ".join(f"{time:g}n {value:g}" for time, value in points)
         lines.append(f"{name} {net} 0 pwl({pairs})")
     return "\n".join(lines) + "\n"
-
-
-def write_atomically(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, staged = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(staged, path)
-    finally:
-        if os.path.exists(staged):
-            os.unlink(staged)
 
 
 def generate(rows_file, out):

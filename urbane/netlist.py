@@ -487,16 +487,22 @@ def netlist(schematic, params, out):
     names = " and ".join(Path(path).name for path in params) if isinstance(params, (list, tuple)) else Path(source).name
     text = f"* {schematic.stem} from {schematic.name} with {names}\n" + body
 
-    out.parent.mkdir(parents=True, exist_ok=True)
-    handle, staged = tempfile.mkstemp(dir=out.parent, prefix=f".{out.name}.")
+    write_atomically(out, text)
+    return out
+
+
+def write_atomically(path, text):
+    """Writes text to path through a staged file, so that a reader never sees part of it."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, staged = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
-        os.replace(staged, out)
+        os.replace(staged, path)
     finally:
         if os.path.exists(staged):
             os.unlink(staged)
-    return out
 
 
 def main(argv=None):

@@ -29,7 +29,6 @@ from urbane.sizing import gmid
 SWITCH = "nfet_03v3_nvt"
 PARAMS = Path("xschem/pga_sizes.spice")
 CANDIDATES = (0.42, 0.5, 0.6, 0.7, 0.8, 1.0, 1.5, 2.0)
-MIN_W = 0.42
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
