@@ -16,15 +16,16 @@ Timing
 ------
 
 Measured on 2 cores with ``taskset -c 0,1``, on 2026-12-22, in a fresh clone
-of commit 05c9842 with an empty HOME and a copy of the shared lock beside
-it, after the noise study and the time constants were added. The noise
+of commit 55c0cd9 with an empty HOME and a copy of the shared lock beside
+it, after the column's schematic and its benches were added. The noise
 steps were timed apart, on the same two cores, at commit e744763.
 
 =======================================  =========================
 Step                                     Wall time
 =======================================  =========================
-whole ``.ci/run``                        735 s
-unit tests (504)                         274 s
+whole ``.ci/run``                        699 s
+unit tests (668)                         264 s
+``signoff run signoff/pga.toml``         rows 83 s, faults 84 s
 ``make noise``                           11 s
 ``make noise-check``                     2.5 s
 ``make noise-design``                    49 s
