@@ -145,12 +145,13 @@ reltol 1e-4, 1e-5 and 1e-6 (ss_hot, 2026-12-22).
 
 Each measurement was checked once on a stand-in network in
 ``tests/cases/standin/`` (``tests/test_bench_standins.py``). An ideal
-switched-capacitor amplifier with Cf of 40 fF/1.05 reads +4.98 % to +4.99 %
-against +4.98 % to +5.00 % by hand, with Cf halved +99.9 % to +100.0 %, with
-SHO inverted -200 %, and a 20 mV offset that exists only while S/H is open
-reads +20.000 mV as dark level. A single RC reads its settling time within 0.1 ns
-of 10 ns plus tau ln 100, and a doubled R doubles the tau part within 2 %. Known branch
-currents read 12.053 uA against 12.04 uA by hand.
+switched-capacitor amplifier with Cf of 40 fF/1.05 reads +4.98 % to +4.99 %,
+where its closed-form gain with the amplifier's finite gain gives +4.98 % to
++5.00 %. With Cf halved it reads +99.9 % to +100.0 %, with SHO inverted
+-200 %, and a 20 mV offset that exists only while S/H is open reads
++20.000 mV as dark level. A single RC reads its settling time within 0.1 ns
+of 10 ns plus tau ln 100, and a doubled R doubles the tau part within 2 %.
+Branch currents whose sum over a line is 12.04 uA read 12.053 uA.
 
 Results
 -------

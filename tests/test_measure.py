@@ -267,8 +267,8 @@ def test_run_too_short_for_the_settle_time_fails():
         measure.settle_time(step_waves(40.0, stop=3099.0), 100.0)
 
 
-def settle_readings(*labels):
-    return [{"row": number, "label": label, "code": 8, "transfer_ns": 100.0}
+def settle_readings(*labels, read_signal=3180.0):
+    return [{"row": number, "label": label, "code": 8, "transfer_ns": 100.0, "read_signal_ns": read_signal}
             for number, label in enumerate(labels, 1)]
 
 
@@ -276,6 +276,16 @@ def test_settle_figures_of_one_row():
     figures = measure.settle_figures(step_waves(40.0), settle_readings("fill", "settle"))
     assert figures["settle_x8_ns"] == pytest.approx(40.0 * math.log(100), rel=0.01)
     assert figures["settle_x8_step_v"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("read_signal, fits", [(3100.0, True), (3099.0, False)])
+def test_final_value_must_come_before_the_s_reading(read_signal, fits):
+    readings = settle_readings("settle", read_signal=read_signal)
+    if fits:
+        assert "settle_x8_ns" in measure.settle_figures(step_waves(40.0), readings)
+    else:
+        with pytest.raises(MeasureError, match="must stretch the amplify phase"):
+            measure.settle_figures(step_waves(40.0), readings)
 
 
 def test_two_settle_rows_at_one_code_fail():

@@ -186,20 +186,11 @@ class Schedule:
             events.append((begin + t.park_fall, set()))
         return events
 
-    def init_events(self):
-        t = self.timing
-        events = [(0.0, True)]
+    def every_line(self, initial, *edges):
+        """(time, level) of a line whose (time in the line, level) edges repeat in every line."""
+        events = [(0.0, initial)]
         for line in range(1, self.lines + 1):
-            begin = self.start(line)
-            events += [(begin + t.init_fall, False), (begin + t.init_rise, True)]
-        return events
-
-    def hold_events(self):
-        t = self.timing
-        events = [(0.0, False)]
-        for line in range(1, self.lines + 1):
-            begin = self.start(line)
-            events += [(begin + t.hold_rise, True), (begin + t.hold_fall, False)]
+            events += [(self.start(line) + time, level) for time, level in edges]
         return events
 
     def bus_events(self):
@@ -239,8 +230,9 @@ class Schedule:
         events = self.park_events()
         for bit in range(len(GROUPS)):
             lines[f"P[{bit}]"] = steps([(time, bit in on) for time, on in events], edge)
-        lines["INIT"] = steps(self.init_events(), edge)
-        lines["SH"] = steps(self.hold_events(), edge)
+        t = self.timing
+        lines["INIT"] = steps(self.every_line(True, (t.init_fall, False), (t.init_rise, True)), edge)
+        lines["SH"] = steps(self.every_line(False, (t.hold_rise, True), (t.hold_fall, False)), edge)
         lines["PIX"] = ramps(self.bus_events(), edge)
         return lines
 

@@ -18,6 +18,8 @@ from pathlib import Path
 
 import numpy as np
 
+from urbane import spice
+
 GAINS = (1, 2, 4, 8, 16)
 CHANGES = ((1, 8), (8, 1), (4, 8), (16, 1), (1, 2))
 SETTLE_BAND = 0.010
@@ -33,29 +35,12 @@ def read_waves(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such wave file")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines:
-        raise MeasureError(f"{path}: empty wave file")
-    names = lines[0].split()
+    try:
+        names, data = spice.read_table(path, "a row of numbers, one a column of the header", header=True)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
     if not names or names[0].lower() != "time" or len(names) < 2:
-        raise MeasureError(f"{path}: the first line must name the columns, time first; found {lines[0][:80]!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:80]!r}") from None
-        if len(values) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(values)} columns where the header names {len(names)}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: holds a value that is not finite")
+        raise MeasureError(f"{path}: the first line must name the columns, time first; found {' '.join(names)[:80]!r}")
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     waves = {name.lower(): data[:, index] for index, name in enumerate(names)}
@@ -239,6 +224,9 @@ def settle_figures(waves, readings):
             continue
         start = row["transfer_ns"]
         name = f"settle_x{row['code']}"
+        if start + SETTLE_AFTER_NS > row["read_signal_ns"]:
+            raise MeasureError(f"row {row['row']}: the final value {SETTLE_AFTER_NS:g} ns after the edge falls after "
+                               "the line's S reading; the row file must stretch the amplify phase")
         if f"{name}_ns" in figures:
             raise MeasureError(f"two settle rows at x{row['code']}")
         before = sample(waves, "out", start)

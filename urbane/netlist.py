@@ -465,7 +465,8 @@ def netlist(schematic, params, out):
     """Writes the numeric netlist of schematic to out, and returns out as a Path.
 
     params is a parameter file (read with read_params), a list of such files,
-    which must not set one name twice, or a dict of lower-case names to floats. The top level is written as ``.subckt NAME PORTS``, NAME
+    which must not set one name twice, or a dict of lower-case names to
+    floats. The top level is written as ``.subckt NAME PORTS``, NAME
     being the schematic's base name and the ports in the order of NAME.sym
     beside it, if there is one. The file is written only when every step has
     passed, so a failure (NetlistError) writes nothing, not even part of it.
@@ -473,6 +474,7 @@ def netlist(schematic, params, out):
     schematic, out = Path(schematic), Path(out)
     if isinstance(params, dict):
         values, source = {key.lower(): value for key, value in params.items()}, "the parameters given"
+        label = source
     elif isinstance(params, (list, tuple)):
         values, origin = {}, {}
         for path in params:
@@ -481,11 +483,12 @@ def netlist(schematic, params, out):
                     raise NetlistError(f"{path}: {name} is set in {origin[name]} too")
                 values[name], origin[name] = value, path
         source = " and ".join(str(path) for path in params)
+        label = " and ".join(Path(path).name for path in params)
     else:
         values, source = read_params(params), str(params)
+        label = Path(source).name
     body = evaluate_netlist(xschem_netlist(schematic), values, source)
-    names = " and ".join(Path(path).name for path in params) if isinstance(params, (list, tuple)) else Path(source).name
-    text = f"* {schematic.stem} from {schematic.name} with {names}\n" + body
+    text = f"* {schematic.stem} from {schematic.name} with {label}\n" + body
 
     write_atomically(out, text)
     return out

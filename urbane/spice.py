@@ -4,6 +4,8 @@ import os
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ERRORS = ("could not find", "unknown subckt", "no such vector")
 
 
@@ -39,3 +41,40 @@ def run(text, folder, name="deck.sp", timeout=900):
         detail = "\n".join(bad) or log[-2000:]
         raise RuntimeError(f"ngspice failed on {path}:\n{detail}")
     return log
+
+
+def read_table(path, what, columns=None, header=False):
+    """The numbers of a file that ngspice's wrdata writes, as (column names or None, array of rows).
+
+    With header, the first line names the columns, as `set wr_vecnames`
+    writes it; otherwise columns gives their count. Blank lines are passed
+    over. An empty file, a row that is not `what` or has another count of
+    numbers, a value that is not finite and fewer than two rows raise
+    ValueError naming the file.
+    """
+    path = Path(path)
+    lines = path.read_text(errors="replace").splitlines()
+    names = None
+    if header:
+        if not lines:
+            raise ValueError(f"{path}: empty file")
+        names = lines[0].split()
+        columns = len(names)
+        lines = lines[1:]
+    rows = []
+    for number, line in enumerate(lines, 2 if header else 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            values = None
+        if values is None or len(values) != columns:
+            raise ValueError(f"{path}:{number}: not {what}: {line.strip()[:80]!r}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: holds a value that is not finite")
+    return names, data

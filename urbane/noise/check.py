@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from urbane.noise import integrate, study
-from urbane.spice import run
+from urbane.spice import read_table, run
 
 LIMIT = 0.01
 GAINS = (1, 8, 16)
@@ -73,19 +73,8 @@ def read_density(path):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: ngspice wrote no noise data")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            frequency, value = (float(field) for field in line.split())
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a frequency and a density: {line.strip()!r}") from None
-        rows.append((frequency, value))
-    if len(rows) < 2:
-        raise ValueError(f"{path}: fewer than two points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(data[:, 0] <= 0) or np.any(data[:, 1] < 0):
+    _, data = read_table(path, "a frequency and a density", columns=2)
+    if np.any(data[:, 0] <= 0) or np.any(data[:, 1] < 0):
         raise ValueError(f"{path}: a frequency or density is not a finite positive number")
     return data[:, 0], data[:, 1] ** 2
 

@@ -99,8 +99,9 @@ def unit_side(capacitance):
     return side
 
 
-def unit_capacitance(side):
-    return AREA_CAP * (side + EDGE_GROWTH) ** 2
+def unit_capacitance(side, length=None):
+    """fF of a unit of side by length um (a square one without length), by the model's area term."""
+    return AREA_CAP * (side + EDGE_GROWTH) * ((side if length is None else length) + EDGE_GROWTH)
 
 
 def parse_groups(text):

@@ -24,6 +24,7 @@ from pathlib import Path
 
 from urbane import spice
 from urbane.control import GROUPS, HIGHEST, UNITS, Timing
+from urbane.prims.capcc import unit_capacitance as unit_femtofarads
 from urbane.sizing import gmid
 
 SWITCH = "nfet_03v3_nvt"
@@ -41,7 +42,6 @@ class Targets:
     switch_l: float = 0.5
     reset: float = 2.1
     dark_budget: float = 0.050
-    margin: float = 1.0
     hold_units: int = 5
     hold_level: float = 1.45
     park_w: float = 0.42
@@ -51,8 +51,8 @@ class Targets:
 
 
 def unit_capacitance(w, l):
-    """The kit model's capacitance of a cap_mim_m3_1 of w by l um, in F."""
-    return 2e-15 * (w + 0.15) * (l + 0.15)
+    """F of a cap_mim_m3_1 of w by l um."""
+    return unit_femtofarads(w, l) * 1e-15
 
 
 def deck(corner, targets, library):
@@ -114,7 +114,7 @@ def choose(estimates, targets):
     """
     if not estimates or any(not levels for levels in estimates.values()):
         raise ValueError("no estimate of the dark level was given for some width")
-    limit = targets.dark_budget * targets.margin
+    limit = targets.dark_budget
     fitting = [w for w, levels in estimates.items() if all(abs(v) <= limit for v in levels.values())]
     if not fitting:
         return min(estimates), False
