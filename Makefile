@@ -2,7 +2,7 @@ PYTHON ?= python3
 PRIM = $(PYTHON) -m urbane prim
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: prims gmid sizes netlist control check-rings noise noise-check noise-design taus signoff test unit clean
+.PHONY: prims gmid sizes netlist control check-rings noise noise-check noise-design taus signoff test unit clean mc
 
 prims:
 	$(PRIM) mosfet --dev nfet_g5v0d10v5 --w 2 --l 0.5 --fingers 2
@@ -39,7 +39,7 @@ build/pga.spice: xschem/pga.sch xschem/pga.sym xschem/ota.sch xschem/ota.sym xsc
 	$(PYTHON) -m urbane.netlist xschem/pga.sch --params xschem/ota_sizes.spice --params xschem/pga_sizes.spice -o $@
 
 # control sources and reading instants of the column's benches, from their row files
-BENCH_ROWS = gain settle supply
+BENCH_ROWS = gain settle supply mismatch range pixel
 
 control: $(BENCH_ROWS:%=build/control/%.spice)
 
@@ -79,3 +79,9 @@ test: prims gmid netlist control unit check-rings noise noise-check noise-design
 
 clean:
 	rm -rf build
+
+# the mismatch bench at tt over RUNS samples and its spread at each gain, not part of test or CI
+RUNS ?= 500
+JOBS ?= 2
+mc: netlist control
+	$(PYTHON) -m urbane.study.mc --runs "$(RUNS)" --jobs "$(JOBS)" --out build/mc

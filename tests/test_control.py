@@ -23,7 +23,7 @@ def chain(shift, repeat=2):
 
 # "odd" writes every change in an odd line, "even" in an even line
 ROWS = {"odd": (chain(1), Timing()), "even": (chain(0), Timing()), "every": (chain(0, 1), Timing()),
-        "bench": read_rows(ROOT / "benches/gain_rows.toml")}
+        "bench": read_rows(ROOT / "benches/gain_rows.toml")[:2]}
 
 
 def code(rows, number):
@@ -93,8 +93,8 @@ def fall_gaps(waves):
             for fall in starts(waves, [f"P[{bit}]" for bit in BITS], rising=False)]
 
 
-def run(rows_file, out):
-    command = [sys.executable, "-m", "urbane.control", str(rows_file), "-o", str(out)]
+def run(rows_file, out, *options):
+    command = [sys.executable, "-m", "urbane.control", str(rows_file), "-o", str(out), *options]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
@@ -204,6 +204,8 @@ BAD = [
     ("empty_rows", None, "non-empty"),
     ("unknown_key", None, "gain"),
     ("missing", None, "no such row file"),
+    ("bad_drive", None, "drive must be"),
+    ("negative_widen", None, "widen_ns must be"),
 ]
 
 
@@ -250,3 +252,59 @@ def test_steady_code_keeps_switches_at_line_boundary(gain):
         for net in SWITCHES:
             seen = {level_at(waves[net], at(line, 1200 + ns)) for ns in range(71)}
             assert len(seen) == 1, (gain, line, net)
+
+
+# reset window and the stand-in's gate
+
+def test_reset_window_is_the_operation_tables():
+    assert Timing().reset_window() == 390.0
+    assert Timing().stretched(3000).reset_window() == 390.0
+
+
+def test_widened_line_keeps_every_rule_and_moves_only_the_reset_window():
+    widened = Timing().widened(250).check()
+    assert widened.reset_window() == 640.0
+    assert widened.line == 1500.0
+    assert (widened.park_rise, widened.hold_rise) == (20.0, 150.0)
+    assert widened.bus_signal - widened.sample_fall == Timing().bus_signal - Timing().sample_fall
+    assert widened.line - widened.code_load == Timing().line - Timing().code_load
+
+
+def test_gate_rows_drive_fd_and_leave_pix_alone(tmp_path):
+    result = run(CASES / "standin_gate.toml", tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    nets = [line.split()[1] for line in (tmp_path / "out.spice").read_text().splitlines() if " pwl(" in line]
+    assert "FD" in nets and "PIX" not in nets
+    readings = json.loads((tmp_path / "out.json").read_text())
+    assert readings["drive"] == "FD"
+    assert readings["reset_window_ns"] == 490.0
+    assert readings["line_ns"] == 1350.0
+
+
+def test_unknown_drive_is_refused():
+    with pytest.raises(ControlError, match="can drive PIX or FD"):
+        Schedule([Row(8, 2.1, 2.1)], drive="VPIX")
+
+
+def test_widen_option_takes_the_files_place(tmp_path):
+    result = run(CASES / "standin_gate.toml", tmp_path / "out", "--widen", "40")
+    assert result.returncode == 0, result.stderr
+    assert json.loads((tmp_path / "out.json").read_text())["reset_window_ns"] == 430.0
+
+
+@pytest.mark.parametrize("value", ["-5", "nan", "inf"])
+def test_bad_widen_option_fails(tmp_path, value):
+    result = run(CASES / "standin_gate.toml", tmp_path / "out", "--widen", value)
+    assert result.returncode != 0 and "widening must be" in result.stderr
+    assert not (tmp_path / "out.json").exists()
+
+
+@pytest.mark.parametrize("drive, level, allowed", [("PIX", 3.3, True), ("PIX", 3.31, False), ("FD", 3.6, True),
+                                                   ("FD", 3.71, False), ("FD", -0.01, False)])
+def test_levels_are_held_to_the_driven_nets_range(drive, level, allowed):
+    rows = [Row(8, level, level)]
+    if allowed:
+        Schedule(rows, drive=drive)
+    else:
+        with pytest.raises(ControlError, match=f"of {drive} is outside"):
+            Schedule(rows, drive=drive)

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ("gain", "settle", "supply")
+DECKS = ("gain", "settle", "supply", "mismatch", "range", "pixel")
 CHANGES = ("change_x1_x8", "change_x8_x1", "change_x4_x8", "change_x16_x1", "change_x1_x2")
 
 

@@ -108,8 +108,8 @@ def test_side_with_more_rows_carries_no_offset_into_the_gain():
         assert figures[f"error_x{gain}_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("dropped, message", [(("bright", None), "x4 needs dark and bright"),
-                                              (("dark", None), "x4 needs dark and bright"),
+@pytest.mark.parametrize("dropped, message", [(("bright", None), "x4 needs a dark and a bright row on side a"),
+                                              (("dark", None), "x4 needs a dark and a bright row on side a"),
                                               (("bright", "b"), "x4 needs a dark and a bright row on side b"),
                                               (("dark", "a"), "x4 needs a dark and a bright row on side a")])
 def test_gain_lacking_rows_fails(dropped, message):
@@ -307,3 +307,223 @@ def test_command_fails_on_a_bad_wave_file(case):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
     assert "error" in result.stderr and f"{case}.data" in result.stderr
+
+
+# odd/even mismatch
+
+def mismatch_rows(factor_a, factor_b, dark=(-0.02, 0.01)):
+    """Dark and bright rows on both sides at every gain, each side's S - R = dark + factor * gain * step."""
+    rows = []
+    for gain in measure.GAINS:
+        for label, signal in (("dark", 2.1), ("bright", 2.1 - 1 / gain)):
+            for offset, factor in zip(dark, (factor_a, factor_b)):
+                sr = offset + factor * gain * (2.1 - signal)
+                rows.append(row(len(rows) + 1, label, gain, sr, signal=signal))
+    return rows
+
+
+@pytest.mark.parametrize("factor_a, factor_b, expected", [(1.0, 1.0, 0.0), (1.0, 1.01, 1.0), (0.99, 1.0, 1.0101),
+                                                           (1.01, 1.0, -0.9901), (1.0, 0.5, -50.0)])
+def test_mismatch_is_b_against_a(factor_a, factor_b, expected):
+    figures = measure.mismatch_figures(mismatch_rows(factor_a, factor_b))
+    for gain in measure.GAINS:
+        assert figures[f"ab_x{gain}_pct"] == pytest.approx(expected, abs=1e-4)
+        assert figures[f"error_a_x{gain}_pct"] == pytest.approx(100 * (factor_a - 1), abs=1e-6)
+
+
+def test_mismatch_drops_the_sides_offsets():
+    figures = measure.mismatch_figures(mismatch_rows(1.0, 1.0, dark=(-0.040, 0.030)))
+    assert all(abs(figures[f"ab_x{gain}_pct"]) < 1e-9 for gain in measure.GAINS)
+
+
+def test_mismatch_of_an_inverted_side_fails():
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.mismatch_figures(mismatch_rows(1.0, -1.0))
+
+
+def test_mismatch_lacking_a_side_fails():
+    rows = [entry for entry in mismatch_rows(1.0, 1.0) if not (entry["code"] == 16 and entry["side"] == "b")]
+    with pytest.raises(MeasureError, match="x16 needs a dark and a bright row on side b"):
+        measure.mismatch_figures(rows)
+
+
+# output range
+
+SWEEP = np.linspace(0.0, 0.95, 39)
+
+
+def bent(tail, where="high", points=1):
+    """A straight x2 transfer whose last (or first) points are moved by tail V."""
+    outputs = 1.45 + 2 * SWEEP
+    if where == "high":
+        outputs[-points:] += tail
+    else:
+        outputs[:points] += tail
+    return outputs
+
+
+def deviation(inputs, outputs):
+    slope, offset = np.polyfit(inputs, outputs, 1)
+    return np.max(np.abs(outputs - (slope * inputs + offset))) / (outputs.max() - outputs.min())
+
+
+def tail_at(fraction, where):
+    """The tail that puts the whole sweep's worst point exactly fraction of its span off its line."""
+    low, high = 0.0, 0.2
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (middle, high) if deviation(SWEEP, bent(-middle, where)) < fraction else (low, middle)
+    return -(low + high) / 2
+
+
+def test_straight_transfer_gives_the_whole_sweep():
+    span, first, last = measure.linear_span(SWEEP, 1.45 + 2 * SWEEP)
+    assert (first, last) == (0, len(SWEEP) - 1)
+    assert span == pytest.approx(1.9)
+
+
+@pytest.mark.parametrize("where", ["high", "low"])
+def test_bend_just_past_the_tolerance_loses_that_end(where):
+    inside = tail_at(0.00499, where)
+    outside = tail_at(0.00501, where)
+    assert measure.linear_span(SWEEP, bent(inside, where))[1:] == (0, len(SWEEP) - 1)
+    first, last = measure.linear_span(SWEEP, bent(outside, where))[1:]
+    assert (first, last) == ((0, len(SWEEP) - 2) if where == "high" else (1, len(SWEEP) - 1))
+
+
+@pytest.mark.parametrize("low_share, high_share, kept", [(1.5, 0.7, (1, 38)), (0.7, 1.5, (0, 37))],
+                         ids=["low_end_worse", "high_end_worse"])
+def test_unequal_ends_cut_the_worse_one(low_share, high_share, kept):
+    limit = tail_at(0.005, "high")
+    outputs = bent(low_share * limit, "low") + bent(high_share * limit, "high") - (1.45 + 2 * SWEEP)
+    assert deviation(SWEEP, outputs) > 0.005
+    span, first, last = measure.linear_span(SWEEP, outputs)
+    assert (first, last) == kept
+    assert span == pytest.approx(outputs[last] - outputs[first])
+
+
+def test_compressed_top_is_cut_where_it_bends():
+    outputs = np.minimum(1.45 + 2 * SWEEP, 2.8)
+    span, first, last = measure.linear_span(SWEEP, outputs)
+    assert first == 0
+    assert outputs[last] <= 2.8 and span > 1.2
+
+
+@pytest.mark.parametrize("inputs, outputs, message", [
+    ([], [], "too short"),
+    ([0.0, 0.1], [1.45, 1.65], "too short"),
+    ([0.0, 0.1, 0.2], [1.45, float("nan"), 1.85], "not a number"),
+    ([0.0, 0.1, 0.2], [1.45, 1.65], "one output for every input"),
+    ([0.0, 0.2, 0.1, 0.3], [1.45, 1.85, 1.65, 2.05], "rise or fall"),
+    ([0.0, 0.1, 0.2], [1.45, 1.45, 1.45], "no 3 neighbouring points"),
+])
+def test_bad_sweep_fails(inputs, outputs, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.linear_span(inputs, outputs)
+
+
+def range_rows(outputs):
+    return [{**row(number, "sweep", 2, 0.0, signal=2.1 - step), "s": level}
+            for number, (step, level) in enumerate(zip(SWEEP, outputs), 1)]
+
+
+def test_range_figures_report_the_span_and_its_ends():
+    figures = measure.range_figures(range_rows(np.minimum(1.45 + 2 * SWEEP, 2.8)))
+    assert figures["low_v"] == pytest.approx(1.45)
+    assert figures["span_v"] == pytest.approx(figures["high_v"] - figures["low_v"])
+    assert figures["sweep_points"] == 39
+
+
+def test_range_of_too_few_steps_fails():
+    with pytest.raises(MeasureError, match="25 steps need 26"):
+        measure.range_figures(range_rows(1.45 + 2 * SWEEP)[:25])
+
+
+def test_range_of_mixed_codes_fails():
+    rows = range_rows(1.45 + 2 * SWEEP)
+    rows[3]["code"] = 4
+    with pytest.raises(MeasureError, match="mix the codes"):
+        measure.range_figures(rows)
+
+
+# pixel stand-in
+
+def follower(gate):
+    """A made-up settled transfer of the stand-in: the bus 0.85 V a volt of gate, 1.0 V below it at 2.1 V."""
+    return 0.85 * (gate - 3.54) + 2.1
+
+
+LEVELS = (np.linspace(1.9, 3.7, 181), follower(np.linspace(1.9, 3.7, 181)))
+
+
+def pixel_rows(factor=1.0, dark2=0.0, clip=1.3):
+    """Dark and full-scale rows at x1 and x8 and one carry-over case a parity, on gate levels.
+
+    S - R is factor times the ideal gain times the bus step, clipped at clip V, and the second dark
+    row after each carry-over row is shifted by dark2 % of 8 times its bus step.
+    """
+    reset = 3.54
+    rows = []
+    def add(label, code, gate, sr=None):
+        number = len(rows) + 1
+        step = follower(reset) - follower(gate)
+        rows.append(row(number, label, code, min(factor * code * step, clip) if sr is None else sr,
+                        reset=reset, signal=gate))
+    for code, gate in ((1, reset - 1.2 / 0.85), (8, reset - 0.15 / 0.85)):
+        for label, level in (("dark", reset), ("dark", reset), ("bright", gate), ("bright", gate)):
+            add(label, code, level)
+    bright = reset - 1.2 / 0.85
+    for _ in range(2):
+        add("carry_clip", 8, bright)
+        add("dark1", 8, reset)
+        add("dark2", 8, reset, sr=dark2 / 100 * 8 * 1.2)
+    return rows
+
+
+@pytest.mark.parametrize("factor, expected", [(1.0, 0.0), (1.02, 2.0), (0.5, -50.0)])
+def test_pixel_gain_is_against_the_settled_bus_step(factor, expected):
+    figures = measure.pixel_figures(pixel_rows(factor), LEVELS)
+    assert figures["error_x1_pct"] == pytest.approx(expected, abs=1e-6)
+    assert figures["error_x8_pct"] == pytest.approx(expected, abs=1e-6)
+    assert figures["bus_step_x1_v"] == pytest.approx(1.2)
+    assert figures["bus_step_x8_v"] == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("dark2", [-0.31, 0.12])
+def test_pixel_carry_is_in_percent_of_the_unclipped_step(dark2):
+    figures = measure.pixel_figures(pixel_rows(dark2=dark2), LEVELS)
+    assert figures["carry_x8_clip_dark2_pct"] == pytest.approx(dark2)
+    assert figures["carry_x8_clip_dark1_pct"] == pytest.approx(0.0, abs=1e-9)
+
+    # against the clipped 1.3 V that OUT moved, the same shift reads 9.6 / 1.3 times larger
+    output, _ = measure.carry_figures(pixel_rows(dark2=dark2))
+    assert output["carry_x8_clip_dark2_pct"] == pytest.approx(dark2 * 9.6 / 1.3)
+
+
+def test_unknown_carry_reference_fails():
+    with pytest.raises(MeasureError, match="output or the input"):
+        measure.carry_figures(pixel_rows(), "bus")
+
+
+def test_good_levels_file():
+    gates, buses = measure.read_levels(CASES / "levels_good.data")
+    assert measure.bus_level((gates, buses), 2.2) == pytest.approx(0.95)
+
+
+@pytest.mark.parametrize("case, words", [("levels_falling", "must rise"), ("levels_columns", "one bus level"),
+                                         ("levels_nan", "not finite"), ("levels_absent", "no such file")])
+def test_bad_levels_file_fails(case, words):
+    with pytest.raises(MeasureError, match=words):
+        measure.read_levels(CASES / f"{case}.data")
+
+
+@pytest.mark.parametrize("gate", [1.89, 3.71])
+def test_gate_level_outside_the_sweep_fails(gate):
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.bus_level(LEVELS, gate)
+
+
+def test_pixel_without_carry_rows_fails():
+    rows = [entry for entry in pixel_rows() if not entry["label"].startswith(("carry", "dark1", "dark2"))]
+    with pytest.raises(MeasureError, match="no bright row of carry-over"):
+        measure.pixel_figures(rows, LEVELS)

@@ -31,6 +31,10 @@ BUS_AFTER_SAMPLE = 20.0
 LOWEST = 0.0
 HIGHEST = 3.3
 
+# the net that a row's levels drive, the column bus itself or the gate of the pixel stand-in, and its top level;
+# the stand-in's follower runs from its own 3.7 V supply, so that a 2.1 V bus needs its gate near 3.54 V
+DRIVES = {"PIX": HIGHEST, "FD": 3.7}
+
 
 class ControlError(ValueError):
     """A row list, a code or a set of edge times that the column cannot be driven with."""
@@ -60,6 +64,16 @@ class Timing:
         """The same line with the amplify phase longer by extra ns."""
         later = ("line", "hold_fall", "code_load", "init_rise", "read_signal", "bus_reset")
         return replace(self, **{name: getattr(self, name) + extra for name in later})
+
+    def widened(self, extra):
+        """The same line with the reset on the bus for extra ns longer before the sampling switches open."""
+        later = ("line", "park_fall", "init_fall", "sample_fall", "bus_signal", "read_reset", "transfer_rise",
+                 "hold_fall", "code_load", "init_rise", "read_signal", "bus_reset")
+        return replace(self, **{name: getattr(self, name) + extra for name in later})
+
+    def reset_window(self):
+        """ns from the bus's move to the next reset until the sampling switches start to open."""
+        return self.line - self.bus_reset + self.sample_fall
 
     def check(self):
         """Refuses edge times that break the operation table's rules, naming the rule."""
@@ -137,15 +151,19 @@ def parked(codes, line):
 class Schedule:
     """Every control line's edges for a list of rows."""
 
-    def __init__(self, rows, timing=None):
+    def __init__(self, rows, timing=None, drive="PIX"):
         self.timing = (timing or Timing()).check()
+        if drive not in DRIVES:
+            raise ControlError(f"the rows can drive {' or '.join(DRIVES)}, not {drive!r}")
+        self.drive = drive
         if not rows:
             raise ControlError("the row list is empty")
+        top = DRIVES[drive]
         for number, row in enumerate(rows, 1):
             groups_of(row.code)
             for level in (row.reset, row.signal):
-                if not isinstance(level, (int, float)) or not math.isfinite(level) or not 0 <= level <= HIGHEST:
-                    raise ControlError(f"row {number}: level {level!r} is outside 0 V to {HIGHEST} V")
+                if not isinstance(level, (int, float)) or not math.isfinite(level) or not 0 <= level <= top:
+                    raise ControlError(f"row {number}: level {level!r} of {drive} is outside 0 V to {top} V")
         self.rows = list(rows)
 
         # a row 0 before the first and a row n + 1 after the last copy their neighbours
@@ -233,7 +251,7 @@ class Schedule:
         t = self.timing
         lines["INIT"] = steps(self.every_line(True, (t.init_fall, False), (t.init_rise, True)), edge)
         lines["SH"] = steps(self.every_line(False, (t.hold_rise, True), (t.hold_fall, False)), edge)
-        lines["PIX"] = ramps(self.bus_events(), edge)
+        lines[self.drive] = ramps(self.bus_events(), edge)
         return lines
 
 
@@ -265,8 +283,10 @@ def level_at(points, time):
     return points[-1][1]
 
 
-def read_rows(path):
-    """Rows and timing from a TOML file: rows = [[code, reset, signal, label], ...], optional stretch_ns."""
+def read_rows(path, widen=None):
+    """Rows, timing and the driven net from a TOML file: rows = [[code, reset, signal, label], ...], and
+    optional stretch_ns (amplify longer), widen_ns (reset window longer, or `widen` in its place) and
+    drive ("PIX" or "FD")."""
     path = Path(path)
     if not path.is_file():
         raise ControlError(f"{path}: no such row file")
@@ -274,7 +294,7 @@ def read_rows(path):
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ControlError(f"{path}: not a readable TOML file: {error}") from None
-    unknown = set(data) - {"rows", "stretch_ns"}
+    unknown = set(data) - {"rows", "stretch_ns", "widen_ns", "drive"}
     if unknown:
         raise ControlError(f"{path}: unknown key(s) {', '.join(sorted(unknown))}")
     entries = data.get("rows")
@@ -294,10 +314,19 @@ def read_rows(path):
             rows.append(Row(code_of(code), float(reset), float(signal), label))
         except ControlError as error:
             raise ControlError(f"{path}: row {number}: {error}") from None
-    stretch = data.get("stretch_ns", 0)
-    if isinstance(stretch, bool) or not isinstance(stretch, (int, float)) or stretch < 0:
-        raise ControlError(f"{path}: stretch_ns must be a number of ns, zero or more")
-    return rows, Timing().stretched(float(stretch))
+    extra = {}
+    for key in ("stretch_ns", "widen_ns"):
+        value = data.get(key, 0)
+        where = f"{path}: {key}"
+        if key == "widen_ns" and widen is not None:
+            value, where = widen, "the reset window's widening"
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < math.inf:
+            raise ControlError(f"{where} must be a number of ns, zero or more, not {value!r}")
+        extra[key] = float(value)
+    drive = data.get("drive", "PIX")
+    if drive not in DRIVES:
+        raise ControlError(f"{path}: drive must be {' or '.join(repr(name) for name in DRIVES)}, not {drive!r}")
+    return rows, Timing().stretched(extra["stretch_ns"]).widened(extra["widen_ns"]), drive
 
 
 def spice_text(schedule, origin):
@@ -312,16 +341,18 @@ def spice_text(schedule, origin):
     return "\n".join(lines) + "\n"
 
 
-def generate(rows_file, out):
-    """Writes OUT.spice (the sources) and OUT.json (the readings) for a row file."""
-    rows, timing = read_rows(rows_file)
+def generate(rows_file, out, widen=None):
+    """Writes OUT.spice (the sources) and OUT.json (the readings) for a row file, its reset window
+    optionally widened by `widen` ns in place of the file's own widen_ns."""
+    rows, timing, drive = read_rows(rows_file, widen)
     try:
-        schedule = Schedule(rows, timing)
+        schedule = Schedule(rows, timing, drive)
     except ControlError as error:
         raise ControlError(f"{rows_file}: {error}") from None
     out = Path(out)
-    readings = {"generator": "python -m urbane.control", "rows_file": str(rows_file),
-                "line_ns": schedule.timing.line, "stop_ns": schedule.stop(), "rows": schedule.readings()}
+    readings = {"generator": "python -m urbane.control", "rows_file": str(rows_file), "drive": drive,
+                "line_ns": schedule.timing.line, "reset_window_ns": schedule.timing.reset_window(),
+                "stop_ns": schedule.stop(), "rows": schedule.readings()}
     write_atomically(out.with_suffix(".spice"), spice_text(schedule, rows_file))
     write_atomically(out.with_suffix(".json"), json.dumps(readings, indent=1) + "\n")
     return schedule
@@ -333,9 +364,11 @@ def main(argv=None):
     parser.add_argument("rows", metavar="ROWS.toml")
     parser.add_argument("-o", "--out", required=True, metavar="OUT",
                         help="writes OUT.spice (sources) and OUT.json (reading instants)")
+    parser.add_argument("--widen", type=float, metavar="NS",
+                        help="the reset window this many ns longer, in place of the file's widen_ns")
     args = parser.parse_args(argv)
     try:
-        generate(args.rows, args.out)
+        generate(args.rows, args.out, args.widen)
     except (ControlError, OSError) as error:
         print(f"python -m urbane.control: error: {error}", file=sys.stderr)
         return 1

@@ -24,6 +24,9 @@ GAINS = (1, 2, 4, 8, 16)
 CHANGES = ((1, 8), (8, 1), (4, 8), (16, 1), (1, 2))
 SETTLE_BAND = 0.010
 SETTLE_AFTER_NS = 3000.0
+RANGE_TOLERANCE = 0.005
+RANGE_STEPS = 25
+PIXEL_GAINS = (1, 8)
 
 
 class MeasureError(ValueError):
@@ -113,38 +116,98 @@ def dark_reference(rows, code, side, row=None):
     return mean((d["sr"] for d in darks), f"x{code} dark on side {side}")
 
 
+def side_slope(rows, gain, side):
+    """Two-point slope of one side at a gain, from its dark and bright rows, in V/V."""
+    bright = [r for r in rows if r["label"] == "bright" and r["code"] == gain and r["side"] == side]
+    dark = [r for r in rows if r["label"] == "dark" and r["code"] == gain and r["side"] == side]
+    if not bright or not dark:
+        raise MeasureError(f"x{gain} needs a dark and a bright row on side {side}")
+    step = mean((r["reset"] - r["signal"] for r in bright), "bright") - \
+        mean((r["reset"] - r["signal"] for r in dark), "dark")
+    if step <= 0:
+        raise MeasureError(f"the bright rows at x{gain} must fall below their reset further than the dark ones")
+    return (mean((r["sr"] for r in bright), "bright") - mean((r["sr"] for r in dark), "dark")) / step
+
+
 def gain_figures(rows):
     """Two-point gain error in % and the worse side's dark level in mV at every gain."""
     figures = {}
     for gain in GAINS:
-        darks = [r for r in rows if r["label"] == "dark" and r["code"] == gain]
-        brights = [r for r in rows if r["label"] == "bright" and r["code"] == gain]
-        if not darks or not brights:
-            raise MeasureError(f"x{gain} needs dark and bright rows for its two-point slope")
-        for side in "ab":
-            if not any(r["side"] == side for r in darks) or not any(r["side"] == side for r in brights):
-                raise MeasureError(f"x{gain} needs a dark and a bright row on side {side}")
         # one slope a side, so that a side with more rows does not carry its offset into the gain
-        slopes = []
-        for side in "ab":
-            bright = [r for r in brights if r["side"] == side]
-            dark = [r for r in darks if r["side"] == side]
-            step = mean((r["reset"] - r["signal"] for r in bright), "bright") - \
-                mean((r["reset"] - r["signal"] for r in dark), "dark")
-            if step <= 0:
-                raise MeasureError(f"the bright rows at x{gain} must fall below their reset further than the dark ones")
-            slopes.append((mean((r["sr"] for r in bright), "bright") - mean((r["sr"] for r in dark), "dark")) / step)
+        slopes = [side_slope(rows, gain, side) for side in "ab"]
         figures[f"error_x{gain}_pct"] = 100 * (sum(slopes) / len(slopes) / gain - 1)
         figures[f"dark_x{gain}_mv"] = 1e3 * worst(dark_reference(rows, gain, side) for side in "ab")
     return figures
 
 
-def carry_figures(rows):
+def mismatch_figures(rows):
+    """Slope of side b against side a at every gain, 100 (b/a - 1) in %, and each side's gain error."""
+    figures = {}
+    for gain in GAINS:
+        a, b = (side_slope(rows, gain, side) for side in "ab")
+        if a <= 0 or b <= 0:
+            raise MeasureError(f"x{gain}: a side's slope is not positive (a {a:.4g}, b {b:.4g})")
+        figures[f"ab_x{gain}_pct"] = 100 * (b / a - 1)
+        figures[f"error_a_x{gain}_pct"] = 100 * (a / gain - 1)
+        figures[f"error_b_x{gain}_pct"] = 100 * (b / gain - 1)
+    return figures
+
+
+def linear_span(inputs, outputs, tolerance=RANGE_TOLERANCE, least=3):
+    """The widest run of sweep points whose outputs stay within tolerance of their span from their own
+    least-squares line, as (span, first index, last index); of two equal spans the first."""
+    x = np.asarray(inputs, dtype=float)
+    y = np.asarray(outputs, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasureError("a sweep needs one output for every input")
+    if len(x) < least:
+        raise MeasureError(f"a sweep of {len(x)} points is too short; at least {least} are needed")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("the sweep holds a value that is not a number")
+    steps = np.diff(x)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError("the sweep's inputs must rise or fall at every step")
+    best = None
+    for first in range(len(x)):
+        for last in range(first + least - 1, len(x)):
+            window_x, window_y = x[first:last + 1], y[first:last + 1]
+            span = float(window_y.max() - window_y.min())
+            if span <= 0:
+                continue
+            slope, offset = np.polyfit(window_x, window_y, 1)
+            deviation = float(np.max(np.abs(window_y - (slope * window_x + offset))))
+            if deviation <= tolerance * span and (best is None or span > best[0]):
+                best = (span, first, last)
+    if best is None:
+        raise MeasureError(f"no {least} neighbouring points of the sweep lie within {100 * tolerance:g} % "
+                           "of their span from a straight line")
+    return best
+
+
+def range_figures(rows):
+    """Span of S over the sweep rows within RANGE_TOLERANCE of a straight line, and its ends."""
+    sweep = [r for r in rows if r["label"] == "sweep"]
+    codes = {r["code"] for r in sweep}
+    if len(codes) > 1:
+        raise MeasureError(f"the sweep rows mix the codes {', '.join(f'x{code}' for code in sorted(codes))}")
+    if len(sweep) < RANGE_STEPS + 1:
+        raise MeasureError(f"the sweep has {len(sweep)} rows; {RANGE_STEPS} steps need {RANGE_STEPS + 1}")
+    span, first, last = linear_span([r["reset"] - r["signal"] for r in sweep], [r["s"] for r in sweep])
+    low, high = sorted((sweep[first]["s"], sweep[last]["s"]))
+    return {"span_v": span, "low_v": low, "high_v": high, "points": float(last - first + 1),
+            "sweep_points": float(len(sweep))}
+
+
+def carry_figures(rows, referred="output"):
     """Carry-over into the two dark rows after each bright row, in % of the bright row's step.
 
-    Each figure is per gain, mode (range or clip) and dark row, the worse of the
-    two parities, and every single case is printed as well.
+    The step is what OUT moved ("output"), or the gain times the bright row's
+    input step ("input"), which a clipped row does not reach. Each figure is
+    per gain, mode (range or clip) and dark row, the worse of the two
+    parities, and every single case is printed as well.
     """
+    if referred not in ("output", "input"):
+        raise MeasureError(f"a carry-over step is referred to the output or the input, not {referred!r}")
     figures, cases = {}, {}
     for index, row in enumerate(rows):
         if not row["label"].startswith("carry_"):
@@ -156,6 +219,8 @@ def carry_figures(rows):
         if len(darks) != 2 or [d["label"] for d in darks] != ["dark1", "dark2"]:
             raise MeasureError(f"row {row['row']}: a bright row of carry-over needs rows dark1 and dark2 after it")
         step = row["sr"] - dark_reference(rows, row["code"], row["side"])
+        if referred == "input":
+            step = row["code"] * (row["reset"] - row["signal"])
         if abs(step) < 1e-3:
             raise MeasureError(f"row {row['row']}: the bright row moved OUT by only {step * 1e3:.3f} mV")
         parity = "odd" if row["row"] % 2 else "even"
@@ -193,6 +258,49 @@ def change_figures(rows):
     if missing:
         raise MeasureError("the chain makes no change " + ", ".join(missing))
     return {name: worst(values) for name, values in figures.items()}, cases
+
+
+def read_levels(path):
+    """(gate, bus) arrays of the stand-in's settled transfer, from a wrdata file of a dc sweep of its gate."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file of settled bus levels")
+    try:
+        names, data = spice.read_table(path, "a gate level and its bus level", header=True)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
+    if len(names) != 2:
+        raise MeasureError(f"{path}: expected the sweep and one bus level a row, found {' '.join(names)[:80]!r}")
+    gate, bus = data[:, 0], data[:, 1]
+    if np.any(np.diff(gate) <= 0) or np.any(np.diff(bus) <= 0):
+        raise MeasureError(f"{path}: the bus level must rise with the gate level at every step")
+    return gate, bus
+
+
+def bus_level(levels, gate):
+    """The bus level that a gate level settles to, between the sweep's points."""
+    gates, buses = levels
+    if not gates[0] <= gate <= gates[-1]:
+        raise MeasureError(f"gate level {gate:g} V is outside the sweep, {gates[0]:g} to {gates[-1]:g} V")
+    return float(np.interp(gate, gates, buses))
+
+
+def pixel_figures(rows, levels):
+    """Gain error at x1 and x8 and carry-over at x8 through the stand-in, against the settled bus levels."""
+    rows = [{**row, "gate_reset": row["reset"], "gate_signal": row["signal"], "reset": bus_level(levels, row["reset"]),
+             "signal": bus_level(levels, row["signal"])} for row in rows]
+    figures = {}
+    for gain in PIXEL_GAINS:
+        slopes = [side_slope(rows, gain, side) for side in "ab"]
+        figures[f"error_x{gain}_pct"] = 100 * (sum(slopes) / len(slopes) / gain - 1)
+        steps = {r["reset"] - r["signal"] for r in rows if r["label"] == "bright" and r["code"] == gain}
+        figures[f"bus_step_x{gain}_v"] = max(steps)
+    carry, cases = carry_figures(rows, "input")
+    if not carry:
+        raise MeasureError("no bright row of carry-over")
+    figures.update(carry)
+    figures.update(cases)
+    return figures
 
 
 def settle_time(waves, start, band=SETTLE_BAND, after=SETTLE_AFTER_NS):
@@ -247,9 +355,11 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m urbane.measure", description="Figures of a column bench.")
-    parser.add_argument("bench", choices=("gain", "settle"))
+    parser.add_argument("bench", choices=("gain", "settle", "mismatch", "range", "pixel"))
     parser.add_argument("--waves", help="wave file; $SIGNOFF_DIR/BENCH.data by default")
     parser.add_argument("--readings", help="readings file; build/control/BENCH.json by default")
+    parser.add_argument("--levels", help="settled bus levels of the pixel bench; $SIGNOFF_DIR/pixel_levels.data "
+                        "by default")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     waves_path = args.waves or Path(folder) / f"{args.bench}.data"
@@ -266,6 +376,13 @@ def main(argv=None):
             figures.update(change)
             figures.update(carry_cases)
             figures.update(change_cases)
+        elif args.bench == "mismatch":
+            figures = mismatch_figures(rows_with_output(waves, readings))
+        elif args.bench == "pixel":
+            levels = read_levels(args.levels or Path(folder) / "pixel_levels.data")
+            figures = pixel_figures(rows_with_output(waves, readings), levels)
+        elif args.bench == "range":
+            figures = range_figures(rows_with_output(waves, readings))
         else:
             figures = settle_figures(waves, readings)
         print_figures(figures)

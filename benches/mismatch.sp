@@ -1,0 +1,17 @@
+* mismatch: two-point slopes of side b against side a at every gain, one run a sample
+.include $ROOT/xschem/ota_sizes.spice
+.include $ROOT/build/control/mismatch.spice
+
+vdd vdd 0 {vdd}
+vref vref 0 {vref}
+ibias vdd ibias 0.5u
+xpga PIX vref out sho S1[4] S1[3] S1[2] S1[1] S1[0] S2[4] S2[3] S2[2] S2[1] S2[0] P[4] P[3] P[2] P[1] P[0]
++ INIT SH ibias vdd 0 pga
+
+.control
+tran 0.2n $&tstop 0 1n
+set wr_vecnames
+set wr_singlescale
+wrdata mismatch.data v(out) v(sho)
+.endc
+.end
