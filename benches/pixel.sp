@@ -18,7 +18,7 @@ xsettled gate vpix settled 0 pixel_standin
 .control
 set wr_vecnames
 set wr_singlescale
-dc vgate 1.9 3.7 1m
+dc vgate 1.9 3.7 10m
 wrdata pixel_levels.data v(settled)
 tran 0.2n $&tstop 0 1n
 wrdata pixel.data v(out) v(sho) v(pix)

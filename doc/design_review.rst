@@ -40,8 +40,8 @@ First review
      - dark-level rows at every gain, two-point slopes in the gain and
        mismatch benches
      - met on the schematic: dark levels of -1.2 mV to -36.6 mV (rows
-       ``dark_x1`` to ``dark_x16``) and two-point gain slopes in the gain
-       bench; the mismatch bench is not built yet
+       ``dark_x1`` to ``dark_x16``) and two-point slopes in the gain and
+       mismatch benches
    * - R3
      - A row change at 380 ns while S1 is still opening lets 7 % to 14 % of
        row N into the held reset.
@@ -50,7 +50,9 @@ First review
        line.
      - the pixel bench with the operation table's timing and the gain
        through the stand-in printed
-     - pending (``urbane:review_r3``)
+     - met on the schematic: through the stand-in the gain errors are
+       -0.063 % to +0.040 % at x1 and -0.316 % to +0.017 % at x8 (stretch rows ``pixel_gain_error_x1`` and ``_x8``,
+       ``doc/pga.rst``)
    * - R4
      - A stand-in of 100 uS at 7.7 uA slews 5.5 pF at 1.4 V/us and misses a
        1.2 V fall by 64 to 380 mV.
@@ -58,7 +60,9 @@ First review
      - The stand-in sinks 15 uA with gm,sf kept at 100 uS on its own
        supply, and binding gain rows use an ideal source.
      - pixel bench rows at x1 and x8 full scale (stretch)
-     - pending (``urbane:review_r4``)
+     - met on the schematic: the stand-in (w = 1.18 um, 99.2 uS at 15 uA,
+       VPIX 3.7 V) slews the bus at 2.69 V/us, and a 1.2 V step at x1 reads
+       within 0.063 % of its gain
    * - R5
      - With VREF = 1.3 V the input pair's sources sit near 0.05 V to 0.1 V at
        ss, -40 C, and the tail leaves saturation.
@@ -78,8 +82,10 @@ First review
        mirror symmetry, seeds and order never chosen, a miss stays listed.
      - a run that reorders two MIM instances, the x1 row itself
      - reorder run made (``doc/capcc.rst``): a layout reorder moves no
-       draw, a schematic reorder does; the x1 row is pending
-       (``urbane:review_r6``)
+       draw, a schematic reorder does. The x1 row is met on the schematic at
+       +0.459 % (40 samples at tt), +0.459 % over 500 samples
+       (``make mc``), against 0.446 % of random spread expected
+       (``doc/pga.rst``, Odd/even mismatch)
    * - R7
      - trnoise ignores the seed, so a noise row near its limit passes or
        fails at random.
@@ -167,8 +173,9 @@ held for the plan as it was then written, and each is now a rule of
      - The pixel bench drives one bright row and at least two dark rows,
        starting on either parity, and reports the carry-over into the
        first and second dark rows against an all-dark run.
-     - the gain bench reports both dark rows with an ideal source; the pixel
-       bench is not built yet (``urbane:case_carryover_two_rows``)
+     - built: the gain bench reports both dark rows with an ideal source, and
+       the pixel bench through the stand-in. The second dark row misses
+       0.1 % through the stand-in (``urbane:carryover_limit``)
 
 Review of the gain-gating and carry-over rules
 ----------------------------------------------
@@ -262,7 +269,9 @@ on the transistor-level ``pga``. Every fix below is now a rule in
      - minor
      - The pixel bench row is set at x8 with a 1.2 V step against 0.1 %,
        with the expected miss recorded unless the reset window grows.
-     - pending (``urbane:carryover_limit``)
+     - built and missed, as expected: the second dark row reads -0.313 % at tt and -0.757 % at ss_hot,
+       and a reset window of about 550 ns would meet it at ss_hot
+       (``urbane:carryover_limit``)
 
 The same review also checked, and found sound: a row keeps the same S set and
 injection as in steady state, no group is parked on one side while in use
@@ -480,6 +489,6 @@ held by a test or a run of the column's schematic.
      - INIT closes at 1220 ns and the bus moves from 1240 ns, so the window
        is 390 ns.
      - The generator's timing puts the bus's move at 1240 ns and the
-       sampling switches' opening at 380 ns of the next line. The pixel
-       bench, which needs the window, is not built yet
-       (``urbane:carryover_limit``).
+       sampling switches' opening at 380 ns of the next line, and the
+       readings file records the 390 ns window. The pixel bench's carry-over
+       follows exp(-390 ns / tau) of the bus within 0.02 % of the step.

@@ -142,6 +142,20 @@ reltol 1e-4, 1e-5 and 1e-6 (ss_hot, 2026-12-22).
   step at x8 and at x16.
 - ``supply`` averages the current of VDD, which also feeds IBIAS, over the
   fourth of four lines at x8 with 0.8 V at OUT.
+- ``mismatch`` takes the two-point slope of each side at every gain from one
+  run of 42 rows (``benches/mismatch_rows.toml``) and prints 100 (b/a - 1) in
+  %. At each gain a dark row on each side is followed by a bright row on side
+  a and, three rows later, one on side b (1 V at OUT), so that neither
+  bright row follows the other's. signoff runs it for the 40 samples of the
+  rows at tt, and ``make mc`` for 500.
+- ``range`` sweeps the signal from the reset level (2.1 V) down by 0.95 V in
+  38 steps of 25 mV at x2, which drives OUT past its top, and prints the
+  widest span of S over which the transfer stays within 0.5 % of that span
+  from its own least-squares line.
+- ``pixel`` drives the column bus through the pixel stand-in (below) with
+  the same timing, and prints the gain at x1 and x8 for a full-scale step,
+  and the carry-over into the two dark rows after a 1.2 V bright row at x8
+  from an odd and an even line.
 
 Each measurement was checked once on a stand-in network in
 ``tests/cases/standin/`` (``tests/test_bench_standins.py``). An ideal
@@ -153,11 +167,20 @@ where its closed-form gain with the amplifier's finite gain gives +4.98 % to
 of 10 ns plus tau ln 100, and a doubled R doubles the tau part within 2 %.
 Branch currents whose sum over a line is 12.04 uA read 12.053 uA.
 
+The mismatch measurement was checked on the column itself, with one unit
+changed in copies of ``build/pga.spice`` and the bench run without mismatch
+at tt by the project's own ngspice (``tests/test_mismatch_bench.py``). Cin_b's
+x1 unit made 1 % larger moved the x1 figure by +1.0001 %, Cin_a's made 1 %
+smaller by +1.0105 % and 1 % larger by -0.9902 %, against +1, +1.0101 and
+-0.9901 % for b/a. The unchanged column reads at most 0.007 % at any gain.
+
 Results
 -------
 
 ``signoff run signoff/pga.toml`` of 2026-12-22 on the sources of commit
-21a559f, on the schematic.
+2ed1c6d, on the schematic. The mismatch rows are judged at tt over 40
+samples, and the table gives the larger in magnitude of mean - 3 sigma and
+mean + 3 sigma.
 
 ==============================  ========  ========  ========  ==============
 Row                             tt        ss_hot    ff_cold   Limit
@@ -188,6 +211,16 @@ change_x1_x2 (mV)               -0.024    -0.021    -0.029    ±1
 settle_x8 (ns)                  315       423       223       800
 settle_x16 (ns), stretch        536       724       374       800
 supply_current (uA)             7.37      7.38      7.35      12
+mismatch_x1 (%), 3 sigma        +0.459    \-        \-        ±0.5
+mismatch_x2 (%), 3 sigma        +0.289    \-        \-        ±0.5
+mismatch_x4 (%), 3 sigma        +0.195    \-        \-        ±0.5
+mismatch_x8 (%), 3 sigma        +0.176    \-        \-        ±0.5
+mismatch_x16 (%), 3 sigma       +0.105    \-        \-        ±0.5
+output_range (V), stretch       1.492     1.441     1.543     at least 1.2
+pixel_gain_error_x1 (%), str.   +0.020    -0.063    +0.040    ±3
+pixel_gain_error_x8 (%), str.   -0.054    -0.316    +0.017    ±3
+pixel_carry_x8_dark1 (%), str.  -0.001    -0.005    -0.000    ±0.1
+pixel_carry_x8_dark2 (%), str.  -0.313    -0.757    -0.098    ±0.1, missed
 ==============================  ========  ========  ========  ==============
 
 The dark level is largest at x16, where all five input switches of a side
@@ -229,8 +262,146 @@ earlier than 150 ns would leave the reset loop more time, but it changes the
 operation table and needs its own review. The three rows stand in
 ``signoff/pending`` with their figures.
 
-Planted fault
--------------
+Pixel stand-in
+--------------
+
+``benches/pixel_standin.spice`` is a bench subcircuit and never part of a
+signed-off cell. An nfet_g5v0d10v5 source follower (w = 1.18 um, l = 0.5 um)
+has its gate on FD, driven by the bench, its drain on its own supply VPIX,
+and its source on a 2.3 kOhm wire into 5.5 pF of column bus, with an ideal
+15 uA sink on the bus end, where the column's current source sits. VPIX is
+3.7 V, because a 2.1 V bus needs the gate at 3.54 V at tt and at 3.61 V at
+ss, 85 C. The supply bench does not include it.
+
+==========  ============  ============  ==============================
+Corner      gm at 2.1 V   gm at 0.9 V   (1/gm + 2.3 kOhm) 5.5 pF
+==========  ============  ============  ==============================
+tt          99.2 uS       102.9 uS      68.1 ns
+ss, 85 C    81.7 uS       84.8 uS       80.0 ns
+ff, -40 C   126.8 uS      132.3 uS      56.0 ns
+==========  ============  ============  ==============================
+
+The figures are from operating points with the gate at 3.55 V and 2.14 V and
+the bus where the follower puts it (the bus is 2.108 V and 0.903 V at tt).
+``tests/test_pixel_standin.py`` holds gm and the current at tt and a 2.1 V
+bus to 100 uS and 15 uA within 5 %. In the pixel bench at tt the 1.2 V
+fall of the x1 bright row slews the bus at 2.69 V/us between 80 % and 20 %
+of the step, where 15 uA into 5.5 pF gives 2.73 V/us.
+
+The pixel bench's rows are gate levels (``drive = "FD"`` in
+``benches/pixel_rows.toml``). A second stand-in in the same deck, off the
+bus, has its gate swept by a dc analysis, and the measurement takes each
+row's bus levels from that settled transfer, so the gain and carry-over are
+judged against where the bus would settle, and incomplete settling counts
+against the column. The full-scale steps are 1.2 V at x1 and 0.15 V at x8
+at tt (1.187 V and 0.148 V at ss_hot, 1.215 V and 0.152 V at ff_cold). The
+carry-over is given in % of the gain times the bright row's bus step, not of
+the clipped step at OUT, since the bus's own settling is what it measures.
+
+Odd/even mismatch
+-----------------
+
+The kit draws a cap_mim_m3_1's area term with a relative sigma of
+sw_mm_cmim / sqrt(area), 4.7e-3 / 4.47 um = 0.105 % for the 40 fF unit, and
+every unit is its own instance. Cf is common to both sides, so b/a at gain N
+compares N units with N units, with a sigma of sqrt(2 / N) times 0.105 %.
+The switches' mismatch changes their injection, which the two-point slope
+cancels.
+
+=====  ==========  ==========  ======================  ======================
+Gain   sigma of    3 sigma of  40 samples at tt        500 samples at tt
+       b/a         b/a         mean, sigma, worst      mean, sigma, worst
+=====  ==========  ==========  ======================  ======================
+x1     0.149 %     0.446 %     +0.033, 0.142, +0.459   +0.006, 0.151, +0.459
+x2     0.105 %     0.315 %     +0.010, 0.093, +0.289   +0.005, 0.104, +0.318
+x4     0.074 %     0.223 %     +0.016, 0.060, +0.195   +0.001, 0.076, +0.230
+x8     0.053 %     0.158 %     +0.006, 0.057, +0.176   +0.006, 0.056, +0.173
+x16    0.037 %     0.111 %     +0.004, 0.034, +0.105   0.000, 0.038, -0.113 
+=====  ==========  ==========  ======================  ======================
+
+Figures are in %, and worst is whichever of mean - 3 sigma and mean + 3 sigma
+is larger in magnitude, as signoff's 3sigma statistic judges it. The 40
+samples are those of ``signoff run signoff/pga.toml`` of 2026-12-22 on the
+sources of commit 2ed1c6d, and the 500 those of ``make mc RUNS=500 JOBS=5``
+on the same sources (18.7 minutes on five cores, 90 minutes of one core).
+The first 40 of the 500 are the same draws as the row's 40. Over 500 samples
+every sigma is within 7 % of the kit's expectation, and ``build/mc/`` holds
+the histograms.
+
+The x1 row is at the kit's limit. 0.446 % of random spread leaves 0.054 %
+for the mean, and a 40-sample sigma spreads by about 11 % (one sigma) around
+the true one, so a draw of 40 misses 0.5 % for about one seed set in eight.
+The seed is signoff's, and neither it nor the order of the instances in the
+schematic is chosen to move a figure. Without mismatch the column reads
+0.003 % at x1 and at most 0.007 % at any gain, which is the systematic part
+that the schematic leaves, from the order in which the two sides' bright rows
+are taken. The layout must keep its a/b difference at x1 under 0.01 fF.
+
+Output range
+------------
+
+The range bench reads S at x2 over the sweep. OUT is straight within 0.5 %
+from its dark level, 1.46 V, to 2.90 V at ss_hot, above the 2.8 V of the port
+table, and the top end bends as the PMOS cascodes leave saturation. At
+2.97 V the span falls short of 1.2 V, as the plan expects
+(``signoff sim signoff/pga.toml range --schematic --at vdd=2.97`` of
+2026-12-22 on the sources of commit 2ed1c6d):
+
+==========  ===========  =============
+Corner      span         top of span
+==========  ===========  =============
+tt          1.143 V      2.604 V
+ss_hot      1.045 V      2.504 V
+ff_cold     1.194 V      2.658 V
+==========  ===========  =============
+
+Carry-over through the stand-in
+-------------------------------
+
+The bus moves from a bright row's signal straight to the reset of the row
+two lines later, which is sampled on the same side 390 ns after the move
+starts, so the second dark row after a bright row carries what the bus has
+not settled. The first dark row reads under 0.005 %, and the second
+-0.313 % at tt, -0.757 % at ss_hot and -0.098 % at ff_cold, against the
+stretch row's 0.1 % (results table below).
+
+The bus time constant gives exp(-390 / 68.1) = 0.33 % at tt,
+exp(-390 / 80.0) = 0.76 % at ss_hot and exp(-390 / 56.0) = 0.095 % at
+ff_cold, which the bench's figures follow within 0.02 % of the step, so the
+column adds next to nothing to the bus's own settling. The same rows were run
+with the reset window widened, every edge from P's fall onward and the line
+moved later by the same time (``python -m urbane.control
+benches/pixel_rows.toml -o build/control/pixel --widen NS``, then
+``signoff sim signoff/pga.toml pixel --schematic --corner tt,ss_hot``, on
+2026-12-22 at commit 2ed1c6d):
+
+=============  ==========  ==========
+Reset window   tt          ss_hot
+=============  ==========  ==========
+390 ns         -0.313 %    -0.757 %
+510 ns         -0.050 %    -0.158 %
+560 ns         -0.023 %    -0.083 %
+=============  ==========  ==========
+
+A window of about 550 ns meets 0.1 % at ss_hot, where the two runs give a
+time constant of 77.6 ns, and 470 ns at tt. With the 1.25 us line kept, those
+160 ns must come out of the amplify phase, which lasts 680 ns from the
+transfer edge to the fall of S/H while x16 already needs 724 ns to settle at
+ss_hot, or the bus must be faster, which is the pixel array's matter and not
+the column's. The row stays a stretch row, missed, in ``signoff/pending``.
+
+Planted faults
+--------------
+
+``tests/faults/cin_b_fifteen_units_schematic.patch`` draws Cin_b's group of
+eight with seven units in the schematic. Its [[fault]] entry runs the
+mismatch bench at tt over two samples with ``signoff sim`` in
+``tests/test_mismatch_bench.py``. Under the fault the row mismatch_x16
+reads -6.20 % (the worse of mean - 3 sigma and mean + 3 sigma over the two
+samples), where a missing unit of sixteen gives -6.25 %, and is missed. The plan's
+fault of the same name, which must fail LVS and the extracted row, needs the
+layout and stands in ``signoff/pending``.
+
 
 ``tests/faults/park_from_new_code.patch`` makes the generator park every group
 that the newest code leaves out. It is caught by the gain-change rows at tt,
