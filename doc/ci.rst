@@ -74,4 +74,29 @@ machine, run by one pytest process, so on one core at a time. They now include
 a gain run at tt through ``signoff sim`` (about 30 s) and the stand-in runs
 of the three benches.
 
+Mismatch, range and pixel benches
+---------------------------------
+
+A whole ``signoff run signoff/pga.toml`` took 414 s on 2 cores
+(``taskset -c 0,1``) on 2026-12-22 at commit 88eedee, with the mismatch
+bench's 40 samples at tt and the range and pixel benches at three corners
+added. The rows took 336 s and the three planted faults 77 s. One run of
+each new bench at ss_hot on one core (``taskset -c 0``, ``signoff sim`` on
+the schematic) took:
+
+=================  ==========
+Bench              Wall time
+=================  ==========
+mismatch           12.1 s
+range              13.0 s
+pixel              13.3 s
+=================  ==========
+
+The 40 mismatch samples are about 240 s of one core, so they take about two
+minutes of the whole run. The pixel bench first swept its second stand-in's
+gate in 1 mV steps, and that dc sweep of the whole deck took 49 s of its 62 s.
+The settled transfer is smooth enough that 10 mV steps change its figures by
+less than 0.0001 %. ``make mc RUNS=500`` is kept out of CI: it took 18.7
+minutes with ``JOBS=5`` on five cores (90 minutes of one core).
+
 The ``rom`` configuration does not exist yet.

@@ -178,7 +178,7 @@ Results
 -------
 
 ``signoff run signoff/pga.toml`` of 2026-12-22 on the sources of commit
-2ed1c6d, on the schematic. The mismatch rows are judged at tt over 40
+88eedee, on the schematic. The mismatch rows are judged at tt over 40
 samples, and the table gives the larger in magnitude of mean - 3 sigma and
 mean + 3 sigma.
 

@@ -33,15 +33,20 @@ class MeasureError(ValueError):
     """Waves or readings that cannot give a figure."""
 
 
-def read_waves(path):
-    """{name: array} of a wrdata file with one time column and a header line; time in ns."""
+def read_table(path, kind, row):
+    """Column names and numbers of a wrdata file with a header line, or MeasureError naming the file."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: no such wave file")
+        raise MeasureError(f"{path}: no such {kind}")
     try:
-        names, data = spice.read_table(path, "a row of numbers, one a column of the header", header=True)
+        return spice.read_table(path, row, header=True)
     except ValueError as error:
         raise MeasureError(str(error)) from None
+
+
+def read_waves(path):
+    """{name: array} of a wrdata file with one time column and a header line; time in ns."""
+    names, data = read_table(path, "wave file", "a row of numbers, one a column of the header")
     if not names or names[0].lower() != "time" or len(names) < 2:
         raise MeasureError(f"{path}: the first line must name the columns, time first; found {' '.join(names)[:80]!r}")
     if np.any(np.diff(data[:, 0]) < 0):
@@ -262,13 +267,7 @@ def change_figures(rows):
 
 def read_levels(path):
     """(gate, bus) arrays of the stand-in's settled transfer, from a wrdata file of a dc sweep of its gate."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file of settled bus levels")
-    try:
-        names, data = spice.read_table(path, "a gate level and its bus level", header=True)
-    except ValueError as error:
-        raise MeasureError(str(error)) from None
+    names, data = read_table(path, "file of settled bus levels", "a gate level and its bus level")
     if len(names) != 2:
         raise MeasureError(f"{path}: expected the sweep and one bus level a row, found {' '.join(names)[:80]!r}")
     gate, bus = data[:, 0], data[:, 1]
