@@ -92,6 +92,12 @@ range              13.0 s
 pixel              13.3 s
 =================  ==========
 
+The whole ``.ci/run`` took 931 s on 2 cores (``taskset -c 0,1``) on
+2026-12-22, in a fresh clone of commit a7aa73d with an empty HOME and a copy
+of the shared lock beside it. Its 753 unit tests took 291 s, and the pga run
+305 s of rows and 83 s of faults. The rows' values were the same as those of
+the run at 88eedee to the last printed digit.
+
 The 40 mismatch samples are about 240 s of one core, so they take about two
 minutes of the whole run. The pixel bench first swept its second stand-in's
 gate in 1 mV steps, and that dc sweep of the whole deck took 49 s of its 62 s.

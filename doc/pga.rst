@@ -281,8 +281,11 @@ ss, 85 C    81.7 uS       84.8 uS       80.0 ns
 ff, -40 C   126.8 uS      132.3 uS      56.0 ns
 ==========  ============  ============  ==============================
 
-The figures are from operating points with the gate at 3.55 V and 2.14 V and
-the bus where the follower puts it (the bus is 2.108 V and 0.903 V at tt).
+The figures are from operating points of the stand-in alone, run on
+2026-12-22 with ngspice and the combined models (the deck of
+``tests/test_pixel_standin.py`` with the corner and gate level changed), with
+the gate at 3.55 V and 2.14 V and the bus where the follower puts it (2.108 V
+and 0.903 V at tt).
 ``tests/test_pixel_standin.py`` holds gm and the current at tt and a 2.1 V
 bus to 100 uS and 15 uA within 5 %. In the pixel bench at tt the 1.2 V
 fall of the x1 bright row slews the bus at 2.69 V/us between 80 % and 20 %
