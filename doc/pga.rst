@@ -115,7 +115,7 @@ Benches
 -------
 
 Each bench is a plain deck in ``benches/`` that drives the cell from ideal
-sources and probes OUT and SHO only. ``[spice] options`` sets reltol to 1e-4
+sources, except the pixel bench, and probes only its ports. ``[spice] options`` sets reltol to 1e-4
 for the whole configuration, and the gain bench limits its step to 1 ns. At
 the default reltol and a 5 ns step the gain-change figures moved by up to
 0.6 mV from run settings alone, while at 1 ns they agree within 0.01 mV for
