@@ -83,17 +83,17 @@ def test_reads_every_sample(tmp_path):
 def test_missing_sample_fails(tmp_path):
     for number in (1, 3):
         write_run(tmp_path / f"tt_sample_{number}", GOOD)
-    with pytest.raises(ValueError, match="expected samples 1 to 3"):
+    with pytest.raises(ValueError, match="tt_sample_2: no such folder \\(1 of 3 samples missing\\)"):
         mismatch.read_samples(tmp_path, 3)
 
 
 def test_no_samples_fails(tmp_path):
-    with pytest.raises(ValueError, match="none"):
+    with pytest.raises(ValueError, match="nothing: no such folder"):
         mismatch.read_samples(tmp_path / "nothing", 40)
 
 
 @pytest.mark.parametrize("text, message", [
-    (GOOD.replace("6.75e+02\ngroup_b", "abc\ngroup_b"), "not a number"),
+    (GOOD.replace("6.75e+02\ngroup_b", "abc\ngroup_b"), "not a finite number"),
     (GOOD.replace("unit_f_ff = 4.22e+01\n", ""), "no unit_f_ff"),
     (GOOD + "unit_f_ff = 4.22e+01\n", "printed twice"),
     (GOOD.replace("4.22e+01", "-4.22e+01"), "positive"),
@@ -112,4 +112,4 @@ def test_missing_log_fails(tmp_path):
 
 def test_command_line_fails_on_a_missing_folder(tmp_path, capsys):
     assert mismatch.main([str(tmp_path / "none"), "40", "4.32"]) == 1
-    assert "expected samples" in capsys.readouterr().err
+    assert "none: no such folder" in capsys.readouterr().err

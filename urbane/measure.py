@@ -134,13 +134,18 @@ def side_slope(rows, gain, side):
     return (mean((r["sr"] for r in bright), "bright") - mean((r["sr"] for r in dark), "dark")) / step
 
 
+def gain_error(rows, gain):
+    """Two-point gain error in %, the mean of the two sides' slopes against the gain."""
+    # one slope a side, so that a side with more rows does not carry its offset into the gain
+    slopes = [side_slope(rows, gain, side) for side in "ab"]
+    return 100 * (sum(slopes) / len(slopes) / gain - 1)
+
+
 def gain_figures(rows):
     """Two-point gain error in % and the worse side's dark level in mV at every gain."""
     figures = {}
     for gain in GAINS:
-        # one slope a side, so that a side with more rows does not carry its offset into the gain
-        slopes = [side_slope(rows, gain, side) for side in "ab"]
-        figures[f"error_x{gain}_pct"] = 100 * (sum(slopes) / len(slopes) / gain - 1)
+        figures[f"error_x{gain}_pct"] = gain_error(rows, gain)
         figures[f"dark_x{gain}_mv"] = 1e3 * worst(dark_reference(rows, gain, side) for side in "ab")
     return figures
 
@@ -223,11 +228,12 @@ def carry_figures(rows, referred="output"):
         darks = rows[index + 1:index + 3]
         if len(darks) != 2 or [d["label"] for d in darks] != ["dark1", "dark2"]:
             raise MeasureError(f"row {row['row']}: a bright row of carry-over needs rows dark1 and dark2 after it")
-        step = row["sr"] - dark_reference(rows, row["code"], row["side"])
         if referred == "input":
             step = row["code"] * (row["reset"] - row["signal"])
+        else:
+            step = row["sr"] - dark_reference(rows, row["code"], row["side"])
         if abs(step) < 1e-3:
-            raise MeasureError(f"row {row['row']}: the bright row moved OUT by only {step * 1e3:.3f} mV")
+            raise MeasureError(f"row {row['row']}: the bright row's step at OUT is only {step * 1e3:.3f} mV")
         parity = "odd" if row["row"] % 2 else "even"
         for number, dark in enumerate(darks, 1):
             if dark["code"] != row["code"]:
@@ -286,12 +292,11 @@ def bus_level(levels, gate):
 
 def pixel_figures(rows, levels):
     """Gain error at x1 and x8 and carry-over at x8 through the stand-in, against the settled bus levels."""
-    rows = [{**row, "gate_reset": row["reset"], "gate_signal": row["signal"], "reset": bus_level(levels, row["reset"]),
-             "signal": bus_level(levels, row["signal"])} for row in rows]
+    rows = [{**row, "reset": bus_level(levels, row["reset"]), "signal": bus_level(levels, row["signal"])}
+            for row in rows]
     figures = {}
     for gain in PIXEL_GAINS:
-        slopes = [side_slope(rows, gain, side) for side in "ab"]
-        figures[f"error_x{gain}_pct"] = 100 * (sum(slopes) / len(slopes) / gain - 1)
+        figures[f"error_x{gain}_pct"] = gain_error(rows, gain)
         steps = {r["reset"] - r["signal"] for r in rows if r["label"] == "bright" and r["code"] == gain}
         figures[f"bus_step_x{gain}_v"] = max(steps)
     carry, cases = carry_figures(rows, "input")

@@ -1,7 +1,6 @@
 """Odd/even gain mismatch of the column over the Monte Carlo samples of its mismatch bench."""
 
 import argparse
-import math
 import os
 import re
 import shutil
@@ -12,6 +11,7 @@ import tempfile
 from pathlib import Path
 
 from urbane.netlist import write_atomically
+from urbane.study.samples import read_figures, sample_runs
 
 PROG = "python -m urbane.study.mc"
 ROOT = Path(__file__).resolve().parents[2]
@@ -22,9 +22,6 @@ CORNER = "tt"
 GAINS = (1, 2, 4, 8, 16)
 COLUMNS = ("gain", "samples", "mean_pct", "sigma_pct", "low_pct", "high_pct", "worst_pct")
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-SAMPLE = re.compile(rf"{CORNER}_sample_([0-9]+)")
 
 
 def figure_name(gain):
@@ -38,57 +35,14 @@ def whole_number(text, name):
     return int(text)
 
 
-def read_post(path):
-    """The five gains' figures that one post.log printed, each exactly once."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no post log")
-    wanted = {figure_name(gain): gain for gain in GAINS}
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name, text = match.group(1), match.group(2).strip()
-        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-            raise ValueError(f"{path}: {name} is not a finite number: {text!r}")
-        gain = wanted[name]
-        if gain in figures:
-            raise ValueError(f"{path}: {name} printed twice")
-        figures[gain] = float(text)
-    missing = [figure_name(gain) for gain in GAINS if gain not in figures]
-    if missing:
-        raise ValueError(f"{path}: no {', '.join(missing)}")
-    return figures
-
-
 def read_samples(folder, runs):
-    """Figures of samples 1 to runs of the bench under one sim folder, in sample order."""
-    spec = Path(folder) / "spec" / BENCH
-    if not spec.is_dir():
-        raise ValueError(f"{spec}: no such folder")
-    found = {}
-    for entry in spec.iterdir():
-        match = SAMPLE.fullmatch(entry.name)
-        if not match:
-            continue
-        number = int(match.group(1))
-        if match.group(1) != str(number) or number < 1:
-            raise ValueError(f"{entry}: not a sample folder that signoff writes")
-        found[number] = entry
-
-    missing = [number for number in range(1, runs + 1) if number not in found]
-    if missing:
-        raise ValueError(f"{spec / f'{CORNER}_sample_{missing[0]}'}: no such folder "
-                         f"({len(missing)} of {runs} samples missing)")
-    extra = sorted(number for number in found if number > runs)
-    if extra:
-        raise ValueError(f"{found[extra[0]]}: unexpected, since {runs} samples were asked for "
-                         f"and {len(found)} are there")
-    for number in range(1, runs + 1):
-        if not found[number].is_dir():
-            raise ValueError(f"{found[number]}: not a folder")
-    return [read_post(found[number] / "post.log") for number in range(1, runs + 1)]
+    """Figures of samples 1 to runs of the bench under one sim folder, in sample order, by gain."""
+    names = [figure_name(gain) for gain in GAINS]
+    result = []
+    for run in sample_runs(Path(folder) / "spec" / BENCH, runs, CORNER):
+        figures = read_figures(run / "post.log", names)
+        result.append({gain: figures[figure_name(gain)] for gain in GAINS})
+    return result
 
 
 def spread(values):

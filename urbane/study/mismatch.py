@@ -1,13 +1,12 @@
 """Spread of the capcc groups over the mismatch samples of one signoff sim run."""
 
 import math
-import re
 import sys
-from pathlib import Path
 
 from scipy import stats
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+from urbane.study.samples import read_figures, sample_runs
+
 NAMES = ("group_a_ff", "group_b_ff", "unit_f_ff")
 
 # sigma of one unit's area term in the kit's model, sw_mm_cmim / sqrt(area in um2)
@@ -21,42 +20,17 @@ def unit_sigma(side_um):
 
 
 def read_run(path):
-    """The figures that one run.log printed, each name exactly once."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no run log")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in NAMES:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{path}: {name} is not a number: {text!r}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise ValueError(f"{path}: {name} = {text} is not a positive capacitance")
-        if name in figures:
-            raise ValueError(f"{path}: {name} printed twice")
-        figures[name] = value
-    missing = [name for name in NAMES if name not in figures]
-    if missing:
-        raise ValueError(f"{path}: no {', '.join(missing)}")
+    """The figures that one run.log printed, each name exactly once and a positive capacitance."""
+    figures = read_figures(path, NAMES)
+    for name, value in figures.items():
+        if value <= 0:
+            raise ValueError(f"{path}: {name} = {value:g} is not a positive capacitance")
     return figures
 
 
 def read_samples(folder, expected):
     """Figures of every tt_sample_N run under a bench's spec folder, in sample order."""
-    folder = Path(folder)
-    runs = {}
-    for run in folder.glob("tt_sample_*"):
-        suffix = run.name.rsplit("_", 1)[1]
-        if suffix.isdigit():
-            runs[int(suffix)] = run
-    if sorted(runs) != list(range(1, expected + 1)):
-        raise ValueError(f"{folder}: expected samples 1 to {expected}, found {sorted(runs) or 'none'}")
-    return [read_run(runs[number] / "run.log") for number in sorted(runs)]
+    return [read_run(run / "run.log") for run in sample_runs(folder, expected)]
 
 
 def relative_sigma(values):
