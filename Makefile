@@ -2,7 +2,8 @@ PYTHON ?= python3
 PRIM = $(PYTHON) -m urbane prim
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: prims gmid sizes netlist control check-rings noise noise-check noise-design taus signoff test unit clean mc
+.PHONY: prims gmid sizes netlist control check-rings noise noise-check noise-design noise-sources noise-seeds noise-agreement taus signoff test \
+	unit clean mc
 
 prims:
 	$(PRIM) mosfet --dev nfet_g5v0d10v5 --w 2 --l 0.5 --fingers 2
@@ -39,7 +40,7 @@ build/pga.spice: xschem/pga.sch xschem/pga.sym xschem/ota.sch xschem/ota.sym xsc
 	$(PYTHON) -m urbane.netlist xschem/pga.sch --params xschem/ota_sizes.spice --params xschem/pga_sizes.spice -o $@
 
 # control sources and reading instants of the column's benches, from their row files
-BENCH_ROWS = gain settle supply mismatch range pixel
+BENCH_ROWS = gain settle supply mismatch range pixel noise
 
 control: $(BENCH_ROWS:%=build/control/%.spice)
 
@@ -56,6 +57,15 @@ noise-check:
 noise-design: netlist
 	$(PYTHON) -m urbane.noise design --out build/noise
 
+# the noise benches' sources at each corner, from ngspice runs of the stand-in, the OTA and the switch
+noise-sources: netlist
+	$(PYTHON) -m urbane.noise.sources --out build/noise
+
+# the noise benches over seeds 1 to SEEDS at each corner, for the datasheet; not part of make test
+SEEDS ?= 8
+noise-seeds: netlist control noise-sources
+	$(PYTHON) -m urbane.noise.seeds --runs "$(SEEDS)" --jobs "$(JOBS)" --out build/noise/seeds
+
 # table I of the pipeline row paper recomputed
 taus:
 	$(PYTHON) -m urbane taus
@@ -67,7 +77,7 @@ check-rings:
 	$(PYTHON) -m urbane.checks.rings $(RINGED)
 
 # every configuration runs, and the target fails if any of them did
-signoff: prims sizes netlist control
+signoff: prims sizes netlist control noise-sources
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -75,7 +85,11 @@ signoff: prims sizes netlist control
 unit:
 	$(PYTHON) -m pytest -q
 
-test: prims gmid netlist control unit check-rings noise noise-check noise-design taus signoff
+# the trrandom and trnoise benches of the last pga run, corner by corner
+noise-agreement:
+	$(PYTHON) -m urbane.noise.agreement build/signoff/pga/spec
+
+test: prims gmid netlist control noise-sources unit check-rings noise noise-check noise-design taus signoff noise-agreement
 
 clean:
 	rm -rf build

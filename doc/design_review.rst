@@ -95,7 +95,13 @@ First review
        row.
      - a test that the two benches agree within their statistical error,
        and a spectrum test of each source
-     - pending (``urbane:review_r7``)
+     - benches built (``doc/noise.rst``, Transient noise benches):
+       signoff's seed repeats the gating figures to the last digit. Every
+       source's spectrum lies within 10 % in every decade it covers
+       (``tests/test_noise_sources.py``), ``make noise-agreement`` holds the
+       two benches within three errors at each corner, and their means over
+       8 runs differ by 0.37 to 1.61 errors. The row has no margin over
+       seeds (``urbane:noise_margin``)
    * - R8
      - With 2.07 us between the samples and a telescopic noise factor of
        3.3 the estimate is 238 uV, and a 1 ns step captures 41 % of kT/C.
@@ -103,10 +109,11 @@ First review
      - Budget corrected, time step at most a fifth of Ron C or kT/C
        injected once a line.
      - the noise module run with the design's values beside the bench figure
-     - module run made (``doc/noise.rst``): 190.0, 198.6 and 180.0 uV at
-       tt, ss_hot and ff_cold with the OTA's simulated noise and a 2 um
-       native switch; the bench figure beside it is pending
-       (``urbane:review_r8``)
+     - module run with the 0.42 um switch and the stand-in's pixel
+       beside the bench (``doc/noise.rst``): 322.9, 331.6 and 314.0 uV
+       across C_in at tt, ss_hot and ff_cold, against 291.7, 297.9 and
+       283.0 uV from the bench over 8 seeds. The switch's kT/C is injected
+       once a line, sized from the sampling network
    * - R9
      - About 144 ngspice runs for ``pga`` and its faults leave 14 s a run on
        2 cores.

@@ -171,45 +171,184 @@ output held at VREF, and its density is fitted as a white floor plus a
 flicker part. The flicker part falls as f^-0.888 rather than f^-1, and an
 exponent of 1 misses the spectrum by 30 %, so the exponent is fitted as
 well. The noise factor is the white floor times gm over 4kT. R_s1 is the
-on-resistance of one native nfet_03v3_nvt switch (w = 2 um, l = 0.5 um,
-the library's default) with its gate at 3.3 V and both terminals at 2.2 V,
-the top of the pixel range. T_s is 2.07 us, from the reset sample at 380 ns
-of one line to the signal sample at 1200 ns of the next, and the temperature
-is the corner's. The pixel, C_B, C_L and C_f keep the paper's values.
+on-resistance of the x8 group's native switch (w = 0.42 um, l = 0.5 um,
+from ``xschem/pga_sizes.spice``) with its gate at 3.3 V and both terminals
+at the stand-in's bus level. The pixel is the bench's stand-in
+(``benches/pixel_standin.spice``) with its gate at the dark level of
+3.54 V: gm_sf from its operating point, and its gate-referred density from
+ngspice ``.noise``, fitted in the same way, which sets K_f, the flicker
+exponent and gamma. The kit's nfet_g5v0d10v5 of w = 1.18 um and l = 0.5 um
+gives about 53 uV/sqrt(Hz) at 1 Hz, near the paper's K_f, but its noise
+falls as f^-0.89, so it is four times the paper's density at 100 kHz. T_s
+is 2.05 us, from the middle of S1's opening edge (390 ns) to the middle of
+S/H's opening edge (1190 ns of the next line), and the temperature is the
+corner's. C_B, C_L and C_f keep the paper's values.
 
-Printed by ``python -m urbane.noise design`` at commit e744763 on
+Printed by ``python -m urbane.noise design`` at commit c5d1b2f on
 2026-12-22, with the OTA's thermal and flicker noise, the exact network
 across C_in (uV rms):
 
-=======  =========  ============  =====  =====  =====  =========  =============  =====
-Corner   gm_ota     Noise factor  R_s1   OTA    S1     Pixel 1/f  Pixel thermal  Total
-(unit)   (uS)                     (Ohm)  (uV)   (uV)   (uV)       (uV)           (uV)
-=======  =========  ============  =====  =====  =====  =========  =============  =====
-tt       43.18      3.03          1181   118.8  51.0   136.4      27.9           190.0
-ss_hot   36.60      3.12          1650   131.3  56.1   134.9      29.3           198.6
-ff_cold  54.30      2.90          756    103.3  44.7   138.1      25.8           180.0
-=======  =========  ============  =====  =====  =====  =========  =============  =====
+=======  =========  =====  =====  =====  =====  =========  =============  =====
+Corner   gm_ota     gm_sf  R_s1   OTA    S1     Pixel 1/f  Pixel thermal  Total
+(unit)   (uS)       (uS)   (Ohm)  (uV)   (uV)   (uV)       (uV)           (uV)
+=======  =========  =====  =====  =====  =====  =========  =============  =====
+tt       43.18      99.3   6245   117.2  57.6   293.8      30.4           322.9
+ss_hot   36.60      81.7   8725   129.0  64.4   296.7      33.5           331.6
+ff_cold  54.30      126.8  4160   102.3  49.7   291.5      26.7           314.0
+=======  =========  =====  =====  =====  =====  =========  =============  =====
 
-The same run gives these totals in the other forms (uV rms):
+The same run gives 386.9, 400.4 and 371.6 uV in the paper's corrected form.
+``--pixel paper --switch-width 2`` gives the estimate of the earlier plan,
+with the paper's pixel and a 2 um switch: 190.0, 198.6 and 180.0 uV across
+C_in at commit e744763. The stand-in's flicker noise is what moved it, and
+the estimate now lies above the 300 uV of the noise row. The transient
+benches below judge the row, and they read lower than this network for the
+reasons given there.
 
-=======  ==================  ================  ======================  ====================
-Corner   Across C_in,        Corrected form,   Corrected form,         Corrected form,
-         OTA thermal only    OTA thermal only  with the OTA's flicker  OTA term alone
-=======  ==================  ================  ======================  ====================
-tt       182.6               229.8             238.7                   169.4
-ss_hot   190.3               249.5             259.4                   194.0
-ff_cold  173.7               208.2             215.7                   140.8
-=======  ==================  ================  ======================  ====================
+Transient noise benches
+-----------------------
 
-The plan's estimate at ss_hot is 238 uV, of which the pixel's 1/f noise is
-131 uV and the OTA 133 uV. It lies near the paper's corrected form with the
-design's values (249.5 uV with the OTA's thermal noise, as equation (2) has
-it), and the exact network gives 198.6 uV, because the paper's transfer
-functions peak near the OTA's bandwidth where the network's do not. Across
-C_in the pixel's 1/f noise is 134.9 uV and the OTA's 131.3 uV, close to the
-plan's split. The switch of 1.65 kOhm samples less noise than the paper's
-50 kOhm, and the column's switch sizes are not fixed yet, so this estimate
-must be run again with them. Every figure here is under the 300 uV of the
-noise row. The row itself is judged on the column's transient noise bench,
-which is not built yet, and the noise of the 2.3 kOhm bus wire of the pixel
-stand-in is not in this network.
+ngspice puts no device noise into a transient run, so the ``noise`` bench
+adds sources at three ports and runs the column at x8 through the stand-in
+for 3 fill rows and 72 noise rows, all dark at a gate of 3.54 V
+(``benches/noise_rows.toml``). The pixel's thermal and flicker noise sits in
+series with the stand-in's gate, the input switch's noise in series with
+PIX, and the OTA's input-referred noise in series with VREF
+(``benches/noise.sp``). The bench prints the rms of S - R over the 72 rows,
+less each side's own mean, divided by 8 (``input_uv``), and its standard
+error for independent rows, rms / sqrt(2 (n - 2)) (``error_uv``). signoff
+runs it as a command, ``python -m urbane.noise.bench noise``, which puts
+the corner's sources beside the deck, because a deck cannot choose an
+include by its corner.
+
+``make noise-sources`` (``python -m urbane.noise.sources``) sizes the
+sources at each corner and writes ``build/noise/sources_CORNER.spice``,
+``build/noise/sources_trnoise_CORNER.spice`` and ``sources.json``. It takes
+the resistor and MIM corners that the locked limits name for each corner.
+
+* The pixel's density is the stand-in's gate-referred ``.noise`` at 3.54 V,
+  fitted from 100 Hz to 10 MHz as white plus flicker / f^a.
+* The OTA's density is the fit of ``urbane.noise.design``.
+* The input switch is not a white source. Its noise is sampled across C_in
+  in a time constant of R_on times C_in in series with the summing node,
+  about 0.3 ns, and a step of a fifth of that over 72 lines would take
+  about an hour a corner. The sampled noise is therefore injected once a
+  line, as a Gaussian value held from 461 ns of each line, when neither
+  side's input switch conducts. Its size comes from the linear network of
+  the sampling state (``Sampling`` in ``urbane.noise.sources``): R_on from
+  the bus to C_in's plate, the summing node with the OTA's input
+  capacitance and C_f to OUT, the OTA's gm, output conductance and
+  capacitance from AC runs, and 5 units of hold capacitor. Across C_in as
+  the switch opens it gives the reset sample's variance, and at OUT during
+  the transfer, divided by the gain, the signal sample's. A value held for
+  a line gives S - R a variance of 2 sigma^2, so sigma^2 is the mean of the
+  two.
+
+Sizes written by ``make noise-sources`` at commit c5d1b2f:
+
+=======  ===========  ============  =====  ==========  ============  =====  ======  =======  ======  =====
+Corner   Pixel white  Pixel 1 kHz   Slope  OTA white   OTA 1 kHz     Slope  R_on    Reset    Signal  Step
+(unit)   (nV/rtHz)    (nV/rtHz)            (nV/rtHz)   (nV/rtHz)            (Ohm)   (uV)     (uV)    (uV)
+=======  ===========  ============  =====  ==========  ============  =====  ======  =======  ======  =====
+tt       14.19        2474          0.890  34.08       403           0.888  6245    47.8     21.2    37.02
+ss_hot   17.13        2576          0.890  41.09       446           0.888  8725    48.0     23.4    37.79
+ff_cold  11.02        2363          0.890  26.21       352           0.888  4160    46.6     18.5    35.43
+=======  ===========  ============  =====  ==========  ============  =====  ======  =======  ======  =====
+
+In the gating bench every source is a trrandom of type 2, which is Gaussian.
+Type 1 is uniform, with a third of the variance for the same parameter,
+which was found by measuring the spectrum of each kind. White noise of
+density S is a value of rms sqrt(S / 2 dt) held for dt = 2 ns. Flicker noise
+is a sum of RC-shaped Lorentzians, one a decade with corners from 1 kHz to
+10 MHz, each from its own white trrandom source through 1 kOhm and
+tau / 1 kOhm. Their weights are a non-negative least-squares fit to
+flicker / f^a from 1 kHz to 10 MHz, where the sum stays within 6 % of it
+(a fit that misses by more than 10 % is refused). The decades from 1 kHz to
+10 MHz carry all but 0.01 % of the pixel's CDS-weighted flicker power
+through the bus. Every source changes on one grid of 2 ns, 1.3 ns off the
+control edges, which fall on multiples of 10 ns. ngspice stopped with a
+time step too small where two breakpoints nearly met: a noise sample on a
+PWL corner, or two sources of different hold times whose breakpoints
+coincided within rounding. A held white value through a first-order
+response of time constant tau keeps tanh(x / 2) 2 / x of the variance for
+x = dt / tau, which is 98.5 % for the OTA's unity-feedback loop (about
+4.6 ns at ff_cold) and more for the bus.
+
+The ``noise_trnoise`` bench is the same deck with trnoise sources of the
+same densities, trnoise(NA NT a NAMP) with NT = 1.9999 ns, kept off the
+10 ns grid because trnoise has no delay. Measured here, the white part has
+a one-sided density of 2 NA^2 NT, with linear interpolation between
+samples (sinc^4), and the flicker part 2 NAMP^2 NT / (2 pi f NT)^a well below
+1/NT. The input switch's step stays a trrandom source in this bench, since
+trnoise cannot place its samples at 461 ns. Its figure is the stretch row
+``noise_x8_trnoise``, and it changes from run to run, since ngspice does not
+repeat trnoise under a seed.
+
+``tests/test_noise_sources.py`` measures the spectrum of each generated
+source in ngspice runs of the source alone, against the density it is sized
+for, in every decade from 1 MHz to 100 MHz on the 2 ns grid (0.5 ms runs),
+from 1 kHz to 1 MHz on a 400 ns grid (0.2 s runs of the same generator), and
+for the switch's step from 1 kHz to 100 kHz. Every decade lies within 10 %,
+and twice or half the density fails in every decade. It also holds the
+sampling network to kT/C_in with a held summing node, to the series
+capacitors' share with a floating one, and the signal sample to the
+closed loop's noise band, and it checks the Lorentzian sum in every decade.
+
+A second check runs the column with every source off but one at PIX: white
+noise of 1.8e-13 V^2/Hz through one pole at 100 kHz
+(``tests/cases/noise_white_at_pix.spice``), over 240 lines. CDS with 2.05 us
+between the samples gives pi S f_c (1 - exp(-2 pi f_c T)) = 202.4 uV at the
+input, and the bench read 197.5 uV at tt (-2.4 %, against a standard error
+of 4.6 %). ``tests/test_noise_bench.py`` holds it within 10 %.
+
+Figures
+-------
+
+``signoff run signoff/pga.toml`` runs both benches at signoff's seed.
+``make noise-seeds SEEDS=8 JOBS=6`` (``python -m urbane.noise.seeds``) runs
+them at seeds 1 to 8 with the same models and writes
+``build/noise/seeds/seeds.txt``. It is not part of ``make test``, and it
+took 12 minutes on six cores. Its seed 1 gave the signoff run's trrandom
+figures to the last digit. uV rms, input-referred, at commit c5d1b2f:
+
+=======  ==========  ==========  ========  ==========  ==========  ========
+Corner   trrandom    trrandom    spread    trnoise     trnoise     spread
+         (signoff)   (8 seeds)             (signoff)   (8 runs)
+=======  ==========  ==========  ========  ==========  ==========  ========
+tt       277.2       291.7       23.3      315.1       308.0       16.5
+ss_hot   279.8       297.9       27.4      296.2       302.8       25.9
+ff_cold  268.8       283.0       21.1      254.0       291.0       35.2
+=======  ==========  ==========  ========  ==========  ==========  ========
+
+The spread of one run, 5 % to 12 % of its figure, matches the stated error
+of 8.5 %. The two benches' means differ by +16.3, +4.9 and +8.0 uV, or 1.61,
+0.37 and 0.55 errors of the difference, so they agree. In CI,
+``make noise-agreement`` (``python -m urbane.noise.agreement``) compares the
+two figures of the signoff run at each corner and fails where they differ
+by more than three errors of their difference, each bench's error being its
+printed ``error_uv`` (about 12 % of the figure for the difference).
+
+The noise row is met at signoff's seed, with 268.8 to 279.8 uV against 300 uV,
+but the mean over eight seeds is 297.9 uV at ss_hot, with an error of
+9.7 uV, and three of the eight seeds read above 300 uV there. The row has no
+margin, and this stands in ``signoff/pending`` (``urbane:noise_margin``).
+
+Runs of the bench with one source on at a time, at tt and seed 1, read
+249.7 uV from the pixel and 176.8 uV from the OTA (111.1 to 153.5 uV at
+seeds 2 to 4, 147 uV on average). The pixel's share sets the figure, and the
+column's own part is about 160 uV. A run with the switch's step alone
+stopped with a time step too small at a control edge, because without the
+2 ns grid the solver's steps land on the edges; the network gives 52 uV for
+it.
+
+The bench reads about 10 % below the exact network with the design's values
+(292 against 323 uV at tt, 298 against 332 at ss_hot, 283 against 314 at
+ff_cold). The network's follower has a gain of 1, while the stand-in's is
+0.86, so the gate-referred pixel noise reaches the bus 14 % smaller, which
+alone brings the network's 296 uV of pixel noise to 255 uV. The stand-in's
+2.3 kOhm wire slows the bus from 55 ns to 68 ns and passes less of the
+pixel's high-frequency flicker noise. The column samples the OTA's noise at
+more instants than the network's single CDS pair (the INIT and S1 openings,
+R read in near-unity feedback, S/H opening), so the bench's OTA share is
+higher than the network's 117 uV. The S/H switch's own kT/C_L (18 uV at the
+input) and the noise of INIT, the park switches and IBIAS are in neither.

@@ -221,7 +221,14 @@ pixel_gain_error_x1 (%), str.   +0.020    -0.063    +0.040    ±3
 pixel_gain_error_x8 (%), str.   -0.054    -0.316    +0.017    ±3
 pixel_carry_x8_dark1 (%), str.  -0.001    -0.005    -0.000    ±0.1
 pixel_carry_x8_dark2 (%), str.  -0.313    -0.757    -0.098    ±0.1, missed
+noise_x8 (uV)                   277.2     279.8     268.8     300
+noise_x8_trnoise (uV), str.     315.1     296.2     254.0     300, missed
 ==============================  ========  ========  ========  ==============
+
+The two noise rows come from the run of the same day at commit c5d1b2f, whose
+other rows matched the table above. The trnoise figures change from run to
+run, and over eight seeds the gating figure averages 291.7, 297.9 and
+283.0 uV, so the noise row has no margin (``doc/noise.rst``).
 
 The dark level is largest at x16, where all five input switches of a side
 leave their charge, and smallest at x8, where one switch does. The x16 gain
@@ -405,6 +412,16 @@ samples), where a missing unit of sixteen gives -6.25 %, and is missed. The plan
 fault of the same name, which must fail LVS and the extracted row, needs the
 layout and stands in ``signoff/pending``.
 
+
+``tests/faults/ota_pair_small.patch`` draws the OTA's input pair with one
+finger a side of 0.65 um by 0.5 um, a 36th of its gate area. Its [[fault]]
+entry remakes the netlist and the noise sources at ss_hot and runs the noise
+bench there at signoff's seed in ``tests/test_noise_bench.py``. Under the fault
+the OTA's flicker noise at 1 kHz rises from 446 to 3674 nV/sqrt(Hz), and the
+row reads 535.8 uV against 300 uV. ``tests/faults/ota_pair_one_finger.patch``
+keeps one finger of the pair's own size, a quarter of its area. The row then
+reads 298.2 uV at ss_hot, under its limit, so that fault is not caught, and
+it stands in ``signoff/pending`` as a listed miss.
 
 ``tests/faults/park_from_new_code.patch`` makes the generator park every group
 that the newest code leaves out. It is caught by the gain-change rows at tt,

@@ -232,6 +232,16 @@ def test_ngspice_agrees_with_an_ota_flicker_part(paper, tmp_path):
     assert all(result.passed for result in results), "\n".join(map(str, results))
 
 
+def test_ngspice_agrees_with_the_stand_in_pixel_flicker_slope(paper, tmp_path):
+    results = check.check(paper, tmp_path, gains=(8,), kf=2.8e-9, pixel_exponent=0.89, gm_sf=99e-6)
+    assert all(result.passed for result in results), "\n".join(map(str, results))
+
+
+def test_pixel_flicker_slope_above_two_is_refused(paper):
+    with pytest.raises(ValueError, match="pixel_exponent = 2.1 is above 2"):
+        paper.parameters(8, "pipelined", pixel_exponent=2.1)
+
+
 def test_ngspice_deck_with_a_doubled_switch_resistance_is_caught(paper, tmp_path):
     p = paper.parameters(8, "pipelined")
     check.run(check.deck(p.replace(rs1=2 * p.rs1)), tmp_path, "network.sp")

@@ -2,12 +2,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from urbane.noise import check, design, equations, model, study
+from scipy.constants import k as BOLTZMANN
+
+from urbane.noise import check, design, equations, model, sources, study
 
 FIGURE = "noise_vs_gain.png"
 
-# the reset of a row is sampled at 380 ns of one line and its signal at 1200 ns of the next
-SAMPLE_INTERVAL = 1250e-9 - 380e-9 + 1200e-9
+# the reset of a row is sampled as S1 opens (380 to 400 ns) and its signal as S/H opens (1180 to 1200 ns of the
+# next line), taken at the middle of each edge
+SAMPLE_INTERVAL = 1250e-9 - 390e-9 + 1190e-9
 DESIGN_GAIN = 8
 SAMPLING_LEVEL = 2.2
 NAMES = {"ota": "OTA", "s1": "S1", "pixel_flicker": "pixel 1/f", "pixel_thermal": "pixel th"}
@@ -107,23 +110,38 @@ def design_estimate(args):
     paper_values = model.load(args.parameters)
     reference = paper_values.parameters(DESIGN_GAIN, "pipelined")
     forms = tuple(study.FORMS)
+    width = args.switch_width if args.switch_width is not None else sources.switch_width()[0]
+    standin = args.pixel == "standin"
+    level = "the stand-in's bus level" if standin else f"{SAMPLING_LEVEL:g} V"
     print(f"Design estimate at x{DESIGN_GAIN}: the paper's network with the OTA's gm and noise and the native")
-    print(f"switch's Ron at {SAMPLING_LEVEL:g} V (w = {args.switch_width:g} um, l = {args.switch_length:g} um) "
+    print(f"switch's Ron at {level} (w = {width:g} um, l = {args.switch_length:g} um) "
           f"from ngspice, T_s = {SAMPLE_INTERVAL * 1e6:.2f} us, at each corner's temperature.")
-    print("The pixel, C_B, C_L and C_f keep the paper's values. uV rms, input-referred.")
+    if standin:
+        print("The pixel is the stand-in's follower with its noise from ngspice .noise (benches/pixel_standin.spice);")
+        print("C_B, C_L and C_f keep the paper's values. uV rms, input-referred.")
+    else:
+        print("The pixel, C_B, C_L and C_f keep the paper's values. uV rms, input-referred.")
     print()
     print(f"paper's values, x{DESIGN_GAIN} pipelined")
     for line in breakdown(reference, forms):
         print(line)
     for corner in args.corner:
         ota = design.ota_noise(corner, args.netlist)
-        resistance = design.switch_resistance(corner, w=args.switch_width, l=args.switch_length, level=SAMPLING_LEVEL)
-        values = dict(gm_ota=ota.gm, ota_factor=ota.noise_factor, rs1=resistance, temperature=ota.kelvin,
-                      ts=SAMPLE_INTERVAL)
+        values = dict(gm_ota=ota.gm, ota_factor=ota.noise_factor, temperature=ota.kelvin, ts=SAMPLE_INTERVAL)
+        described = ""
+        if standin:
+            pixel = sources.pixel_noise(sources.read_corner(corner))
+            values.update(gm_sf=pixel.gm, gamma=pixel.white * pixel.gm / (4 * BOLTZMANN * ota.kelvin),
+                          kf=pixel.flicker, pixel_exponent=pixel.exponent)
+            values["rs1"] = design.switch_resistance(corner, w=width, l=args.switch_length, level=pixel.bus)
+            described = (f", pixel gm {pixel.gm * 1e6:.1f} uS, {(pixel.flicker / 1e3 ** pixel.exponent) ** 0.5 * 1e9:.0f} "
+                         f"nV/sqrt(Hz) at 1 kHz falling as f^-{pixel.exponent:.3f}, bus at {pixel.bus:.3f} V")
+        else:
+            values["rs1"] = design.switch_resistance(corner, w=width, l=args.switch_length, level=SAMPLING_LEVEL)
         print()
         print(f"{corner}: gm {ota.gm * 1e6:.2f} uS, noise factor {ota.noise_factor:.2f}, flicker "
               f"{(ota.flicker / 1e3 ** ota.exponent) ** 0.5 * 1e9:.0f} nV/sqrt(Hz) at 1 kHz falling as "
-              f"f^-{ota.exponent:.3f}, Ron {resistance:.0f} Ohm, {ota.temp:g} C")
+              f"f^-{ota.exponent:.3f}, Ron {values['rs1']:.0f} Ohm, {ota.temp:g} C{described}")
         print("OTA thermal noise only, as in equation (2)")
         for line in breakdown(paper_values.parameters(DESIGN_GAIN, "pipelined", **values), forms):
             print(line)
@@ -144,7 +162,10 @@ def main(argv=None):
     parser.add_argument("--out", default="build/noise", help="folder for the plot and the check's decks")
     parser.add_argument("--corner", nargs="+", default=["tt", "ss_hot", "ff_cold"], help="corners of the estimate")
     parser.add_argument("--netlist", default=str(design.NETLIST), help="the OTA's netlist")
-    parser.add_argument("--switch-width", type=float, default=2.0, help="native switch width in um (default 2)")
+    parser.add_argument("--switch-width", type=float, help="native switch width in um (default the x8 group's, "
+                        "from xschem/pga_sizes.spice)")
+    parser.add_argument("--pixel", choices=("standin", "paper"), default="standin",
+                        help="the pixel of the design estimate: the bench's stand-in (default) or the paper's")
     parser.add_argument("--switch-length", type=float, default=0.5, help="native switch length in um (default 0.5)")
     args = parser.parse_args(argv)
     try:

@@ -25,7 +25,7 @@ def deck(parameters, points=POINTS_PER_DECADE, lowest=LOWEST, highest=HIGHEST):
         f".option temp={p.temperature - 273.15:.6g} tnom={p.temperature - 273.15:.6g}",
         "",
         "* pixel: gamma/gm_sf of thermal noise and Kf/f from one resistor that carries a drop of 1 V",
-        f".model flicker_pixel r (kf={p.kf:.10g} af=2 ef=1)",
+        f".model flicker_pixel r (kf={p.kf:.10g} af=2 ef={p.pixel_exponent:.10g})",
         f"ipixel 0 npixel {p.gm_sf / p.gamma:.10g}",
         f"rpixel npixel 0 {p.gamma / p.gm_sf:.10g} flicker_pixel",
         "epixel gate drive npixel 0 1",

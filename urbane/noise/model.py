@@ -24,6 +24,7 @@ NETWORK = {
     "ota_factor": "",
     "ota_flicker": "V^2/Hz at 1 Hz",
     "ota_exponent": "",
+    "pixel_exponent": "",
 }
 
 # values that may be zero
@@ -44,6 +45,7 @@ class Parameters:
     ota_factor: float
     ota_flicker: float
     ota_exponent: float
+    pixel_exponent: float
     cin: float
     ts: float
 
@@ -56,9 +58,10 @@ class Parameters:
                 raise ValueError(f"{field.name} = {value!r} must be positive")
         if not 200 <= self.temperature <= 450:
             raise ValueError(f"temperature = {self.temperature!r} is not a plausible temperature in kelvin")
-        if self.ota_exponent > 2:
-            raise ValueError(f"ota_exponent = {self.ota_exponent!r} is above 2, where flicker noise is not 1/f-like "
-                             "and equation (9) diverges from 3 on")
+        for name in ("ota_exponent", "pixel_exponent"):
+            if getattr(self, name) > 2:
+                raise ValueError(f"{name} = {getattr(self, name)!r} is above 2, where flicker noise is not "
+                                 "1/f-like and equation (9) diverges from 3 on")
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
@@ -76,7 +79,7 @@ class Parameters:
         return self.pixel_flicker_density(frequency) + self.pixel_thermal_density(frequency)
 
     def pixel_flicker_density(self, frequency):
-        return self.kf / np.asarray(frequency, dtype=float)
+        return self.kf / np.asarray(frequency, dtype=float) ** self.pixel_exponent
 
     def pixel_thermal_density(self, frequency):
         return np.full(np.shape(frequency), 4 * self.kt * self.gamma / self.gm_sf)

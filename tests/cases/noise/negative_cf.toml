@@ -17,6 +17,7 @@ temperature = 300.15
 ota_factor = 1.0
 ota_flicker = 0.0
 ota_exponent = 1.0
+pixel_exponent = 1.0
 
 # sample interval T_s of equation (8)
 [modes]
