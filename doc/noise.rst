@@ -184,7 +184,7 @@ is 2.05 us, from the middle of S1's opening edge (390 ns) to the middle of
 S/H's opening edge (1190 ns of the next line), and the temperature is the
 corner's. C_B, C_L and C_f keep the paper's values.
 
-Printed by ``python -m urbane.noise design`` at commit c5d1b2f on
+Printed by ``python -m urbane.noise design`` at commit bb17337 on
 2026-12-22, with the OTA's thermal and flicker noise, the exact network
 across C_in (uV rms):
 
@@ -244,7 +244,7 @@ the resistor and MIM corners that the locked limits name for each corner.
   a line gives S - R a variance of 2 sigma^2, so sigma^2 is the mean of the
   two.
 
-Sizes written by ``make noise-sources`` at commit c5d1b2f:
+Sizes written by ``make noise-sources`` at commit bb17337:
 
 =======  ===========  ============  =====  ==========  ============  =====  ======  =======  ======  =====
 Corner   Pixel white  Pixel 1 kHz   Slope  OTA white   OTA 1 kHz     Slope  R_on    Reset    Signal  Step
@@ -309,7 +309,7 @@ Figures
 them at seeds 1 to 8 with the same models and writes
 ``build/noise/seeds/seeds.txt``. It is not part of ``make test``, and it
 took 12 minutes on six cores. Its seed 1 gave the signoff run's trrandom
-figures to the last digit. uV rms, input-referred, at commit c5d1b2f:
+figures to the last digit. uV rms, input-referred, at commit bb17337:
 
 =======  ==========  ==========  ========  ==========  ==========  ========
 Corner   trrandom    trrandom    spread    trnoise     trnoise     spread

@@ -225,7 +225,7 @@ noise_x8 (uV)                   277.2     279.8     268.8     300
 noise_x8_trnoise (uV), str.     315.1     296.2     254.0     300, missed
 ==============================  ========  ========  ========  ==============
 
-The two noise rows come from the run of the same day at commit c5d1b2f, whose
+The two noise rows come from the run of the same day at commit bb17337, whose
 other rows matched the table above. The trnoise figures change from run to
 run, and over eight seeds the gating figure averages 291.7, 297.9 and
 283.0 uV, so the noise row has no margin (``doc/noise.rst``).
