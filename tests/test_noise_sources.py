@@ -231,3 +231,15 @@ def test_source_spectrum_within_ten_percent_in_every_decade(spectra, index):
         == len(ratios)
     assert len(spectrum.check(spectrum.decade_ratios(frequency, density, lambda f: doubled(f) / 2, low, high))) \
         == len(ratios)
+
+
+def test_sizes_file_must_set_the_unit_and_the_switch(tmp_path):
+    assert sources.switch_width() == (0.42, 0.5)
+    partial = tmp_path / "sizes.spice"
+    partial.write_text(".param w_in8 = 0.42\n")
+    with pytest.raises(SourceError, match="sets no l_switch"):
+        sources.switch_width(partial)
+    with pytest.raises(SourceError, match="sets no w_cap and l_cap"):
+        sources.unit_capacitance(sources.read_corner("tt"), partial)
+    with pytest.raises(SourceError, match="no such parameter file"):
+        sources.switch_width(tmp_path / "missing.spice")

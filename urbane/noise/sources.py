@@ -239,16 +239,22 @@ def ota_noise(corner, netlist=design.NETLIST):
                output)
 
 
-def unit_capacitance(corner, sizes=SIZES, frequency=1e6):
-    """One cap_mim_m3_1 unit of the column's size at the corner's MIM corner, from an AC run."""
+def sizes_of(sizes, *names):
     try:
         params = read_params(sizes)
     except NetlistError as error:
         raise SourceError(str(error)) from None
-    if "w_cap" not in params or "l_cap" not in params:
-        raise SourceError(f"{sizes} sets no w_cap and l_cap")
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise SourceError(f"{sizes} sets no {' and '.join(missing)}")
+    return [params[name] for name in names]
+
+
+def unit_capacitance(corner, sizes=SIZES, frequency=1e6):
+    """One cap_mim_m3_1 unit of the column's size at the corner's MIM corner, from an AC run."""
+    width, length = sizes_of(sizes, "w_cap", "l_cap")
     lines = [f"* unit capacitor at {corner.name}", *corner.lines(), "v1 a 0 dc 0 ac 1",
-             f"x1 a 0 sky130_fd_pr__cap_mim_m3_1 w={params['w_cap']:g} l={params['l_cap']:g}",
+             f"x1 a 0 sky130_fd_pr__cap_mim_m3_1 w={width:g} l={length:g}",
              ".control", f"ac lin 1 {frequency:g} {frequency:g}", "print imag(i(v1))", ".endc", ".end", ""]
     with tempfile.TemporaryDirectory(prefix="unit-cap-") as folder:
         log = run("\n".join(lines), folder)
@@ -259,13 +265,7 @@ def unit_capacitance(corner, sizes=SIZES, frequency=1e6):
 
 
 def switch_width(sizes=SIZES):
-    try:
-        params = read_params(sizes)
-    except NetlistError as error:
-        raise SourceError(str(error)) from None
-    if "w_in8" not in params or "l_switch" not in params:
-        raise SourceError(f"{sizes} sets no w_in8 and l_switch")
-    return params["w_in8"], params["l_switch"]
+    return tuple(sizes_of(sizes, "w_in8", "l_switch"))
 
 
 @dataclass(frozen=True)
