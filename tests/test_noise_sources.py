@@ -17,6 +17,18 @@ OTA = Ota(gm=43e-6, white=1.16e-15, flicker=3.5e-10, exponent=0.888, residual=0.
           output_conductance=8e-9, output_capacitance=30e-15)
 
 
+def test_switch_step_is_the_mean_of_the_two_sampled_variances(monkeypatch):
+    monkeypatch.setattr(sources, "read_corner", lambda name, limits: sources.Corner("tt", "tt", 27.0, "nom", "nom"))
+    monkeypatch.setattr(sources, "pixel_noise", lambda corner, standin: PIXEL)
+    monkeypatch.setattr(sources, "ota_noise", lambda corner, netlist: OTA)
+    monkeypatch.setattr(sources.design, "switch_resistance", lambda name, w, l, level: 6000.0)
+    monkeypatch.setattr(sources, "unit_capacitance", lambda corner, sizes: 40e-15)
+    made = sources.size("tt")
+    point = sampling()
+    assert made.switch_sigma ** 2 == pytest.approx((point.reset_variance() + point.signal_variance()) / 2)
+    assert made.reset_uv == pytest.approx(point.reset_variance() ** 0.5 * 1e6)
+
+
 def made_up(step=sources.STEP):
     return Sources("tt", 27.0, PIXEL, OTA, 6000.0, 40e-15, 48.0, 21.0, 37e-6,
                    sources.lorentzians(PIXEL.flicker, PIXEL.exponent, step=step),
@@ -118,7 +130,6 @@ def test_switch_noise_at_the_signal_sample_is_the_closed_loop_band():
     band = beta * OTA.gm / (2 * math.pi * load) * math.pi / 2
     expected = 4 * BOLTZMANN * KELVIN * 6000 * band
     assert point.signal_variance() == pytest.approx(expected, rel=0.05)
-    assert point.step_sigma() ** 2 == pytest.approx((point.reset_variance() + point.signal_variance()) / 2)
 
 
 def subckt(text, name):

@@ -74,8 +74,6 @@ def main(argv=None):
     parser.add_argument("--deck", default=str(DECK))
     parser.add_argument("--control", default=str(CONTROL), help="control sources and readings, without suffix")
     parser.add_argument("--sources", help="noise sources; build/noise/sources[_KIND]_CORNER.spice by default")
-    parser.add_argument("--gain", type=int, default=GAIN)
-    parser.add_argument("--least", type=int, default=LEAST_LINES, help="fewest noise rows for a figure")
     args = parser.parse_args(argv)
     root = Path.cwd().resolve()
     try:
@@ -97,7 +95,7 @@ def main(argv=None):
 
         waves = measure.read_waves(folder / "noise.data")
         readings = measure.read_readings(control.with_suffix(".json"))
-        figures = noise_figures(measure.rows_with_output(waves, readings), args.gain, args.least)
+        figures = noise_figures(measure.rows_with_output(waves, readings))
         measure.print_figures(figures)
         (folder / "figures.json").write_text(json.dumps({"bench": args.bench, "corner": corner, **figures}) + "\n")
     except (BenchError, measure.MeasureError, RuntimeError, OSError, subprocess.TimeoutExpired) as error:

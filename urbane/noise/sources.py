@@ -301,11 +301,6 @@ class Sampling:
         network = self.network()
         return float(integrate.total(lambda f: network.densities(f, "out")["ron"])) * (self.cf / self.cin) ** 2
 
-    def step_sigma(self):
-        """A value held for a line and redrawn each line gives a CDS variance of 2 sigma^2, so sigma^2 is the
-        mean of the two sampled variances."""
-        return math.sqrt((self.reset_variance() + self.signal_variance()) / 2)
-
 
 @dataclass(frozen=True)
 class Sources:
@@ -335,6 +330,9 @@ def size(name, limits=LIMITS, netlist=design.NETLIST, standin=STANDIN, sizes=SIZ
     unit = unit_capacitance(corner, sizes)
     sampling = Sampling(ron, UNITS * unit, unit, HOLD_UNITS * unit, ota, corner.kelvin)
     reset, signal = sampling.reset_variance(), sampling.signal_variance()
+
+    # a value held for a line and redrawn each line gives S - R a variance of 2 sigma^2, so sigma^2 is the
+    # mean of the two sampled variances
     return Sources(name, corner.temp, pixel, ota, ron, unit, math.sqrt(reset) * 1e6, math.sqrt(signal) * 1e6,
                    math.sqrt((reset + signal) / 2), lorentzians(pixel.flicker, pixel.exponent),
                    lorentzians(ota.flicker, ota.exponent))
