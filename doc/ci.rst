@@ -106,3 +106,22 @@ less than 0.0001 %. ``make mc RUNS=500`` is kept out of CI: it took 18.7
 minutes with ``JOBS=5`` on five cores (90 minutes of one core).
 
 The ``rom`` configuration does not exist yet.
+
+Noise benches
+-------------
+
+A whole ``signoff run signoff/pga.toml`` took 553 s on 2 cores
+(``taskset -c 0,1``) on 2026-12-22, on the sources that were committed as
+bb17337, before the two noise faults were added. The rows took 478 s and
+the three planted faults then present 74 s. The noise benches add six
+command runs, the trrandom bench at about 85 s a corner and the trnoise
+bench at about 50 s a corner, each on one core.
+
+The whole ``.ci/run`` took 24 min 9 s on 2 cores (``taskset -c 0,1``) on
+2026-12-22, in a fresh clone of commit 6fc7eef with an empty HOME and a copy
+of the shared lock beside it. Its 812 unit tests took 445 s, of which the
+source spectra take about a minute and the known-source check and the noise
+row's own test about 45 s and 85 s. The pga run now holds five planted
+faults, and the two noise faults each remake the netlist and the ss_hot
+noise sources and run the noise bench once. ``make noise-seeds`` is kept out
+of CI: with ``SEEDS=8 JOBS=6`` it took 12 minutes on six cores.
