@@ -2,7 +2,7 @@ PYTHON ?= python3
 PRIM = $(PYTHON) -m urbane prim
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: prims gmid sizes netlist control check-rings noise noise-check noise-design noise-sources noise-seeds noise-agreement taus signoff test \
+.PHONY: prims gmid sizes netlist control check-rings noise noise-check noise-design noise-sources noise-seeds noise-breakdown noise-agreement taus signoff test \
 	unit clean mc
 
 prims:
@@ -65,6 +65,10 @@ noise-sources: netlist
 SEEDS ?= 8
 noise-seeds: netlist control noise-sources
 	$(PYTHON) -m urbane.noise.seeds --runs "$(SEEDS)" --jobs "$(JOBS)" --out build/noise/seeds
+
+# the trrandom bench with each source alone over seeds 1 to SEEDS at each corner; not part of make test
+noise-breakdown: netlist control noise-sources
+	$(PYTHON) -m urbane.noise.breakdown --runs "$(SEEDS)" --jobs "$(JOBS)" --out build/noise/breakdown
 
 # table I of the pipeline row paper recomputed
 taus:

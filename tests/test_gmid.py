@@ -52,6 +52,34 @@ def test_greatest_gm_id_follows_its_peak_either_way_round(peak):
     assert backward.size(10.0, 1e-6, 0.5, 0.1, 0.5).vgs == pytest.approx(size.vgs)
 
 
+# body effect between grid lines
+
+def body_effect_table(factor):
+    """The synthetic table with its current and gm scaled by `factor` at the second VSB line."""
+    table = synthetic()
+    for name in ("id", "gm"):
+        table.data[name][:, :, 1] *= factor
+    return table
+
+
+@pytest.mark.parametrize("factor", [6.0, 1 / 6.0])
+def test_gm_id_between_two_vsb_lines_keeps_the_grid_ratio(factor):
+    # in weak inversion ID and gm change by several times between VSB lines while gm/ID does not
+    table = body_effect_table(factor)
+    for vgs in (0.3, 0.6, 1.5):
+        point = table.at(1.0, vgs, 1.0, 0.25)
+        grid = table.at(1.0, vgs, 1.0, 0.0)
+        assert point.gm_id == pytest.approx(grid.gm_id, rel=1e-9)
+        assert point.id == pytest.approx(grid.id * factor ** 0.5, rel=1e-9)
+
+
+def test_sizing_between_two_vsb_lines_lands_on_the_asked_gm_id():
+    table = body_effect_table(6.0)
+    point = table.size(15.0, 1e-6, 1.0, 1.0, 0.25)
+    assert point.gm_id == pytest.approx(15.0, rel=1e-6)
+    assert point.id == pytest.approx(1e-6, rel=1e-9)
+
+
 # finger width
 
 def test_width_between_two_swept_fingers_is_interpolated_in_log_width():

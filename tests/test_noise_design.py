@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -160,3 +161,47 @@ def test_main_reports_a_failure_on_one_line(capsys):
     assert design.main(["--corner", "nokit_corner"]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and "nokit_corner" in error
+
+
+# the pixel's share at the paper's sample interval beside the design's
+
+def interval_rows(**changes):
+    from urbane.noise import __main__ as command
+    from urbane.noise import model
+
+    parameters = model.load().parameters(8, "pipelined", **changes)
+    lines = command.interval_lines(parameters, ("corrected", "across_cin"), 1.25e-6, 2.05e-6)
+    assert lines[0].split()[1:5] == ["T_s", "1.25", "us", "T_s"] and lines[0].split()[5] == "2.05"
+    return {line.split()[0]: [float(value) for value in line.split()[1:3]] for line in lines[1:]}
+
+
+def test_flicker_noise_of_the_pixel_grows_with_the_sample_interval():
+    for form, (paper_share, design_share) in interval_rows(kf=2.8e-9, pixel_exponent=0.89).items():
+        assert paper_share < design_share, form
+
+
+def test_white_noise_of_the_pixel_is_the_same_at_either_sample_interval():
+    # without flicker noise the bus settles in well under 1.25 us, so both samples are independent
+    for form, (paper_share, design_share) in interval_rows(kf=0.0).items():
+        assert paper_share == pytest.approx(design_share, abs=0.1), form
+
+
+def test_design_estimate_prints_the_pixel_share_at_the_paper_interval(monkeypatch, capsys):
+    from urbane.noise import __main__ as command
+    from urbane.noise import sources
+
+    ota = design.OtaNoise("tt", 27.0, 43e-6, 1.16e-15, 3.5e-10, 0.888, 3.0, 0.01)
+    pixel = sources.Pixel(bus=2.1, gm=99e-6, white=2.0e-16, flicker=2.8e-9, exponent=0.89, residual=0.01)
+    monkeypatch.setattr(design, "ota_noise", lambda corner, netlist: ota)
+    monkeypatch.setattr(design, "switch_resistance", lambda corner, w, l, level: 6245.0)
+    monkeypatch.setattr(sources, "pixel_noise", lambda corner: pixel)
+    assert command.main(["design", "--corner", "tt"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    start = lines.index("The pixel's share (1/f and thermal) at the paper's sample interval beside the design's")
+    assert lines[start + 1].split()[:7] == ["form", "T_s", "1.25", "us", "T_s", "2.05", "us"]
+    across = next(line for line in lines[start:] if line.startswith("across_cin")).split()
+    assert float(across[1]) < float(across[2])
+
+    # the design's share is the sum of the two pixel columns of the estimate above
+    estimate = [line for line in lines[:start] if line.startswith("across_cin")][-1].split()
+    assert float(across[2]) == pytest.approx(math.hypot(float(estimate[3]), float(estimate[4])), abs=0.1)

@@ -1,5 +1,6 @@
 import math
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -167,6 +168,55 @@ def test_trnoise_include_and_unknown_kind():
         sources.include_text(made_up(), "trwhite")
 
 
+def trrandom_lines(text):
+    """(name, hold, delay, amplitude) of every trrandom source, in order."""
+    found = []
+    for line in text.splitlines():
+        if "trrandom(" in line:
+            kind, hold, delay, amplitude, offset = line.split("trrandom(")[1].rstrip(")").split()
+            found.append((line.split()[0], float(hold), float(delay), float(amplitude)))
+    return found
+
+
+@pytest.mark.parametrize("only", sources.NAMES)
+def test_one_source_alone_keeps_the_others_breakpoints_at_zero_amplitude(only):
+    full = sources.include_text(made_up())
+    alone = sources.include_text(made_up(), only=only)
+    assert f"the {only} source alone" in alone.splitlines()[1]
+    assert [line for line in alone.splitlines() if "trrandom" not in line][2:] == \
+        [line for line in full.splitlines() if "trrandom" not in line][2:]
+    for name in sources.NAMES:
+        subcircuit = f"noise_{name}"
+        every = trrandom_lines("\n".join(subckt(full, subcircuit)))
+        kept = trrandom_lines("\n".join(subckt(alone, subcircuit)))
+        assert [entry[:3] for entry in kept] == [entry[:3] for entry in every]
+        if name == only:
+            assert kept == every and all(entry[3] > 0 for entry in kept)
+        else:
+            assert all(entry[3] == 0 for entry in kept)
+
+
+def test_include_of_every_source_is_the_one_written_before_sources_alone():
+    # tests/cases/noise/made_up_sources.spice was written from made_up() before the includes of one source
+    expected = (Path(__file__).parent / "cases/noise/made_up_sources.spice").read_text()
+    assert sources.include_text(made_up()) == expected
+
+
+def test_unknown_source_and_trnoise_alone_are_refused():
+    with pytest.raises(SourceError, match="unknown source 'column'"):
+        sources.include_text(made_up(), only="column")
+    with pytest.raises(SourceError, match="not trnoise"):
+        sources.include_text(made_up(), "trnoise", only="pixel")
+
+
+def test_writer_puts_each_source_alone_beside_the_corner_includes(tmp_path, monkeypatch):
+    monkeypatch.setattr(sources, "size", lambda name: made_up())
+    assert sources.main(["--corner", "tt", "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "sources_tt.spice").read_text() == sources.include_text(made_up())
+    for name in sources.NAMES:
+        assert (tmp_path / f"sources_only_{name}_tt.spice").read_text() == sources.include_text(made_up(), only=name)
+
+
 # spectra of the generated sources from short ngspice runs, against the density that each is sized for
 
 def sinc(x):
@@ -254,3 +304,17 @@ def test_sizes_file_must_set_the_unit_and_the_switch(tmp_path):
         sources.unit_capacitance(sources.read_corner("tt"), partial)
     with pytest.raises(SourceError, match="no such parameter file"):
         sources.switch_width(tmp_path / "missing.spice")
+
+
+def test_hold_units_come_from_the_sizes_as_a_whole_number(tmp_path):
+    assert sources.hold_units() == 7
+    sizes = tmp_path / "sizes.spice"
+    sizes.write_text(".param hold_units = 1\n")
+    assert sources.hold_units(sizes) == 1
+    for text, words in ((".param hold_units = 0\n", "not a whole number of 1 or more"),
+                        (".param hold_units = 6.5\n", "not a whole number of 1 or more"),
+                        (".param w_cap = 4.32\n", "sets no hold_units"),
+                        (".param hold_units = seven\n", "")):
+        sizes.write_text(text)
+        with pytest.raises(SourceError, match=words):
+            sources.hold_units(sizes)

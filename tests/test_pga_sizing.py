@@ -51,8 +51,12 @@ def test_schematic_takes_every_generated_size():
     sizes = read_params(ROOT / "xschem/pga_sizes.spice")
     schematic = (ROOT / "xschem/pga.sch").read_text()
     used = set(re.findall(r"\b(w_\w+|l_\w+)\b", schematic))
-    assert used == set(sizes)
+    assert used == set(sizes) - {"hold_units"}
     assert {f"w_in{group}" for group in GROUPS} <= used
+
+    # the hold capacitor is a bus of unit instances, as many as the sizes give
+    bus = re.findall(r"name=CL\[(\d+):0\]", schematic)
+    assert [int(top) + 1 for top in bus] == [int(sizes["hold_units"])]
 
 
 def test_column_netlist_has_every_unit_as_its_own_device(tmp_path):
@@ -66,13 +70,14 @@ def test_column_netlist_has_every_unit_as_its_own_device(tmp_path):
     column = column[:column.index(".ends")]
     capacitors = [line.split() for line in column if "cap_mim_m3_1" in line]
 
-    # 16 units a side, Cf and 5 units of CL, no multiplier
-    assert len(capacitors) == 38
+    # 16 units a side, Cf and the hold capacitor's units that the sizes give, no multiplier
+    hold = int(read_params(ROOT / "xschem/pga_sizes.spice")["hold_units"])
+    assert len(capacitors) == 33 + hold
     assert all("MF=1" in words and "m=1" in words for words in capacitors)
     for side in "AB":
         for group, units in zip(("1", "1P", "2", "4", "8"), UNITS):
             plates = [words for words in capacitors if words[1:3] == ["SUM", f"{side}{group}"]]
             assert len(plates) == units
     assert sum(words[1:3] == ["SUM", "OUT"] for words in capacitors) == 1
-    assert sum(words[1:3] == ["SHO", "VSS"] for words in capacitors) == 5
+    assert sum(words[1:3] == ["SHO", "VSS"] for words in capacitors) == hold
     assert any(line.startswith("xota VREF SUM OUT IBIAS VDD VSS ota") for line in column)

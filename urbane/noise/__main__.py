@@ -45,6 +45,28 @@ def breakdown(parameters, forms):
     return lines
 
 
+def pixel_share(parameters, form):
+    """The pixel's flicker and thermal noise after CDS, V^2."""
+    parts = study.contributions(parameters, form)
+    return parts["pixel_flicker"] + parts["pixel_thermal"]
+
+
+def interval_shares(parameters, forms, intervals):
+    """{form: [the pixel's share in V rms at each sample interval]}."""
+    return {form: [pixel_share(parameters.replace(ts=interval), form) ** 0.5 for interval in intervals]
+            for form in forms}
+
+
+def interval_lines(parameters, forms, paper_interval, design_interval=SAMPLE_INTERVAL):
+    shares = interval_shares(parameters, forms, (paper_interval, design_interval))
+    labels = [f"T_s {paper_interval * 1e6:.2f} us", f"T_s {design_interval * 1e6:.2f} us"]
+    lines = [f"{'form':11s} {labels[0]:>13s} {labels[1]:>13s} {'change':>8s}"]
+    for form, (paper_share, design_share) in shares.items():
+        lines.append(f"{form:11s} {1e6 * paper_share:13.1f} {1e6 * design_share:13.1f} "
+                     f"{design_share / paper_share - 1:+8.1%}")
+    return lines
+
+
 def plot(rows, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -148,6 +170,10 @@ def design_estimate(args):
         print("OTA thermal and flicker noise")
         flicker = dict(values, ota_flicker=ota.flicker, ota_exponent=ota.exponent)
         for line in breakdown(paper_values.parameters(DESIGN_GAIN, "pipelined", **flicker), forms):
+            print(line)
+        print("The pixel's share (1/f and thermal) at the paper's sample interval beside the design's")
+        for line in interval_lines(paper_values.parameters(DESIGN_GAIN, "pipelined", **flicker), forms,
+                                   paper_values.modes["pipelined"]):
             print(line)
     return 0
 

@@ -28,15 +28,18 @@ def header(corner, seed):
     return "\n".join(lines)
 
 
-def run_one(bench, corner, seed, out, netlist=NETLIST):
+def run_one(bench, corner, seed, out, netlist=NETLIST, sources=None):
+    """One run of a bench in out/BENCH/CORNER/seed_SEED, from its corner's sources or from `sources`."""
     folder = Path(out) / bench / corner.name / f"seed_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner, seed))
     environment = dict(os.environ, SIGNOFF_CORNER=corner.name, SIGNOFF_DIR=str(folder.resolve()),
                        SIGNOFF_HEADER=str((folder / "header.spice").resolve()),
                        SIGNOFF_NETLIST=str(Path(netlist).resolve()), SIGNOFF_SEED=str(seed))
-    result = subprocess.run([sys.executable, "-m", "urbane.noise.bench", bench], capture_output=True, text=True,
-                            env=environment)
+    command = [sys.executable, "-m", "urbane.noise.bench", bench]
+    if sources is not None:
+        command += ["--sources", str(Path(sources).resolve())]
+    result = subprocess.run(command, capture_output=True, text=True, env=environment)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"{bench} at {corner.name}, seed {seed}: {result.stderr.strip()[-300:]}")
@@ -58,17 +61,18 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--corner", nargs="+", default=list(CORNERS))
     parser.add_argument("--out", default="build/noise/seeds")
+    parser.add_argument("--netlist", default=str(NETLIST), help="the column's netlist")
     args = parser.parse_args(argv)
     if args.runs < 2 or args.jobs < 1:
         print("python -m urbane.noise.seeds: error: RUNS must be 2 or more and JOBS 1 or more", file=sys.stderr)
         return 1
     try:
         corners = [read_corner(name) for name in args.corner]
-        if not NETLIST.is_file():
-            raise SourceError(f"{NETLIST}: no column netlist; make netlist writes it")
+        if not Path(args.netlist).is_file():
+            raise SourceError(f"{args.netlist}: no column netlist; make netlist writes it")
         tasks = [(bench, corner, seed) for corner in corners for bench in BENCHES for seed in range(1, args.runs + 1)]
         with ThreadPoolExecutor(args.jobs) as pool:
-            results = list(pool.map(lambda task: (task, run_one(*task, args.out)), tasks))
+            results = list(pool.map(lambda task: (task, run_one(*task, args.out, args.netlist)), tasks))
     except (SourceError, RuntimeError, ValueError, OSError) as error:
         message = "; ".join(str(error).splitlines())
         print(f"python -m urbane.noise.seeds: error: {message}", file=sys.stderr)

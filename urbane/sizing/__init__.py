@@ -16,6 +16,7 @@ TABLES = Path("build/gmid")
 WREF = 2.0
 LINEAR = ("gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd")
 REQUIRED = ("l", "w", "vsb", "vds", "vgs", "id") + LINEAR
+LOGARITHMIC = ("id", "gm", "gds", "gmbs")
 
 
 @dataclass(frozen=True)
@@ -132,7 +133,10 @@ class Table:
         """Every quantity of one finger against VGS at one L, VDS and VSB, log(ID) among them.
 
         Between two swept finger widths, currents, conductances and capacitances
-        per um and the voltages are interpolated linearly in log(width).
+        per um and the voltages are interpolated linearly in log(width). The current and the
+        conductances are interpolated as logarithms across VSB, VDS and width as well, because in weak
+        inversion they change by several times between grid lines, and a linear gm against a
+        logarithmic ID overstated gm/ID by up to 9 % between two VSB lines.
         """
         index = self.length(l)
         finger = self.inside("finger width", finger, self.widths, "um")
@@ -146,14 +150,16 @@ class Table:
             ends = []
             for j, width in enumerate(pair):
                 grid = self.data[name][index, k + j]
-                if name == "id":
+                if name in LOGARITHMIC:
                     grid = np.log(np.maximum(grid, 1e-30) / width)
                 elif name not in ("vth", "vdsat"):
                     grid = grid / width
                 ends.append(bilinear(self.vsb, self.vds, grid, vsb, vds))
             value = ends[0] if len(ends) == 1 else (1 - t) * ends[0] + t * ends[1]
-            if name == "id":
+            if name in LOGARITHMIC:
                 value = value + math.log(finger)
+                if name != "id":
+                    value = np.exp(value)
             elif name not in ("vth", "vdsat"):
                 value = value * finger
             result[name] = value

@@ -25,11 +25,11 @@ class Targets:
     """What the OTA is sized for. Currents in A, voltages in V, lengths in um."""
 
     vdd: float = 3.3
-    tail: float = 6e-6
+    tail: float = 6.5e-6
     ibias: float = 0.5e-6
-    tail_units: int = 12
-    pair_gm_id: float = 15.0
-    pair_l: float = 1.5
+    tail_units: int = 13
+    pair_gm_id: float = 18.5
+    pair_l: float = 1.0
     pair_vds: float = 0.3
     cascode_gm_id: float = 15.0
     cascode_l: float = 1.0
@@ -47,7 +47,7 @@ class Targets:
     drop_l: float = 16.0
     finger_target: float = WREF
     compensation_units: int = 1
-    compensation_side: float = 3.0
+    compensation_side: float = 5.5
     headroom_corner: str = "ss_cold"
 
 

@@ -42,7 +42,7 @@ class Targets:
     switch_l: float = 0.5
     reset: float = 2.1
     dark_budget: float = 0.050
-    hold_units: int = 5
+    hold_units: int = 7
     hold_level: float = 1.45
     park_w: float = 0.42
     init_w: float = 0.42
@@ -152,7 +152,9 @@ def params_text(width, fits, estimates, targets):
               f".param w_hold = {targets.hold_w}",
               "* reset across Cf",
               f".param w_init = {targets.init_w}",
-              f".param l_init = {targets.init_l}"]
+              f".param l_init = {targets.init_l}",
+              "* hold capacitor at SHO, in unit capacitors",
+              f".param hold_units = {targets.hold_units}"]
     return "\n".join(lines) + "\n"
 
 
