@@ -25,7 +25,7 @@ def test_switch_step_is_the_mean_of_the_two_sampled_variances(monkeypatch):
     monkeypatch.setattr(sources.design, "switch_resistance", lambda name, w, l, level: 6000.0)
     monkeypatch.setattr(sources, "unit_capacitance", lambda corner, sizes: 40e-15)
     made = sources.size("tt")
-    point = sampling()
+    point = sampling(hold=sources.hold_units() * 40e-15)
     assert made.switch_sigma ** 2 == pytest.approx((point.reset_variance() + point.signal_variance()) / 2)
     assert made.reset_uv == pytest.approx(point.reset_variance() ** 0.5 * 1e6)
 
@@ -307,7 +307,7 @@ def test_sizes_file_must_set_the_unit_and_the_switch(tmp_path):
 
 
 def test_hold_units_come_from_the_sizes_as_a_whole_number(tmp_path):
-    assert sources.hold_units() == 7
+    assert sources.hold_units() == 6
     sizes = tmp_path / "sizes.spice"
     sizes.write_text(".param hold_units = 1\n")
     assert sources.hold_units(sizes) == 1

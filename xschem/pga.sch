@@ -257,7 +257,7 @@ C {devices/lab_pin.sym} 700 -270 0 1 {name=l100 sig_type=std_logic lab=B8}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -600 0 0 {name=CF model=cap_mim_m3_1 W=w_cap L=l_cap MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -630 0 1 {name=l101 sig_type=std_logic lab=SUM}
 C {devices/lab_pin.sym} 900 -570 0 1 {name=l102 sig_type=std_logic lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=CL[6:0] model=cap_mim_m3_1 W=w_cap L=l_cap MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=CL[5:0] model=cap_mim_m3_1 W=w_cap L=l_cap MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -330 0 1 {name=l103 sig_type=std_logic lab=SHO}
 C {devices/lab_pin.sym} 1300 -270 0 1 {name=l104 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -300 0 0 {name=MINIT

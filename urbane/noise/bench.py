@@ -16,7 +16,7 @@ from urbane import measure
 from urbane.spice import run
 
 DECK = Path("benches/noise.sp")
-CONTROL = Path("build/control/noise")
+CONTROL = Path("build/control")
 SOURCES = Path("build/noise")
 BENCHES = {"noise": "", "noise_trnoise": "_trnoise"}
 GAIN = 8
@@ -72,7 +72,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m urbane.noise.bench")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--deck", default=str(DECK))
-    parser.add_argument("--control", default=str(CONTROL), help="control sources and readings, without suffix")
+    parser.add_argument("--control", help="control sources and readings, without suffix; build/control/BENCH by default")
     parser.add_argument("--sources", help="noise sources; build/noise/sources[_KIND]_CORNER.spice by default")
     args = parser.parse_args(argv)
     root = Path.cwd().resolve()
@@ -81,7 +81,7 @@ def main(argv=None):
         folder = Path(environment("SIGNOFF_DIR"))
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         sources = Path(args.sources or SOURCES / f"sources{BENCHES[args.bench]}_{corner}.spice")
-        deck, control = Path(args.deck), Path(args.control)
+        deck, control = Path(args.deck), Path(args.control or CONTROL / args.bench)
         for path, what in ((sources, "noise sources (make noise-sources writes them)"), (deck, "bench deck"),
                            (control.with_suffix(".spice"), "control sources (make control writes them)"),
                            (control.with_suffix(".json"), "readings (make control writes them)")):

@@ -68,7 +68,7 @@ def summary(results, corners, sources, runs):
 
 
 def report(table, runs):
-    lines = [f"noise bench with one source alone, seeds 1 to {runs}, 72 lines a run, uV rms input-referred", "",
+    lines = [f"noise bench with one source alone, seeds 1 to {runs}, uV rms input-referred (runs.csv gives the lines of each run)", "",
              "corner   source        mean   spread  error of mean  mean error_uv"]
     for corner, entry in table.items():
         for source, (mean, spread, error, stated) in entry["sources"].items():

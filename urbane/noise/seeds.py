@@ -85,7 +85,7 @@ def main(argv=None):
         for (bench, corner, seed), figures in results:
             writer.writerow([bench, corner.name, seed, *(f"{figures[name]:.6g}" for name in FIGURES)])
 
-    lines = [f"noise benches over seeds 1 to {args.runs}, 72 lines a run, uV rms input-referred", "",
+    lines = [f"noise benches over seeds 1 to {args.runs}, uV rms input-referred (seeds.csv gives the lines of each run)", "",
              "corner   bench           mean   spread  spread/mean  error of mean  mean error_uv"]
     for corner in corners:
         means = {}

@@ -47,7 +47,7 @@ class Targets:
     drop_l: float = 16.0
     finger_target: float = WREF
     compensation_units: int = 1
-    compensation_side: float = 5.5
+    compensation_side: float = 7.0
     headroom_corner: str = "ss_cold"
 
 

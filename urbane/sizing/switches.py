@@ -42,7 +42,7 @@ class Targets:
     switch_l: float = 0.5
     reset: float = 2.1
     dark_budget: float = 0.050
-    hold_units: int = 7
+    hold_units: int = 6
     hold_level: float = 1.45
     park_w: float = 0.42
     init_w: float = 0.42
