@@ -499,3 +499,115 @@ held by a test or a run of the column's schematic.
        sampling switches' opening at 380 ns of the next line, and the
        readings file records the 390 ns window. The pixel bench's carry-over
        follows exp(-390 ns / tau) of the bus within 0.02 % of the step.
+
+Review of the noise change
+--------------------------
+
+The OTA was resized and the hold capacitor changed to give the noise row a
+margin over seeds (``doc/noise.rst``, Margin at x8). One fresh reviewer read
+that change, in its third attempt (pair at gm/ID 21 by the tables of the
+time and 1 um, 6.5 uA, PMOS mirror at gm/ID 6 and 0.5 V, C1 of 5.5 um, CL of
+7 units), against the plan and its design review, and ran the column's
+benches on the schematic with ``signoff sim`` on 2026-12-22. The change was
+then altered as the last column says, and its figures there are those of
+commit 85e32ae.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - R22-1
+     - The gating row noise_x8 read 328.7, 332.6 and 317.9 uV at signoff's
+       seed (277.2, 279.8 and 268.8 before), while the 8-seed means fell. A
+       72-line figure spreads by about 30 uV from seed to seed, so a mean of
+       287 uV misses 300 uV in about one run in three.
+     - serious
+     - The gating bench runs 288 noise lines, so that one run spreads by
+       about 4 %. The length was chosen after the 72-line figure was seen to
+       miss, and is set by the precision it gives and the CI time, not by a
+       further reading.
+     - 284.9, 282.8 and 283.9 uV at signoff's seed. The trnoise bench, a
+       stretch row, keeps 72 lines.
+   * - R22-2
+     - Seeds are not common random numbers across designs: the pixel source
+       alone, the same in both, read 209.3 and 287.8 uV at seed 1 before and
+       after. Attempts whose 8-seed means differ by 2.5 uV cannot be told
+       apart (error of a difference about 14 uV).
+     - serious
+     - Attempts are compared by the OTA's source alone over 8 seeds and by
+       the hand figure of ``urbane.noise.sampled``, and ``doc/noise.rst``
+       says that seeds are not common across designs.
+     - OTA alone at ss_hot: 156.6 +- 5.6 uV before, 125.2, 119.7 and
+       117.2 uV for the three attempts, 120.2 +- 4.4 uV at commit aa61b1e.
+   * - R22-3
+     - The planted noise faults were caught vacuously, because the unfaulted
+       design missed the same test.
+     - serious
+     - R22-1.
+     - The unfaulted run passes. ota_pair_small reads 441.9 uV and
+       ota_pair_one_finger 310.0 uV. ota_pair_quarter, a quarter of the gate
+       area, reads 294.4 uV and is a listed miss.
+   * - R22-4
+     - With INIT closed, S/H open, 10 fF on OUT and the x1 group on the bus
+       (O3), the margin was 59.4, 61.1 and 56.6 degrees at tt, ss_hot and
+       ff_cold (64.0, 66.5 and 60.6 before).
+     - serious
+     - One unit moved from CL into C1 (7 um by 7 um, 102 fF), which keeps the
+       amplify phase's load.
+     - 63.1, 64.3 and 60.6 degrees. No row judges this state yet
+       (``urbane:ota_init_margin``).
+   * - R22-5
+     - The pair's input capacitance is 37 fF at tt against the budget's
+       15 fF. With 60 fF more on SUM the reviewer read settle_x16 839.9 ns
+       and carry_x16_clip_dark2 -0.114 % at ss_hot.
+     - serious
+     - None in this change; the budget is listed.
+     - At commit 85e32ae with 60 fF more: settle_x16 835 ns (stretch,
+       missed), carry_x16_clip_dark2 -0.061 %, change_x4_x8 -0.85 mV
+       (``urbane:summing_node_budget``).
+   * - R22-6
+     - At 2.97 V the mirror at 0.5 V costs headroom: gain_error_x16 -3.78 %
+       at ss_hot and -3.37 % at ff, 85 C.
+     - minor
+     - The mirror keeps gm/ID 8 and 0.45 V.
+     - -2.94 % at ss_hot and -2.70 % at ff, 85 C, both at 2.97 V.
+   * - R22-7
+     - ota_current is met only at its nominal point: over 40 mismatch
+       samples at tt, 17 read above 8 uA (mean 7.931 uA, sigma 0.228 uA).
+     - serious for the column's current, not for the row as judged
+     - None in this change. Keeping 12 units of tail costs 8 % of gm.
+     - ``urbane:ota_current_spread``.
+   * - R22-8
+     - ota_gain misses at ff, 85 C, 2.97 V (73.49 dB; 73.60 dB before).
+     - minor
+     - None.
+     - 73.76 dB at commit 85e32ae, under ``urbane:corner_crossings``.
+   * - R22-9
+     - The output-range figures at 2.97 V in the open list were stale.
+     - minor
+     - Figures brought up to date.
+     - 1.143, 1.092 and 1.194 V (``urbane:output_range_2v97``).
+   * - R22-10
+     - The plan's text still gives CL of 5 units, a 6 uA tail, the pair at
+       gm/ID 15, C1 of about 20 fF and the budgets that follow, and the
+       change's own claims that the shorter pair costs flicker and lowers
+       the switch's sampled noise were wrong (the 1 kHz density fell from
+       446 to 378 nV/sqrt(Hz) at ss_hot, because the gate area grew, and
+       the switch's reset sample rose from 48.0 to 51.9 uV).
+     - minor
+     - The datasheets give the present sizes and figures.
+     - The shared plan is not edited here (``urbane:architecture_text``).
+
+The reviewer also found sound, on the third attempt: the OTA's rows at 3.3 V
+and at 2.97 V and 3.63 V apart from R22-8, settling at 3.63 V, 2.97 V and
+-40 C, every gain-bench row at tt, ff_cold, ss at -40 C and ff at 85 C and
+2.97 V, the dark levels (-1.4 to -36.3 mV), the tail's headroom at ss,
+-40 C (VS 0.382 V against a VDSAT of 0.122 V), the tail-quarter fault still
+failing x8 settling (1410 ns at tt, where the earlier OTA escaped at ff_cold
+with 662 ns), and the supply current (7.94 uA at most). The mismatch bench
+and the trnoise bench were not run in the review.

@@ -184,7 +184,7 @@ is 2.05 us, from the middle of S1's opening edge (390 ns) to the middle of
 S/H's opening edge (1190 ns of the next line), and the temperature is the
 corner's. C_B, C_L and C_f keep the paper's values.
 
-Printed by ``python -m urbane.noise design`` at commit bb17337 on
+Printed by ``python -m urbane.noise design`` at commit aa61b1e on
 2026-12-22, with the OTA's thermal and flicker noise, the exact network
 across C_in (uV rms):
 
@@ -192,12 +192,32 @@ across C_in (uV rms):
 Corner   gm_ota     gm_sf  R_s1   OTA    S1     Pixel 1/f  Pixel thermal  Total
 (unit)   (uS)       (uS)   (Ohm)  (uV)   (uV)   (uV)       (uV)           (uV)
 =======  =========  =====  =====  =====  =====  =========  =============  =====
-tt       43.18      99.3   6245   117.2  57.6   293.8      30.4           322.9
-ss_hot   36.60      81.7   8725   129.0  64.4   296.7      33.5           331.6
-ff_cold  54.30      126.8  4160   102.3  49.7   291.5      26.7           314.0
+tt       59.40      99.3   6245   104.1  60.2   299.6      32.4           324.5
+ss_hot   50.13      81.7   8725   114.4  67.6   302.6      35.7           332.4
+ff_cold  75.50      126.8  4160   90.9   51.8   297.3      28.5           316.4
 =======  =========  =====  =====  =====  =====  =========  =============  =====
 
-The same run gives 386.9, 400.4 and 371.6 uV in the paper's corrected form.
+The same run gives 372.8, 384.8 and 359.5 uV in the paper's corrected form.
+At commit bb17337, with the OTA of 6 uA and the pair at gm/ID 15, it gave
+322.9, 331.6 and 314.0 uV across C_in, with 117.2, 129.0 and 102.3 uV from
+the OTA. The network keeps the paper's C_L of 200 fF and samples the OTA
+once, so the OTA's part of the design change shows only through its gm and
+noise factor (``Sampled OTA noise`` below treats the column's own sampling).
+
+The same run also gives the pixel's share (1/f and thermal, across C_in) at
+the paper's sample interval of 1.25 us beside the design's 2.05 us:
+
+=======  ==========  ==========  ======
+Corner   1.25 us     2.05 us     Change
+=======  ==========  ==========  ======
+tt       285.3       301.4       +5.6 %
+ss_hot   287.4       304.7       +6.0 %
+ff_cold  283.9       298.6       +5.2 %
+=======  ==========  ==========  ======
+
+The longer interval, which the operation table sets because the next row's
+reset is sampled before the current row's signal reaches the bus, costs the
+pixel about 6 % of its share.
 ``--pixel paper --switch-width 2`` gives the estimate of the earlier plan,
 with the paper's pixel and a 2 um switch: 190.0, 198.6 and 180.0 uV across
 C_in at commit e744763. The stand-in's flicker noise is what moved it, and
@@ -210,11 +230,11 @@ Transient noise benches
 
 ngspice puts no device noise into a transient run, so the ``noise`` bench
 adds sources at three ports and runs the column at x8 through the stand-in
-for 3 fill rows and 72 noise rows, all dark at a gate of 3.54 V
-(``benches/noise_rows.toml``). The pixel's thermal and flicker noise sits in
+for 3 fill rows and 288 noise rows, all dark at a gate of 3.54 V
+(``benches/noise_rows.toml``; 72 noise rows for ``noise_trnoise``). The pixel's thermal and flicker noise sits in
 series with the stand-in's gate, the input switch's noise in series with
 PIX, and the OTA's input-referred noise in series with VREF
-(``benches/noise.sp``). The bench prints the rms of S - R over the 72 rows,
+(``benches/noise.sp``). The bench prints the rms of S - R over the noise rows,
 less each side's own mean, divided by 8 (``input_uv``), and its standard
 error for independent rows, rms / sqrt(2 (n - 2)) (``error_uv``). signoff
 runs it as a command, ``python -m urbane.noise.bench noise``, which puts
@@ -238,21 +258,22 @@ the resistor and MIM corners that the locked limits name for each corner.
   the sampling state (``Sampling`` in ``urbane.noise.sources``): R_on from
   the bus to C_in's plate, the summing node with the OTA's input
   capacitance and C_f to OUT, the OTA's gm, output conductance and
-  capacitance from AC runs, and 5 units of hold capacitor. Across C_in as
+  capacitance from AC runs, and the hold capacitor's units that
+  ``xschem/pga_sizes.spice`` gives (``hold_units``, 7). Across C_in as
   the switch opens it gives the reset sample's variance, and at OUT during
   the transfer, divided by the gain, the signal sample's. A value held for
   a line gives S - R a variance of 2 sigma^2, so sigma^2 is the mean of the
   two.
 
-Sizes written by ``make noise-sources`` at commit bb17337:
+Sizes written by ``make noise-sources`` at commit aa61b1e:
 
 =======  ===========  ============  =====  ==========  ============  =====  ======  =======  ======  =====
 Corner   Pixel white  Pixel 1 kHz   Slope  OTA white   OTA 1 kHz     Slope  R_on    Reset    Signal  Step
 (unit)   (nV/rtHz)    (nV/rtHz)            (nV/rtHz)   (nV/rtHz)            (Ohm)   (uV)     (uV)    (uV)
 =======  ===========  ============  =====  ==========  ============  =====  ======  =======  ======  =====
-tt       14.19        2474          0.890  34.08       403           0.888  6245    47.8     21.2    37.02
-ss_hot   17.13        2576          0.890  41.09       446           0.888  8725    48.0     23.4    37.79
-ff_cold  11.02        2363          0.890  26.21       352           0.888  4160    46.6     18.5    35.43
+tt       14.19        2474          0.890  26.07       343           0.888  6245    52.3     19.8    39.52
+ss_hot   17.13        2576          0.890  31.53       378           0.888  8725    51.8     22.0    39.81
+ff_cold  11.02        2363          0.890  19.93       299           0.888  4160    51.5     17.2    38.43
 =======  ===========  ============  =====  ==========  ============  =====  ======  =======  ======  =====
 
 In the gating bench every source is a trrandom of type 2, which is Gaussian.
@@ -304,51 +325,221 @@ of 4.6 %). ``tests/test_noise_bench.py`` holds it within 10 %.
 Figures
 -------
 
-``signoff run signoff/pga.toml`` runs both benches at signoff's seed.
-``make noise-seeds SEEDS=8 JOBS=6`` (``python -m urbane.noise.seeds``) runs
+``signoff run signoff/pga.toml`` runs both benches at signoff's seed, the
+gating bench over 288 noise lines (``benches/noise_rows.toml``) and the
+trnoise bench over 72 (``benches/noise_trnoise_rows.toml``).
+``make noise-seeds SEEDS=8 JOBS=5`` (``python -m urbane.noise.seeds``) runs
 them at seeds 1 to 8 with the same models and writes
-``build/noise/seeds/seeds.txt``. It is not part of ``make test``, and it
-took 12 minutes on six cores. Its seed 1 gave the signoff run's trrandom
-figures to the last digit. uV rms, input-referred, at commit bb17337:
+``build/noise/seeds/seeds.txt``. It is not part of ``make test``, and it took
+28.5 minutes on five cores. Its seed 1 gives the signoff run's trrandom
+figures to the last digit. uV rms, input-referred, at commit 85e32ae:
 
 =======  ==========  ==========  ========  ==========  ==========  ========
 Corner   trrandom    trrandom    spread    trnoise     trnoise     spread
          (signoff)   (8 seeds)             (signoff)   (8 runs)
 =======  ==========  ==========  ========  ==========  ==========  ========
-tt       277.2       291.7       23.3      315.1       308.0       16.5
-ss_hot   279.8       297.9       27.4      296.2       302.8       25.9
-ff_cold  268.8       283.0       21.1      254.0       291.0       35.2
+tt       284.9       288.2       13.3      348.8       282.0       31.6
+ss_hot   282.8       289.0       15.1      288.4       292.5       24.0
+ff_cold  283.9       283.7       11.8      347.7       269.2       21.6
 =======  ==========  ==========  ========  ==========  ==========  ========
 
-The spread of one run, 5 % to 12 % of its figure, matches the stated error
-of 8.5 %. The two benches' means differ by +16.3, +4.9 and +8.0 uV, or 1.61,
-0.37 and 0.55 errors of the difference, so they agree. In CI,
-``make noise-agreement`` (``python -m urbane.noise.agreement``) compares the
-two figures of the signoff run at each corner and fails where they differ
-by more than three errors of their difference, each bench's error being its
-printed ``error_uv`` (about 12 % of the figure for the difference).
+A 288-line run spreads by 4.2 % to 5.2 % of its figure, near the 4.2 % that
+independent lines give, and each mean has an error of 4.2 to 5.4 uV. The two
+benches' means differ by -6.2, +3.5 and -14.5 uV, or -0.51, +0.35 and -1.66
+errors of the difference, so they agree. In CI, ``make noise-agreement``
+(``python -m urbane.noise.agreement``) compares the two figures of the
+signoff run at each corner and fails where they differ by more than three
+errors of their difference, each bench's error being its printed
+``error_uv``.
 
-The noise row is met at signoff's seed, with 268.8 to 279.8 uV against 300 uV,
-but the mean over eight seeds is 297.9 uV at ss_hot, with an error of
-9.7 uV, and three of the eight seeds read above 300 uV there. The row has no
-margin, and this stands in ``signoff/pending`` (``urbane:noise_margin``).
+The gating bench ran 72 lines until commit aa61b1e. At that length one run's
+figure spread by 30 uV from seed to seed (10.5 % of it, against the 8.5 %
+that independent lines give), and on the resized column of commit aa61b1e
+the signoff seed read 330.1, 333.8 and 319.1 uV while the mean of eight seeds
+was 282.9, 287.6 and 275.8 uV. The OTA of commit bb17337 had read 277.2,
+279.8 and 268.8 uV at the same seed with means of 291.7, 297.9 and 283.0 uV.
+The row is a single run, so the bench was lengthened to 288 lines, over
+which one run spreads by about 4 %. That length was chosen after the
+72-line figure had been seen to miss, for the precision it gives within the
+CI time, and no other length was tried. Seeds are not common random numbers
+across designs: with the same sources, the pixel's source alone read 213.8 uV
+at tt and seed 1 on the OTA of bb17337 and 286.0 uV on that of aa61b1e, so
+two designs are compared by their means and by the sources taken one at a
+time, never seed by seed.
 
-Runs of the bench with one source on at a time, at tt and seed 1, read
-249.7 uV from the pixel and 176.8 uV from the OTA (111.1 to 153.5 uV at
-seeds 2 to 4, 147 uV on average). The pixel's share sets the figure, and the
-column's own part is about 160 uV. A run with the switch's step alone
-stopped with a time step too small at a control edge, because without the
-2 ns grid the solver's steps land on the edges; the network gives 52 uV for
-it.
+Breakdown by source
+-------------------
 
-The bench reads about 10 % below the exact network with the design's values
-(292 against 323 uV at tt, 298 against 332 at ss_hot, 283 against 314 at
-ff_cold). The network's follower has a gain of 1, while the stand-in's is
-0.86, so the gate-referred pixel noise reaches the bus 14 % smaller, which
-alone brings the network's 296 uV of pixel noise to 255 uV. The stand-in's
-2.3 kOhm wire slows the bus from 55 ns to 68 ns and passes less of the
-pixel's high-frequency flicker noise. The column samples the OTA's noise at
-more instants than the network's single CDS pair (the INIT and S1 openings,
-R read in near-unity feedback, S/H opening), so the bench's OTA share is
-higher than the network's 117 uV. The S/H switch's own kT/C_L (18 uV at the
-input) and the noise of INIT, the park switches and IBIAS are in neither.
+``make noise-breakdown SEEDS=8 JOBS=6`` (``python -m urbane.noise.breakdown``)
+runs the gating bench once for each source alone, at each corner and seeds
+1 to 8, and writes ``build/noise/breakdown/breakdown.txt``. The sources that
+are off keep their trrandom lines at zero amplitude, so the 2 ns grid of
+breakpoints stays. Without it a run with the switch's step alone stopped
+with a time step too small at a control edge, because the solver's steps
+landed on the edges; with it that run completes and read 52.1 uV at tt and
+seed 1 on the OTA of e65f11f, where the linear network gives 52.3 uV. The
+runs below are of commit aa61b1e at 72 lines (15 minutes on six cores), whose
+OTA is that of 85e32ae with 7 units of hold capacitor and C1 of 64 fF in
+place of 6 units and 102 fF, the same load on OUT in the amplify phase.
+Means over the eight seeds, uV rms, with the error of each mean:
+
+=======  ===========  ===========  ==========  ==========
+Corner   Pixel        OTA          Switch      Quadrature
+=======  ===========  ===========  ==========  ==========
+tt       255.1 +-7.1  112.8 +-3.3  57.4 +-1.3  284.8 +-6.5
+ss_hot   255.5 +-7.1  120.2 +-4.4  57.8 +-1.4  288.2 +-6.6
+ff_cold  254.0 +-6.8  99.8 +-2.4   55.8 +-1.3  278.5 +-6.3
+=======  ===========  ===========  ==========  ==========
+
+The same runs at tt on the OTA of e65f11f read 246.8 +- 6.5 uV for the pixel
+and 147.4 +- 3.9 uV for the OTA, and the review of the change read
+156.6 +- 5.6 uV for the OTA at ss_hot. The pixel stand-in alone therefore
+sets about 255 uV at every corner, and the noise row's 300 uV leaves the
+column sqrt(300^2 - 255^2) = 158 uV. The quadrature sums agree with the
+whole bench's means (282.9, 287.6 and 275.8 uV at that commit) within their
+errors. The three runs of one seed add up to the whole run's S - R within
+2 uV rms a row, so the sources split one noise pattern, and their
+quadrature sum differs from one whole run by the chance correlation of the
+parts over 72 rows.
+
+Sampled OTA noise
+-----------------
+
+The OTA's wideband noise reaches S - R through three samples. Each is the
+noise of a one-pole loop, because SUM holds only capacitors and is a divider
+of OUT, so the variance at OUT is kT F / (beta C_load) with
+C_load = C_L + C_out + C_f (1 - beta), and gm drops out. C_L is on OUT at
+every sample, since S/H is closed from 150 ns to 1180 ns.
+
+==========  ==================  ==============================  ===========================
+Sample      Time                SUM to ground                   Share at the input
+==========  ==================  ==============================  ===========================
+reset       380 to 400 ns       C_in on the bus, C_x            beta^2 times OUT's variance
+R           500 ns              C_x only (both sides open)      OUT's variance / gain^2
+S           1180 to 1200 ns     C_in on the bus, C_x            OUT's variance / gain^2
+==========  ==================  ==============================  ===========================
+
+C_x is the OTA's input capacitance. The voltage that the reset sample
+freezes across C_in comes back in S times C_in / C_f, so it counts at the
+input as it is. The charge that INIT freezes appears in R and S alike and
+cancels, and the samples are independent of one another. The reset sample
+follows INIT's opening by only 20 ns, less than the loop's time constant
+(65 ns at tt, 88 ns at ss_hot), so SUM still carries part of its noise from
+unity feedback, kT F / (C_L + C_out + C_in + C_x), and its variance relaxes
+toward the settled one as exp(-2 t / tau). The flicker share is the OTA's
+flicker / f^a carried one to one to the input, weighted for CDS over
+2.05 us and closed by the S sample's pole.
+
+``python -m urbane.noise.sampled`` builds the loop at each corner from the
+OTA's netlist (gm, noise factor, input capacitance, output conductance and
+capacitance), the unit capacitor and the hold capacitor's units, and prints
+each sample (``--hold-units`` and ``--extra-sum`` in fF change the load).
+Printed at commit 85e32ae, in uV rms at the input:
+
+=======  ======  ======  =====  ====  ====  =======  ===========  ==========  =======  =====
+Corner   beta    beta_R  Reset  R     S     Settled  Reset after  With that   Flicker  Total
+                                                     INIT         reset
+=======  ======  ======  =====  ====  ====  =======  ===========  ==========  =======  =====
+tt       0.1007  0.5168  51.2   28.7  63.6  86.5     94.3         117.4       43.3     125.0
+ss_hot   0.1023  0.5645  53.4   28.5  65.2  88.9     103.6        125.6       45.5     133.6
+ff_cold  0.0983  0.4612  47.1   28.2  59.9  81.2     79.4         103.5       39.8     110.8
+=======  ======  ======  =====  ====  ====  =======  ===========  ==========  =======  =====
+
+The bench's OTA source alone read 112.8, 120.2 and 99.8 uV (Breakdown by
+source), so the hand figure reads 11 % high at every corner, within the
+25 % asked of it. The settled samples alone (86.5 uV at tt) fall 23 % short,
+so the reset's memory of unity feedback is needed to explain the bench. The
+single-pole loop leaves out the OTA's second pole and the floating plates'
+capacitance at R. ``tests/test_noise_sampled.py`` holds each sample against
+ngspice ``.noise`` of the same linear network, a transconductance with its
+output resistance and the thermal noise of F / gm at its plus input, within
+5 %, and a figure with C_load halved, or with beta in place of 1 / beta,
+fails. The reset after INIT is held against the two-node network's
+covariance carried through INIT's opening.
+
+Margin at x8
+------------
+
+The goal was an 8-seed mean of at most 280 uV at every corner, about two
+standard errors below the 300 uV of the row. The pixel stand-in's 255 uV
+leaves the column sqrt(280^2 - 255^2) = 116 uV for the OTA and the input
+switch together, against 147 uV and 52 uV (156 uV) for the column of
+commit e65f11f at tt. The operation table's edge times were kept.
+
+The levers were the load on OUT, the noise factor F and the loop's speed,
+which lets SUM forget its unity-feedback noise in the 20 ns before the reset
+sample. x16 settling bounds them: the stretch row settle_x16 (800 ns) read
+724 ns at ss_hot, and C_load / (beta gm) may grow by only about 9 %. More gm
+lets the load grow. The pair went to a higher gm/ID, and the tail to 6.5 uA
+within the row ota_current, since the bias already took 1.4 uA of its 8 uA.
+Three attempts were recorded, each run over seeds 1 to 8 with the gating
+bench at 72 lines and the OTA's source alone at ss_hot:
+
+==========================================================  =====================  ============
+Attempt                                                     8-seed means (uV)      OTA alone
+                                                            tt, ss_hot, ff_cold    ss_hot (uV)
+==========================================================  =====================  ============
+e65f11f: pair gm/ID 15, 1.5 um, 6 uA, C1 20 fF, CL 5        291.7, 297.9, 283.0    156.6 +-5.6
+1: pair gm/ID 20 at 1.5 um, 6.5 uA, C1 6 um, CL 6           282.6, 284.9, 277.3    125.2 +-4.8
+2: pair gm/ID 21 at 1 um, 6.5 uA, C1 5.5 um, CL 7           282.8, 287.4, 275.6    119.7 +-4.4
+3: as 2 with the PMOS mirror at gm/ID 6 and 0.5 V           282.0, 286.5, 275.1    117.2 +-4.3
+==========================================================  =====================  ============
+
+The gm/ID targets of the attempts are those of the tables then, which
+overstated gm/ID between VSB lines (``doc/ota.rst``, Sizing). The pair of
+attempts 2 and 3 simulates at gm/ID 18.9, and the tables as corrected size
+it at a target of 18.5. The third attempt's mirror saved 2.5 uV of the OTA's
+share but cost 0.6 % of x16 gain at ff, 85 C and 2.97 V (-3.37 %, against
+-2.70 % with the mirror at 0.45 V), so the design keeps the mirror of
+attempt 2. The reviewer then found its phase margin with INIT closed and
+S/H open too low, and one unit of the hold capacitor went into C1
+(``doc/design_review.rst``, R22-4). That is the design of commit 85e32ae.
+Over eight seeds of the 288-line bench it reads 288.2, 289.0 and 283.7 uV,
+with errors of 4.7, 5.4 and 4.2 uV (Figures). The OTA of e65f11f was run
+only with the 72-line bench, where the design of aa61b1e read 282.9, 287.6
+and 275.8 uV against its 291.7, 297.9 and 283.0 uV.
+
+None of the attempts brings every corner to 280 uV. The OTA's share fell
+from 147 to 113 uV at tt and from 157 to 120 uV at ss_hot, but with the
+switch's 58 uV the column still gives about 126 to 133 uV, against the
+116 uV that 280 uV allows. The hand figure shows where the rest lies. Of
+the OTA's 126 uV of white noise at ss_hot, the reset sample's memory of
+unity feedback is 104 uV of a settled 53 uV. With 60 ns between INIT's
+opening and the reset sample the same network gives 114.4 uV in all at
+ss_hot (105.6 at tt), but that is a change of the operation table that needs
+its own review. More hold capacitance lowers the settled samples and slows
+x16 further, past its 800 ns, and more current is not left in the row
+ota_current. The noise margin stands in ``signoff/pending``
+(``urbane:noise_margin``) with these figures.
+
+Expected load of the layout
+---------------------------
+
+``python -m urbane.study.extra_sum --femtofarads 60`` writes a copy of the
+column's netlist with 60 fF more from SUM to VSS, the layout's expected
+addition (the architecture's budget of about 110 fF in all), and a copy of
+the configuration that simulates it. On the design of commit aa61b1e,
+``python -m urbane.noise.seeds --corner ss_hot --netlist
+build/extra_sum/pga.spice`` gave 288.9 uV for the gating bench (72 lines)
+and 279.3 uV for trnoise over seeds 1 to 8 at ss_hot, against 287.6 and
+288.1 uV without the extra load. The noise sources were not resized for it,
+so the switch's step keeps the schematic's summing node. On the design of
+commit 85e32ae, ``signoff sim build/extra_sum/pga.toml settle gain --corner
+ss_hot --schematic`` gives settle_x8 518 ns, settle_x16 835 ns (stretch,
+missed), gain_error_x16 -2.76 %, carry_x16_clip_dark2 -0.061 % and
+change_x4_x8 -0.85 mV. These are the figures to expect after extraction.
+
+Comparison with the exact network
+---------------------------------
+
+The bench reads below the exact network with the design's values (284 to
+289 uV over eight seeds against 316 to 332 uV at commit 85e32ae). The network's follower has
+a gain of 1, while the stand-in's is 0.86, so the gate-referred pixel noise
+reaches the bus 14 % smaller, which alone brings the network's 300 uV of
+pixel noise to 258 uV, near the bench's 255 uV. The stand-in's 2.3 kOhm wire
+slows the bus from 55 ns to 68 ns and passes less of the pixel's
+high-frequency flicker noise. The column samples the OTA's noise at more
+instants than the network's single CDS pair (Sampled OTA noise), while the
+network holds C_L at the paper's 200 fF. The S/H switch's own kT/C_L
+(20 uV at the input with 6 units) and the noise of INIT, the park switches
+and IBIAS are in neither.

@@ -22,7 +22,7 @@ Element              Value                                 Device
 ===================  ====================================  ==========================================
 Cin_a, Cin_b         groups 1, 1', 2, 4, 8 units a side    cap_mim_m3_1, bottom plates A*, B*
 Cf                   1 unit, SUM to OUT                    cap_mim_m3_1, top plate on SUM
-CL                   5 units, SHO to VSS                   cap_mim_m3_1
+CL                   6 units, SHO to VSS                   cap_mim_m3_1
 S1[k], S2[k]         one a group, PIX to its plate         nfet_03v3_nvt, 0.42 um by 0.5 um
 P[k]                 one a group and side, plate to VREF   nfet_03v3_nvt, 0.42 um by 0.5 um
 INIT                 OUT to SUM                            nfet_g5v0d10v5, 0.42 um by 0.5 um
@@ -177,80 +177,133 @@ smaller by +1.0105 % and 1 % larger by -0.9902 %, against +1, +1.0101 and
 Results
 -------
 
-``signoff run signoff/pga.toml`` of 2026-12-22 on the sources of commit
-88eedee, on the schematic. The mismatch rows are judged at tt over 40
-samples, and the table gives the larger in magnitude of mean - 3 sigma and
-mean + 3 sigma.
+``signoff sim signoff/pga.toml gain settle supply range pixel ota mismatch
+--schematic`` at commit 85e32ae, on the schematic, and the two noise rows
+from ``signoff run signoff/pga.toml`` on the same sources (the gating noise
+bench at 288 lines, the trnoise bench at 72). The mismatch rows are judged at
+tt over 40 samples, and the table gives the larger in magnitude of
+mean - 3 sigma and mean + 3 sigma.
 
-==============================  ========  ========  ========  ==============
+==============================  ========  ========  ========  ===============
 Row                             tt        ss_hot    ff_cold   Limit
-==============================  ========  ========  ========  ==============
-gain_error_x1 (%)               +0.064    +0.065    +0.043    ±3
-gain_error_x2 (%)               +0.066    +0.058    +0.058    ±3
-gain_error_x4 (%)               +0.052    +0.030    +0.060    ±3
-gain_error_x8 (%)               -0.005    -0.091    +0.030    ±3
-gain_error_x16 (%), stretch     -0.391    -1.547    -0.071    ±3
-dark_x1 (mV)                    -10.6     -8.7      -13.0     ±50
-dark_x2 (mV)                    -16.7     -13.7     -20.8     ±50
-dark_x4 (mV)                    -21.5     -17.9     -27.0     ±50
-dark_x8 (mV)                    -2.4      -1.2      -4.3      ±50
-dark_x16 (mV)                   -30.4     -26.2     -36.6     ±50
-carry_x8_range_dark1 (%)        -0.009    -0.008    -0.010    ±0.1
-carry_x8_range_dark2 (%)        -0.013    -0.085    -0.012    ±0.1
-carry_x8_clip_dark1 (%)         -0.007    -0.007    -0.007    ±0.1
-carry_x8_clip_dark2 (%)         -0.012    -0.107    -0.009    ±0.1, missed
-carry_x16_range_dark1 (%)       -0.004    -0.005    -0.001    ±0.1
-carry_x16_range_dark2 (%)       -0.016    -0.211    -0.005    ±0.1, missed
-carry_x16_clip_dark1 (%)        -0.003    -0.005    -0.001    ±0.1
-carry_x16_clip_dark2 (%)        -0.025    -0.321    -0.006    ±0.1, missed
-change_x1_x8 (mV)               -0.161    -0.279    -0.126    ±1
-change_x8_x1 (mV)               -0.059    -0.042    -0.086    ±1
-change_x4_x8 (mV)               -0.312    -0.722    -0.139    ±1
-change_x16_x1 (mV)              +0.024    +0.038    -0.025    ±1
-change_x1_x2 (mV)               -0.024    -0.021    -0.029    ±1
-settle_x8 (ns)                  315       423       223       800
-settle_x16 (ns), stretch        536       724       374       800
-supply_current (uA)             7.37      7.38      7.35      12
+==============================  ========  ========  ========  ===============
+gain_error_x1 (%)               -0.012    -0.014    -0.028    ±3
+gain_error_x2 (%)               -0.017    -0.025    -0.025    ±3
+gain_error_x4 (%)               -0.038    -0.055    -0.035    ±3
+gain_error_x8 (%)               -0.094    -0.215    -0.066    ±3
+gain_error_x16 (%), stretch     -0.641    -2.167    -0.179    ±3
+dark_x1 (mV)                    -9.5      -7.8      -11.6     ±50
+dark_x2 (mV)                    -15.7     -13.0     -19.5     ±50
+dark_x4 (mV)                    -20.9     -17.5     -26.0     ±50
+dark_x8 (mV)                    -2.2      -1.6      -3.6      ±50
+dark_x16 (mV)                   -30.5     -26.2     -36.5     ±50
+carry_x8_range_dark1 (%)        -0.008    -0.011    -0.008    ±0.1
+carry_x8_range_dark2 (%)        -0.008    -0.008    -0.011    ±0.1
+carry_x8_clip_dark1 (%)         -0.008    -0.011    -0.006    ±0.1
+carry_x8_clip_dark2 (%)         -0.007    -0.006    -0.010    ±0.1
+carry_x16_range_dark1 (%)       -0.008    -0.008    -0.005    ±0.1
+carry_x16_range_dark2 (%)       -0.011    -0.019    -0.010    ±0.1
+carry_x16_clip_dark1 (%)        -0.007    -0.009    -0.004    ±0.1
+carry_x16_clip_dark2 (%)        -0.011    -0.039    -0.011    ±0.1
+change_x1_x8 (mV)               -0.073    -0.121    -0.081    ±1
+change_x8_x1 (mV)               -0.036    -0.047    -0.056    ±1
+change_x4_x8 (mV)               -0.096    -0.215    -0.080    ±1
+change_x16_x1 (mV)              +0.046    +0.047    +0.039    ±1
+change_x1_x2 (mV)               -0.019    -0.023    -0.023    ±1
+settle_x8 (ns)                  350       465       249       800
+settle_x16 (ns), stretch        583       783       406       800
+supply_current (uA)             7.89      7.91      7.87      12
 mismatch_x1 (%), 3 sigma        +0.459    \-        \-        ±0.5
-mismatch_x2 (%), 3 sigma        +0.289    \-        \-        ±0.5
-mismatch_x4 (%), 3 sigma        +0.195    \-        \-        ±0.5
-mismatch_x8 (%), 3 sigma        +0.176    \-        \-        ±0.5
-mismatch_x16 (%), 3 sigma       +0.105    \-        \-        ±0.5
-output_range (V), stretch       1.492     1.441     1.543     at least 1.2
-pixel_gain_error_x1 (%), str.   +0.020    -0.063    +0.040    ±3
-pixel_gain_error_x8 (%), str.   -0.054    -0.316    +0.017    ±3
-pixel_carry_x8_dark1 (%), str.  -0.001    -0.005    -0.000    ±0.1
-pixel_carry_x8_dark2 (%), str.  -0.313    -0.757    -0.098    ±0.1, missed
-noise_x8 (uV)                   277.2     279.8     268.8     300
-noise_x8_trnoise (uV), str.     315.1     296.2     254.0     300, missed
-==============================  ========  ========  ========  ==============
+mismatch_x2 (%), 3 sigma        +0.288    \-        \-        ±0.5
+mismatch_x4 (%), 3 sigma        +0.196    \-        \-        ±0.5
+mismatch_x8 (%), 3 sigma        +0.175    \-        \-        ±0.5
+mismatch_x16 (%), 3 sigma       +0.104    \-        \-        ±0.5
+output_range (V), stretch       1.491     1.440     1.543     at least 1.2
+pixel_gain_error_x1 (%), str.   -0.061    -0.152    -0.033    ±3
+pixel_gain_error_x8 (%), str.   -0.144    -0.462    -0.075    ±3
+pixel_carry_x8_dark1 (%), str.  -0.001    -0.004    -0.000    ±0.1
+pixel_carry_x8_dark2 (%), str.  -0.301    -0.702    -0.097    ±0.1, missed
+noise_x8 (uV)                   284.9     282.8     283.9     300
+noise_x8_trnoise (uV), str.     348.8     288.4     347.7     300, missed
+==============================  ========  ========  ========  ===============
 
-The two noise rows come from the run of the same day at commit bb17337, whose
-other rows matched the table above. The trnoise figures change from run to
-run, and over eight seeds the gating figure averages 291.7, 297.9 and
-283.0 uV, so the noise row has no margin (``doc/noise.rst``).
+The trnoise figures change from run to run. Over eight seeds the gating
+figure averages 288.2, 289.0 and 283.7 uV (``doc/noise.rst``, Figures).
 
 The dark level is largest at x16, where all five input switches of a side
 leave their charge, and smallest at x8, where one switch does. The x16 gain
 error at ss_hot is the settling of its slowest loop, with a feedback factor
-near 0.06.
+near 0.06. Against the sizes of commit e65f11f (pair at gm/ID 15 and 1.5 um,
+6 uA, C1 of 20 fF, CL of 5 units) the x16 gain error at ss_hot moved from
+-1.55 % to -2.17 % and x16 settling from 724 ns to 783 ns, because the load
+on OUT grew faster than the gm, while the carry-over rows that missed at
+ss_hot are now met.
 
 Carry-over into the second dark row
 -----------------------------------
 
-At ss_hot the second dark row after a bright row at x16 moves by -0.21 % of
-the step in range and -0.32 % clipped, and at x8 clipped by -0.107 %, against
-0.1 %. The first dark row, which is where a stale CL would show, stays under
-0.011 % everywhere. The second dark row is sampled on the side that has just
-transferred the bright row, in the line in which S/H returns the bright row's
-S from CL onto OUT at 150 ns while INIT holds the OTA in unity feedback. A
-probe of the summing node at 379 ns (ss_hot, x16 clipped) read 0.32 mV above
-its steady value, and the sampled error is multiplied by Cin/Cf. The OTA's
-bias nodes VCP and VCN were 3 mV and 2.4 mV off their steady values at the
-same instant. These figures come from inner-node probes of a copy of the
-bench and are not in the bench itself.
+The second dark row after a bright row is sampled on the side that has just
+transferred the bright row. In that line S/H closes at 150 ns and returns the
+bright row's S from CL onto OUT while INIT holds the OTA in unity feedback,
+so the OTA must take CL (S - VREF) off OUT and settle the summing node again
+before the sampling side opens at 380 ns. What SUM still carries then is
+stored on Cin and comes back on Cf in the transfer, and the row reads
+-(Cin/Cf) times that error, in % of the bright row's step.
 
-Recorded attempts, each on the gain bench at ss_hot on 2026-12-22:
+With the OTA of commit e65f11f (pair at gm/ID 15 and 1.5 um, 6 uA, CL of 5
+units) this missed at ss_hot: -0.107 % at x8 clipped, -0.211 % at x16 in
+range and -0.321 % at x16 clipped. With the OTA of commit 85e32ae the rows
+read -0.006 %, -0.019 % and -0.039 % there, and every carry-over row is met
+at the three corners (Results). The table compares the two for the clipped
+bright row at x16 at ss_hot, against an all-dark line at the same instant.
+The figures come from a copy of the gain bench that also writes SUM and the
+OTA's inner nodes, run with ``signoff sim --schematic`` on 2026-12-22. Its
+carry-over figures equal those of the gain bench, and the copy is not kept in
+the repository, since a bench probes only ports.
+
+============================================  ===========  ===========
+Figure (x16 clipped, ss_hot)                  e65f11f      85e32ae
+============================================  ===========  ===========
+SHO - VREF before S/H closes                  1.710 V      1.721 V
+charge on CL (nominal unit)                   342 fC       413 fC
+peak of OUT above the dark line               770 mV       685 mV
+peak of SUM above the dark line               255 mV       262 mV
+one side of the pair above 95 % of the tail   25 ns        39 ns
+OUT back within 1 mV of the dark line         313 ns       262 ns
+SUM above the dark line at 300 ns             4.71 mV      2.06 mV
+time constant of SUM after slewing            24.7 ns      15.9 ns
+SUM above the dark line at 379 ns             0.356 mV     0.042 mV
+VCP and VCN off the dark line at 379 ns       +3.1, -2.4   +4.0, -3.5
+                                              mV           mV
+-16 times SUM's offset, in % of the step      -0.335 %     -0.039 %
+carry_x16_clip_dark2 (gain bench)             -0.321 %     -0.039 %
+============================================  ===========  ===========
+
+The new OTA slews longer, because CL holds more charge while the tail grew by
+8 %, and its bias nodes end further off. The difference is made in the linear
+settling that follows: over the 60 ns from 300 ns until INIT starts to fall,
+exp(-60/24.7) leaves 8.8 % of SUM's error and exp(-60/15.9) leaves 2.3 %. A
+1 mV step on PIX in the same state (INIT and S/H closed, side b at x16,
+ss_hot) gave the same time constants on the OTA of e65f11f and on the sizes
+first tried for the change (pair at gm/ID 21 and 1 um, mirror at gm/ID 6).
+With the old OTA's devices replaced one group at a time in that deck, the
+time constant fell from 24.7 ns to 18.0 ns with the new input pair and to
+16.3 ns with the extra 0.5 uA of tail as well, while the mirror, the
+cascodes, the bias network, C1 and CL each moved it by less than 1.5 ns. The
+bias nodes do not set the error: at x8 clipped the new OTA's VCP and VCN are
+5 mV and 4 mV off at 379 ns while SUM is 7 uV off, which agrees with the
+bypass capacitors tried below. The estimate -(Cin/Cf) times SUM's offset at
+379 ns agrees with the bench within 5 % wherever the figure exceeds 0.02 %,
+and reads slightly high because the sampling switches open from 380 ns to
+400 ns while SUM still falls.
+
+At ff, 85 C and 2.97 V with high passives, a crossing outside the
+configuration's corners, the x16 second dark rows read -0.180 % in range and
+-0.219 % clipped on the OTA of e65f11f, and -0.038 % and -0.051 % on that of
+85e32ae (Corner crossings).
+
+Before the OTA was resized, these attempts were recorded on the gain bench at
+ss_hot on 2026-12-22:
 
 ====================================================  =========================================
 Change                                                x16 second dark row, range and clipped
@@ -266,8 +319,7 @@ has not settled on the summing node when the sampling side opens 20 ns later.
 The bypass capacitors were ideal elements in a copy of the netlist, tried to
 test the bias nodes as the cause, and they do not explain it. Closing S/H
 earlier than 150 ns would leave the reset loop more time, but it changes the
-operation table and needs its own review. The three rows stand in
-``signoff/pending`` with their figures.
+operation table and needs its own review.
 
 Pixel stand-in
 --------------
@@ -354,16 +406,32 @@ The range bench reads S at x2 over the sweep. OUT is straight within 0.5 %
 from its dark level, 1.46 V, to 2.90 V at ss_hot, above the 2.8 V of the port
 table, and the top end bends as the PMOS cascodes leave saturation. At
 2.97 V the span falls short of 1.2 V, as the plan expects
-(``signoff sim signoff/pga.toml range --schematic --at vdd=2.97`` of
-2026-12-22 on the sources of commit 2ed1c6d):
+(``signoff sim signoff/pga.toml range --schematic --at vdd=2.97`` at commit
+85e32ae; the OTA of commit 2ed1c6d read 1.143, 1.045 and 1.194 V):
 
 ==========  ===========  =============
 Corner      span         top of span
 ==========  ===========  =============
-tt          1.143 V      2.604 V
-ss_hot      1.045 V      2.504 V
+tt          1.143 V      2.605 V
+ss_hot      1.092 V      2.552 V
 ff_cold     1.194 V      2.658 V
 ==========  ===========  =============
+
+Corner crossings
+----------------
+
+The gain bench was run once at ff, 85 C and 2.97 V with high passives, a
+crossing that the configuration's corners do not cover, with a copy of the
+configuration that adds that corner (outside CI, on 2026-12-22 at commit
+85e32ae). Every row of the bench is met: gain error -0.26 % at x1, -1.02 %
+at x8 and -2.70 % at x16, the second dark rows at most -0.051 %, and the
+gain changes within 0.31 mV. At that crossing ota_gain reads 73.76 dB
+against 74 dB (73.60 dB for the OTA of commit e65f11f). At ss_hot and
+2.97 V the x16 gain error is -2.94 % and x8 -1.09 %. A first form of the
+change with its PMOS mirror at gm/ID 6 and 0.5 V read -3.37 % at x16 at the
+crossing, which is why the mirror kept its 0.45 V. The slow and cold
+crossing and passives against transistors are not run
+(``urbane:corner_crossings``).
 
 Carry-over through the stand-in
 -------------------------------
@@ -372,13 +440,15 @@ The bus moves from a bright row's signal straight to the reset of the row
 two lines later, which is sampled on the same side 390 ns after the move
 starts, so the second dark row after a bright row carries what the bus has
 not settled. The first dark row reads under 0.005 %, and the second
--0.313 % at tt, -0.757 % at ss_hot and -0.098 % at ff_cold, against the
-stretch row's 0.1 % (results table below).
+-0.301 % at tt, -0.702 % at ss_hot and -0.097 % at ff_cold at commit 85e32ae,
+against the stretch row's 0.1 % (Results). The OTA of commit 2ed1c6d read
+-0.313 %, -0.757 % and -0.098 %.
 
 The bus time constant gives exp(-390 / 68.1) = 0.33 % at tt,
 exp(-390 / 80.0) = 0.76 % at ss_hot and exp(-390 / 56.0) = 0.095 % at
-ff_cold, which the bench's figures follow within 0.02 % of the step, so the
-column adds next to nothing to the bus's own settling. The same rows were run
+ff_cold, which the figures of commit 2ed1c6d followed within 0.02 % of the
+step, so the column adds next to nothing to the bus's own settling. The OTA
+as drawn reads up to 0.06 % less than the bus alone at ss_hot. The same rows were run
 with the reset window widened, every edge from P's fall onward and the line
 moved later by the same time (``python -m urbane.control
 benches/pixel_rows.toml -o build/control/pixel --widen NS``, then
@@ -414,14 +484,19 @@ layout and stands in ``signoff/pending``.
 
 
 ``tests/faults/ota_pair_small.patch`` draws the OTA's input pair with one
-finger a side of 0.65 um by 0.5 um, a 36th of its gate area. Its [[fault]]
+finger a side of 1 um by 0.5 um, a 40th of its gate area. Its [[fault]]
 entry remakes the netlist and the noise sources at ss_hot and runs the noise
-bench there at signoff's seed in ``tests/test_noise_bench.py``. Under the fault
-the OTA's flicker noise at 1 kHz rises from 446 to 3674 nV/sqrt(Hz), and the
-row reads 535.8 uV against 300 uV. ``tests/faults/ota_pair_one_finger.patch``
-keeps one finger of the pair's own size, a quarter of its area. The row then
-reads 298.2 uV at ss_hot, under its limit, so that fault is not caught, and
-it stands in ``signoff/pending`` as a listed miss.
+bench there at signoff's seed in ``tests/test_noise_bench.py``, and the row
+reads 441.9 uV against 300 uV. ``tests/faults/ota_pair_one_finger.patch``
+keeps one of the pair's ten fingers a side, a tenth of its area, and the row
+reads 310.0 uV, so it is caught too. ``tests/faults/ota_pair_quarter.patch``
+keeps the ten fingers but draws each 0.5 um wide, about a quarter of the
+area, which is the size that the earlier one-finger fault had against the
+four fingers of the OTA of commit e65f11f (298.2 uV then). The row reads
+294.4 uV at ss_hot, under its limit, so that fault is not caught, and it
+stands in ``signoff/pending`` as a listed miss. The figures are from
+``signoff run signoff/pga.toml`` at commit 85e32ae, with the gating bench at
+288 lines.
 
 ``tests/faults/park_from_new_code.patch`` makes the generator park every group
 that the newest code leaves out. It is caught by the gain-change rows at tt,
