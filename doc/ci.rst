@@ -125,3 +125,20 @@ row's own test about 45 s and 85 s. The pga run now holds five planted
 faults, and the two noise faults each remake the netlist and the ss_hot
 noise sources and run the noise bench once. ``make noise-seeds`` is kept out
 of CI: with ``SEEDS=8 JOBS=6`` it took 12 minutes on six cores.
+
+Noise margin change
+-------------------
+
+The whole ``.ci/run`` took 45 min 7 s on 2 cores (``taskset -c 0,1``) on
+2026-12-22, in a fresh clone of commit 6f0de5e with an empty HOME and the
+shared lock beside it. Its 888 unit tests took 630 s, and the pga run
+808 s of rows and 959 s of faults, as signoff printed them.
+
+The gating noise bench now runs 288 noise lines, four times its earlier
+length, so each of its three runs takes about 5 minutes of one core, and
+the three planted noise faults and their unfaulted run each run it once more
+at ss_hot through ``tests/test_noise_bench.py``, as does the unit test of
+the row itself. The trnoise bench keeps 72 lines. The pga run has seven
+planted faults. ``make noise-seeds SEEDS=8 JOBS=5`` took 28.5 minutes on five
+cores and ``make noise-breakdown SEEDS=8 JOBS=6`` (72 lines then) 15 minutes
+on six; neither is part of CI.

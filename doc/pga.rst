@@ -99,10 +99,10 @@ that a native switch of each candidate width leaves on its group's capacitance
 when it opens from 2.1 V with a 20 ns edge, adds the charge that S/H leaves on
 CL, and takes the widest width whose x16 dark level stays within 50 mV at tt,
 ss_hot and ff_cold. Its estimate with the plates on an ideal ground is
--51.6 mV to -55.6 mV even at the minimum width of 0.42 um, so the minimum is
+-51.3 mV to -55.3 mV (6 units of CL) even at the minimum width of 0.42 um, so the minimum is
 written and the file says that the estimate misses. The column settles its
 summing node more slowly than that ground, and its own gain bench gives
--26.2 mV to -36.6 mV at x16 (table below). Wider input switches only add
+-26.2 mV to -36.5 mV at x16 (table below). Wider input switches only add
 charge, since the sampling time constant at 0.42 um is a few nanoseconds
 against a 390 ns window.
 
