@@ -217,11 +217,15 @@ OUT high (V)        2.70    2.55    2.80
 The four rows are the project's own, beside the locked rows of
 ``signoff/pga.limits.toml``. Until the OTA's layout exists, signoff judges
 them on the schematic and lists them as not met, so each stands in
-``signoff/pending``. ``tests/test_ota_bench.py`` runs the same three
-simulations and fails if any row is missed on the schematic, and the planted
-fault ``ota_drop_at_cascode_length`` shows that it does. It draws MN4 at the
+``signoff/pending``. The ROW/schematic items of ``signoff run`` fail CI if
+any of them is missed on the schematic. The planted fault
+``ota_drop_at_cascode_length`` runs ``signoff sim signoff/pga.toml ota
+--schematic --corner tt`` on a patched copy and must see ``row ota_gain,
+missed``. It draws MN4 at the
 cascode's 1 um instead of 16 um, so the pair's drains fall almost to VS,
-and the gain reads 40.7 dB at tt, 42.8 at ss_hot and 37.6 at ff_cold.
+and the gain reads 47.4 dB at tt, 48.8 at ss_hot and 45.7 at ff_cold
+(``signoff sim`` on a patched clone of commit e289b3d, the OTA of the noise
+change; the other three rows stay met under the fault).
 
 Phase margin
 ~~~~~~~~~~~~

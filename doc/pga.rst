@@ -473,11 +473,20 @@ the column's. The row stays a stretch row, missed, in ``signoff/pending``.
 Planted faults
 --------------
 
+Each schematic fault's [[fault]] entry calls ``signoff sim`` on the patched
+copy at one corner where the clean copy meets every row that the bench
+prints, and names the row that the fault must miss; ``signoff sim`` exits 1
+and prints ``row NAME, missed on the schematic`` for a missed row. No unit
+test re-judges a row. The figures below were read from the faults' logs of
+``signoff run signoff/pga.toml --only faults`` after the entries moved to
+``signoff sim`` (602 s on eight cores), where five of the six faults were
+caught.
+
 ``tests/faults/cin_b_fifteen_units_schematic.patch`` draws Cin_b's group of
-eight with seven units in the schematic. Its [[fault]] entry runs the
-mismatch bench at tt over two samples with ``signoff sim`` in
-``tests/test_mismatch_bench.py``. Under the fault the row mismatch_x16
-reads -6.20 % (the worse of mean - 3 sigma and mean + 3 sigma over the two
+eight with seven units in the schematic. Its [[fault]] entry runs
+``signoff sim signoff/pga.toml mismatch --schematic --corner tt --samples 2``
+and must see ``row mismatch_x16, missed``. Under the fault the row mismatch_x16
+reads -6.27 % (the worse of mean - 3 sigma and mean + 3 sigma over the two
 samples), where a missing unit of sixteen gives -6.25 %, and is missed. The plan's
 fault of the same name, which must fail LVS and the extracted row, needs the
 layout and stands in ``signoff/pending``.
@@ -485,8 +494,9 @@ layout and stands in ``signoff/pending``.
 
 ``tests/faults/ota_pair_small.patch`` draws the OTA's input pair with one
 finger a side of 1 um by 0.5 um, a 40th of its gate area. Its [[fault]]
-entry remakes the netlist and the noise sources at ss_hot and runs the noise
-bench there at signoff's seed in ``tests/test_noise_bench.py``, and the row
+entry remakes the netlist and the noise sources at ss_hot and runs
+``signoff sim signoff/pga.toml noise --schematic --corner ss_hot`` at
+signoff's seed, which must print ``row noise_x8, missed``, and the row
 reads 441.9 uV against 300 uV. ``tests/faults/ota_pair_one_finger.patch``
 keeps one of the pair's ten fingers a side, a tenth of its area, and the row
 reads 310.0 uV, so it is caught too. ``tests/faults/ota_pair_quarter.patch``
@@ -496,14 +506,14 @@ four fingers of the OTA of commit e65f11f (298.2 uV then). The row reads
 294.4 uV at ss_hot, under its limit, so that fault is not caught, and it
 stands in ``signoff/pending`` as a listed miss. The figures are from
 ``signoff run signoff/pga.toml`` at commit 85e32ae, with the gating bench at
-288 lines.
+288 lines, and the run through ``signoff sim`` read the same three figures.
 
 ``tests/faults/park_from_new_code.patch`` makes the generator park every group
 that the newest code leaves out. It is caught by the gain-change rows at tt,
-through the [[fault]] entry's command, which runs the gain bench on the
-schematic with ``signoff sim`` in ``tests/test_gain_bench.py``. A fault with
+through the [[fault]] entry's command, ``signoff sim signoff/pga.toml gain
+--schematic --corner tt``, which must print ``row change_x8_x1, missed``. A fault with
 ``fails = "spec:ROW"`` would judge the extracted netlist, which does not exist
 while ``pga`` has no layout. Under the fault the changes x1 to x8, x8 to x1,
-x4 to x8 and x16 to x1 read -647 mV to -1030 mV, and x1 to x2, which only adds
-groups, reads +0.026 mV, as finding G3 expects. The generator's own tests
+x4 to x8 and x16 to x1 read -642 mV to -980 mV, and x1 to x2, which only adds
+groups, reads -0.019 mV as on the clean copy, as finding G3 expects. The generator's own tests
 (``tests/test_control.py``) also fail under it.

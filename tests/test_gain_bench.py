@@ -1,5 +1,4 @@
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -23,15 +22,3 @@ def test_change_rows_are_judged():
     for name in CHANGES:
         assert rows[name]["figure"] == f"gain.{name}_mv"
         assert (rows[name]["min"], rows[name]["max"]) == (-1.0, 1.0)
-
-
-# the gain-change rows on the schematic at tt; the planted park fault runs this test
-
-def test_change_rows_met_on_the_schematic():
-    command = ["signoff", "sim", "signoff/pga.toml", "gain", "--corner", "tt", "--schematic",
-               "--out", "build/signoff/pga.test.gain"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output[-3000:]
-    missed = [name for name in CHANGES if not re.search(rf"^row {name}, met on the schematic", output, re.M)]
-    assert not missed, f"missed on the schematic: {', '.join(missed)}\n" + output[-3000:]

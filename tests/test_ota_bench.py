@@ -1,6 +1,5 @@
 import math
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -87,16 +86,6 @@ def test_rows_are_the_ones_the_configuration_judges():
     config = tomllib.loads((ROOT / "signoff/pga.toml").read_text())
     names = {row["name"] for row in config["spec"] if row.get("cell") == "ota"}
     assert names == set(ROWS)
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_rows_met_on_the_schematic(corner):
-    command = ["signoff", "sim", "signoff/pga.toml", "ota", "--corner", corner, "--schematic"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output[-3000:]
-    for row in ROWS:
-        assert re.search(rf"^row {row}, met on the schematic", output, re.M), output[-3000:]
 
 
 # the swing reading on a behavioural OTA whose gain is known at every level
