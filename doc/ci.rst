@@ -142,3 +142,18 @@ the row itself. The trnoise bench keeps 72 lines. The pga run has seven
 planted faults. ``make noise-seeds SEEDS=8 JOBS=5`` took 28.5 minutes on five
 cores and ``make noise-breakdown SEEDS=8 JOBS=6`` (72 lines then) 15 minutes
 on six; neither is part of CI.
+
+Schematic faults through signoff sim
+------------------------------------
+
+The whole ``.ci/run`` took 37 min 42 s (2262 s) on 2 cores (``taskset -c
+0,1``) on 2026-12-22, in a fresh clone of commit 138c66b with an empty HOME
+and the shared lock beside it, and ended green. Its 882 unit tests took
+327 s, and the pga run 690 s of rows and 920 s of faults, as signoff printed
+them; prims ended SIGNOFF PASS.
+
+The six schematic faults now call ``signoff sim`` themselves, so the four
+unit tests that re-ran the ota, gain, mismatch and noise benches are gone,
+and the unit run fell from 630 s to 327 s. The faults take about as long as
+before (959 s then), since each noise fault still runs the 288-line bench
+once at ss_hot on its patched copy.
