@@ -76,12 +76,13 @@ def test_outside_signoff_and_without_sources_the_bench_fails(tmp_path):
     assert result.returncode == 1 and "none.spice: no control sources" in result.stderr
 
 
-def header(folder, corner="tt"):
+def header(folder):
+    """signoff's header at tt, for a bench run outside signoff"""
     from urbane.noise.seeds import header as seeds_header
     from urbane.noise.sources import read_corner
 
     path = folder / "header.spice"
-    path.write_text(seeds_header(read_corner(corner), 1))
+    path.write_text(seeds_header(read_corner("tt"), 1))
     return path
 
 
