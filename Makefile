@@ -2,7 +2,7 @@ PYTHON ?= python3
 PRIM = $(PYTHON) -m urbane prim
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: prims gmid sizes netlist control check-rings noise noise-check noise-design noise-sources noise-seeds noise-breakdown noise-agreement taus signoff test \
+.PHONY: prims pictures gmid sizes netlist control check-rings noise noise-check noise-design noise-sources noise-seeds noise-breakdown noise-agreement taus signoff test \
 	unit clean mc
 
 prims:
@@ -18,6 +18,8 @@ prims:
 	$(PRIM) pair --dev pfet_g5v0d10v5 --name pair_pfet
 	$(PRIM) switch
 	$(PRIM) capcc --unit 40f --groups a:16,b:16,f:1
+	$(PRIM) capcc --unit 40f --layout column --width 3.0 --name pga_array \
+		--groups a1:1,b1:1,a1p:1,b1p:1,a2:2,b2:2,a4:4,b4:4,a8:8,b8:8,f:1
 	$(PRIM) ring --kind ptap --around build/pair.gds
 	$(PRIM) ring --kind ntap --around build/pair_pfet.gds
 
@@ -73,6 +75,10 @@ noise-breakdown: netlist control noise-sources
 # table I of the pipeline row paper recomputed
 taus:
 	$(PYTHON) -m urbane taus
+
+# the datasheet's picture of the column's capacitor array; not part of make test
+pictures: prims
+	$(PYTHON) -m urbane.picture build/pga_array.gds -o doc/pga_array.png
 
 # every diff_pair cell in these layouts must sit in a closed tap ring of its well's kind
 RINGED = build/ring_ptap_pair.gds build/ring_ntap_pair_pfet.gds

@@ -159,14 +159,15 @@ pair                            87.6 um2    12.9 fF
 pair_pfet                       91.6 um2    21.9 fF
 switch_w2_l0p5_f1               12.5 um2    1.3 fF
 capcc_40f_a16_b16_f1            2793 um2    212 fF
+pga_array                       2823 um2    241 fF
 ring_ptap_pair                  127.5 um2   13.3 fF
 ring_ntap_pair_pfet             144.1 um2   32.5 fF
 ==============================  ==========  =====================
 
 The pairs are nfet_g5v0d10v5 and pfet_g5v0d10v5 with w = 2 um, l = 1 um,
 four fingers a device and one dummy at each end. The ring adds 0.84 um a
-side to the pair (+46 % of its area). The capacitor array has its own
-datasheet.
+side to the pair (+46 % of its area). The capacitor arrays have their own
+datasheet. The pga_array figures come from the run of 2026-12-23 that added it.
 
 The ``mirror`` bench (``benches/mirror.sp``) feeds 1.5 uA into IN of each 1:4
 mirror (w = 2 um, l = 2 um a finger) and holds OUT at the voltage of IN. On

@@ -61,6 +61,12 @@ def build_parser():
     array.add_argument("--unit", default="40f", help="unit capacitance in fF, such as 40f (default 40f)")
     array.add_argument("--groups", default="a:16,b:16,f:1", help="groups as name:units, such as a:16,b:16,f:1")
     array.add_argument("--columns", type=whole, help="columns of unit sites, dummy border excluded (default chosen)")
+    array.add_argument("--layout", default="grid", choices=("grid", "column"),
+                       help="grid: common-centroid grid in a dummy border (default); column: paired groups in two "
+                            "mirrored columns with shielded lanes to the top edge and the one unpaired unit on the axis")
+    array.add_argument("--width", type=float, help="unit width across the column in um; the length follows from "
+                                                   "the capacitance (column layout, default square)")
+    array.add_argument("--strip", type=float, help="border strip width in um (column layout, default the capm minimum)")
 
     guard = kinds.add_parser("ring", help="closed tap ring around a drawn cell, which it instantiates")
     guard.add_argument("--kind", dest="well", required=True, help="ptap or ntap")
@@ -85,7 +91,8 @@ def draw(args):
     if args.kind == "switch":
         return prims.switch(args.w, args.l, args.fingers, name=args.name)
     if args.kind == "capcc":
-        return prims.capcc(args.unit, args.groups, name=args.name, columns=args.columns)
+        return prims.capcc(args.unit, args.groups, name=args.name, columns=args.columns, layout=args.layout,
+                           width=args.width, strip=args.strip)
     return prims.ring(args.well, args.around, name=args.name)
 
 

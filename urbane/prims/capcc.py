@@ -396,7 +396,7 @@ class Shapes:
         return kdb.Region(self.boxes.get(layer, []))
 
 
-def capcc(unit, groups, name=None, columns=None):
+def capcc(unit, groups, name=None, columns=None, layout="grid", width=None, strip=None):
     """Common-centroid array of square cap_mim_m3_1 units in a one-unit dummy border.
 
     Pins TOP (every top plate, met4), one pin per group in the given order
@@ -411,6 +411,12 @@ def capcc(unit, groups, name=None, columns=None):
     down (border included), each group's centroid error and the area.
     """
     capacitance = parse_unit(unit)
+    if layout == "column":
+        return column_cell(capacitance, parse_groups(groups), name, width, strip, columns)
+    if layout != "grid":
+        raise ValueError(f"layout '{layout}' is neither grid nor column")
+    if width is not None or strip is not None:
+        raise ValueError("a rectangular unit and border strips are drawn in the column layout only")
     side = unit_side(capacitance)
     groups = parse_groups(groups)
     if columns is not None and (isinstance(columns, bool) or not isinstance(columns, int) or columns < 1):
@@ -652,3 +658,35 @@ class Array:
             "area_um2": round((x2 - x1) * (y2 - y1), 3),
             "bus_zone_top_um": round(self.zone_top * tech.DBU, 3),
         }
+
+
+def column_cell(capacitance, groups, name, width, strip, columns):
+    """The column layout: see urbane.prims.capcol."""
+    from urbane.prims import capcol
+
+    if columns is not None:
+        raise ValueError("the column layout has three columns, so --columns is not taken")
+    if width is None:
+        width = unit_side(capacitance)
+    if isinstance(width, bool) or not isinstance(width, (int, float)) or not math.isfinite(width):
+        raise ValueError(f"unit width {width!r} is not a number of um")
+    if width > MAX_SIDE:
+        raise ValueError(f"a unit width of {width:g} um is over the {MAX_SIDE:g} um that the array is drawn for")
+    length = capcol.unit_length(capacitance, width)
+    strip = capcol.check_strip(R["capm.1"] if strip is None else strip)
+    tag = f"{capacitance:g}".replace(".", "p").replace("+", "")
+    name = check_name(name or f"capcol_{tag}f_" + "_".join(f"{g}{n}" for g, n in groups))
+
+    canvas = Canvas(name)
+    layout = capcol.ColumnArray(width, length, strip, groups)
+    layout.draw(canvas)
+
+    pins = ["TOP"] + [g.upper() for g, _ in groups] + ["DUM"]
+    w, l = f"{width:g}", f"{length:g}"
+    lines = [f"* {capacitance:g} fF units ({w} um by {l} um), groups "
+             + " ".join(f"{g}:{n}" for g, n in groups) + ", column layout drawn by urbane.prims.capcc",
+             f".subckt {name} " + " ".join(pins)]
+    for g, n in groups:
+        lines += [f"X{g.upper()}_{k} TOP {g.upper()} {MODEL} W={w} L={l}" for k in range(1, n + 1)]
+    lines += [".ends", ""]
+    return Cell(name, canvas.layout, "\n".join(lines), canvas.pins, layout.info(capacitance))

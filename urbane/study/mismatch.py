@@ -93,6 +93,62 @@ def judge(samples, side_um, units=16, confidence=0.99):
     return result
 
 
+# the column array's floating bench: single units a1 and f, and the groups of 8 and 16
+COLUMN_UNIT = "cf_x1_a_ff"
+COLUMN_GROUPS = {"cin_x1_a_ff": 1, "cin_x1_b_ff": 1, "cin_x8_a_ff": 8, "cin_x8_b_ff": 8,
+                 "cin_x16_a_ff": 16, "cin_x16_b_ff": 16}
+COLUMN_NAMES = (COLUMN_UNIT,) + tuple(COLUMN_GROUPS)
+
+
+def read_column_samples(folder, expected):
+    """The floating bench's capacitances in every tt_sample_N run, each a positive capacitance."""
+    runs = []
+    for run in sample_runs(folder, expected):
+        figures = read_figures(run / "run.log", COLUMN_NAMES)
+        for name, value in figures.items():
+            if value <= 0:
+                raise ValueError(f"{run / 'run.log'}: {name} = {value:g} is not a positive capacitance")
+        runs.append(figures)
+    return runs
+
+
+def judge_column(samples, width_um, length_um, confidence=0.99):
+    """Each group's spread against the feedback unit's, which must be 1/sqrt(units) of it."""
+    count = len(samples)
+    unit = relative_sigma([sample[COLUMN_UNIT] for sample in samples])
+    area = (width_um + SIDE_GROWTH_UM) * (length_um + SIDE_GROWTH_UM)
+    mean_unit = sum(sample[COLUMN_UNIT] for sample in samples) / count
+    expected_unit = MISMATCH_COEFFICIENT / math.sqrt(area) * min(2.0 * area / mean_unit, 1.0)
+    low, high = ratio_bounds(count, confidence)
+    unit_low, unit_high = sigma_bounds(count, confidence)
+    result = {"samples": count, "sigma_unit_pct": 100 * unit, "expected_unit_pct": 100 * expected_unit,
+              "unit_limits_pct": (100 * expected_unit * unit_low, 100 * expected_unit * unit_high), "groups": {}}
+    failures = []
+    for name, units in COLUMN_GROUPS.items():
+        ratio = relative_sigma([sample[name] for sample in samples]) / unit
+        scale = 1 / math.sqrt(units)
+        result["groups"][name] = {"units": units, "ratio": ratio, "limits": (scale * low, scale * high)}
+        if not scale * low <= ratio <= scale * high:
+            failures.append(f"{name}: {ratio:.3f} of the unit's sigma, outside {scale * low:.3f} to "
+                            f"{scale * high:.3f} for {units} units")
+    if not expected_unit * unit_low <= unit <= expected_unit * unit_high:
+        failures.append(f"unit sigma {100 * unit:.4f} % outside {result['unit_limits_pct'][0]:.4f} "
+                        f"to {result['unit_limits_pct'][1]:.4f} %")
+    result["failures"] = failures
+    return result
+
+
+def report_column(result):
+    lines = [f"samples = {result['samples']}",
+             f"sigma of unit f = {result['sigma_unit_pct']:.4f} % (kit model {result['expected_unit_pct']:.4f} %)"]
+    for name, group in result["groups"].items():
+        low, high = group["limits"]
+        lines.append(f"{name}: {group['ratio']:.3f} of the unit's sigma, 1/sqrt({group['units']}) = "
+                     f"{1 / math.sqrt(group['units']):.3f} expected, {low:.3f} to {high:.3f} at 99 %")
+    lines += [f"fail: {failure}" for failure in result["failures"]]
+    return "\n".join(lines)
+
+
 def report(result):
     low, high = result["ratio_limits"]
     lines = [

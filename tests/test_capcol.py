@@ -1,0 +1,180 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from urbane import tech
+from urbane.prims import read_pins, subckt_ports
+from urbane.prims.capcc import capcc
+from urbane.prims.capcol import unit_length
+
+ROOT = Path(__file__).resolve().parent.parent
+GROUPS = "a1:1,b1:1,a1p:1,b1p:1,a2:2,b2:2,a4:4,b4:4,a8:8,b8:8,f:1"
+PINS = ["TOP", "A1", "B1", "A1P", "B1P", "A2", "B2", "A4", "B4", "A8", "B8", "F", "DUM"]
+
+
+@pytest.fixture(scope="module")
+def array(tmp_path_factory):
+    cell = capcc("40f", GROUPS, name="pga_array", layout="column", width=3.0)
+    paths = cell.write(tmp_path_factory.mktemp("capcol"))
+    return cell, paths
+
+
+LAYOUTS = {}
+
+
+def region(path, name):
+    if path not in LAYOUTS:
+        LAYOUTS[path] = kdb.Layout()
+        LAYOUTS[path].read(str(path))
+    layout = LAYOUTS[path]
+    return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
+
+
+def test_rectangular_unit_keeps_forty_femtofarads():
+    assert unit_length(40.0, 3.0) == pytest.approx(6.2)
+    assert 2.0 * (3.0 + 0.15) * (6.2 + 0.15) == pytest.approx(40.0, abs=0.01)
+
+
+def test_pins_netlist_and_units(array):
+    cell, paths = array
+    assert read_pins(paths["pins"]) == PINS
+    assert subckt_ports(paths["spice"]) == PINS
+    units = [line for line in cell.spice.splitlines() if line.startswith("X")]
+    assert len(units) == 33
+    assert all(line.endswith("sky130_fd_pr__cap_mim_m3_1 W=3 L=6.2") for line in units)
+    assert sum(" TOP A8 " in line for line in units) == 8
+
+
+def test_fits_the_column_pitch(array):
+    cell, _ = array
+    assert cell.info["width_um"] <= 20.0
+    assert cell.info["rows"] == 17
+
+
+def test_every_layer_is_a_mirror_image(array):
+    _, paths = array
+    flip = kdb.Trans(kdb.Trans.M90)
+    for name in ("met2", "via2", "met3", "capm", "via3", "met4"):
+        shapes = region(paths["gds"], name).merged()
+        mirrored = shapes.transformed(flip).merged()
+        assert (shapes ^ mirrored).is_empty(), name
+
+
+def test_group_pins_leave_on_the_pixel_edge_only(array):
+    cell, paths = array
+    top = max(pin.box[3] for pin in cell.pins)
+    bottom = min(pin.box[1] for pin in cell.pins)
+    for pin in cell.pins:
+        if pin.name in ("TOP", "F"):
+            assert pin.box[1] == pytest.approx(bottom)
+        elif pin.name != "DUM":
+            assert pin.box[3] == pytest.approx(top), pin.name
+    # nothing of a group reaches below the axis unit: only F's track and TOP's legs do
+    met2 = region(paths["gds"], "met2")
+    axis_unit = [box for box in (p.bbox() for p in region(paths["gds"], "capm").each())
+                 if box.width() == 3000 and box.center().x == 0]
+    lowest = min(box.bottom for box in axis_unit)
+    below = met2 & kdb.Region(kdb.Box(-20000, -10 ** 6, 20000, lowest))
+    assert below.merged().count() == 1
+    assert below.bbox().width() == 370
+
+
+def nets(path):
+    """Connectivity of met2, via2 and met3 with the met2 pin labels."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, layout.top_cell(), []))
+    layers = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name) for name in ("met2", "via2", "met3")}
+    label = l2n.make_text_layer(layout.layer(*tech.LAYERS["met2.label"]), "met2_label")
+    for name in layers.values():
+        l2n.connect(name)
+    l2n.connect(layers["met2"], layers["via2"])
+    l2n.connect(layers["via2"], layers["met3"])
+    l2n.connect(layers["met2"], label)
+    l2n.extract_netlist()
+    return layout, l2n, layers
+
+
+def test_no_group_track_runs_under_another_groups_plate(array):
+    _, paths = array
+    layout, l2n, layers = nets(paths["gds"])
+    units = region(paths["gds"], "capm").with_bbox_height(6200, False).with_bbox_width(3000, False)
+    assert units.count() == 33
+    met2 = region(paths["gds"], "met2")
+    checked = 0
+    for unit in units.each():
+        plate = l2n.probe_net(layers["met3"], unit.bbox().center())
+        for piece in (met2 & kdb.Region(unit.bbox().enlarged(140, 140))).merged().each():
+            point = piece.bbox().center()
+            track = l2n.probe_net(layers["met2"], point)
+            assert track is not None and plate is not None
+            assert track.cluster_id == plate.cluster_id, (unit.bbox(), point)
+            checked += 1
+    assert checked >= 33
+
+
+def test_site_map_and_neighbours(array):
+    cell, _ = array
+    sites = cell.info["sites"]
+    assert sites[1] == ["a1", "cover", "b1"]
+    assert sites[-3] == ["a8", "dummy strip", "b8"]
+    assert sites[-2] == ["dummy block", "f", "dummy block"]
+    f = cell.info["neighbours"]["f"][0]
+    assert f == {"outer": "dummy block", "inner": "dummy block", "above": "dummy strip", "below": "strip"}
+    assert cell.info["neighbours"]["b1p"][0]["above"] == "b1"
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"width": 0.99}, "under the capm minimum width"),
+    ({"width": 3.0, "strip": 0.99}, "narrower than the capm minimum"),
+    ({"width": 17.4}, "no aspect at that width gives the capacitance"),
+    ({"width": 3.005}, "10 nm grid"),
+])
+def test_refusals(options, message):
+    with pytest.raises(ValueError, match=message):
+        capcc("40f", GROUPS, layout="column", **options)
+
+
+def test_limits_themselves_are_taken():
+    capcc("40f", "a:1,b:1,f:1", layout="column", width=1.0, strip=1.0)
+    assert unit_length(40.0, 17.3) == pytest.approx(1.0)
+    capcc("40f", "a:2,b:2,f:1", layout="column", width=17.3)
+
+
+def test_one_unit_last_group_needs_room_for_the_central_tie():
+    assert unit_length(40.0, 11.9) == pytest.approx(1.51)
+    capcc("40f", "a:1,b:1,f:1", layout="column", width=11.9)
+    assert unit_length(40.0, 11.95) == pytest.approx(1.50)
+    with pytest.raises(ValueError, match="no room for the shield's tie"):
+        capcc("40f", "a:1,b:1,f:1", layout="column", width=11.95)
+
+
+@pytest.mark.parametrize("groups, message", [
+    ("a:2,b:2", "exactly one unpaired group"),
+    ("a:2,b:2,f:2", "exactly one unpaired group"),
+    ("a:2,b:2,f:1,g:1", "exactly one unpaired group"),
+    ("f:1", "at least one pair"),
+])
+def test_column_plan_refusals(groups, message):
+    with pytest.raises(ValueError, match=message):
+        capcc("40f", groups, layout="column", width=3.0)
+
+
+def test_grid_layout_refuses_the_column_options():
+    with pytest.raises(ValueError, match="column layout only"):
+        capcc("40f", "a:16,b:16,f:1", width=3.0)
+    with pytest.raises(ValueError, match="column layout only"):
+        capcc("40f", "a:16,b:16,f:1", strip=1.0)
+
+
+@pytest.mark.parametrize("option", [["--width", "0.9"], ["--strip", "0.9"], ["--width", "20"]])
+def test_command_refuses_and_writes_nothing(tmp_path, option):
+    command = [sys.executable, "-m", "urbane", "prim", "capcc", "--unit", "40f", "--layout", "column",
+               "--groups", "a:1,b:1,f:1", "--out", str(tmp_path)] + (["--width", "3"] if option[0] == "--strip" else [])
+    result = subprocess.run(command + option, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1
+    assert "error:" in result.stderr
+    assert list(tmp_path.iterdir()) == []

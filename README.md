@@ -15,6 +15,8 @@ Each primitive is one function in `urbane.prims` that returns a cell with its la
 
 The devices are nfet_g5v0d10v5, pfet_g5v0d10v5 and nfet_03v3_nvt, and the capacitor unit is cap_mim_m3_1. Bad input (an unknown device, a ratio that is not two positive whole numbers, a size under the device's minimum, zero fingers, a unit capacitor under the capm minimum width, a group of zero units, a repeated group name, a missing, empty or unreadable `--around` file) is refused with a message and a non-zero exit, and no file is written.
 
+The column's capacitor array is the same primitive in its column layout, `python -m urbane prim capcc --unit 40f --layout column --width 3.0 --name pga_array --groups a1:1,b1:1,a1p:1,b1p:1,a2:2,b2:2,a4:4,b4:4,a8:8,b8:8,f:1`, which `make prims` draws with the others: paired groups in two mirrored columns with shielded lanes to the pixel edge and Cf on the axis (`doc/capcc.rst`, Column array). It refuses a unit width or a border strip under the capm minimum and a width at which no length gives the capacitance.
+
 `make check-rings` checks that every diff_pair cell in the ringed layouts sits inside a closed tap ring of its well's kind.
 
 The column's OTA is an xschem schematic, `xschem/ota.sch`, whose device sizes come from gm/ID tables of the kit's models. `make gmid` sweeps the tables into `build/gmid/`, `python -m urbane.sizing.ota` writes the sizes into `xschem/ota_sizes.spice`, and `make netlist` writes `build/netlist/ota.spice` with every size as a number. `doc/ota.rst` is its datasheet.
