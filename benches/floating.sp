@@ -70,6 +70,21 @@ foreach gain 1 2 4 8 16
     setplot const
     let cin = imag({$run}.i(vtop)) / omega * 1e15
 
+    * the same with every other group tied, so the coupling through floating groups shows apart
+    foreach group a1 b1 a1p b1p a2 b2 a4 b4 a8 b8
+      alter r_$group = 1m
+    end
+    ac lin 1 1meg 1meg
+    set run = $curplot
+    setplot const
+    let tied = imag({$run}.i(vtop)) / omega * 1e15
+    foreach group a1 b1 a1p b1p a2 b2 a4 b4 a8 b8
+      alter r_$group = 1e12
+    end
+    foreach suffix $chosen
+      alter r_$side$suffix = 1m
+    end
+
     * feedback run
     foreach suffix $chosen
       alter v_$side$suffix acmag = 0
@@ -93,7 +108,9 @@ foreach gain 1 2 4 8 16
     let cf_x{$gain}_{$side}_ff = cf
     let ratio_error_x{$gain}_{$side}_pct = 100 * (cin / cf / $gain - 1)
     let load_x{$gain}_{$side}_ff = total - cin - cf
+    let coupling_x{$gain}_{$side}_pct = 100 * (cin / tied - 1)
     print cin_x{$gain}_{$side}_ff cf_x{$gain}_{$side}_ff ratio_error_x{$gain}_{$side}_pct load_x{$gain}_{$side}_ff
+    print coupling_x{$gain}_{$side}_pct
     let ratio_{$side} = cin / cf
   end
 

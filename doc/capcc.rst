@@ -278,20 +278,26 @@ Each input unit has its via2 tab on its upper inner corner. The top unit of
 a group joins its lane through a met2 stub in the row gap above it, and the
 group's lower units join the top unit through a met2 spine under their own
 plates. The lanes run under the middle column to the pixel edge, one per
-group, 0.14 um wide at a 0.56 um pitch, with a 0.14 um met2 shield on DUM
-between every two lanes and on the axis between a8 and b8. A lane runs only
-from its group's top unit up, and the lanes are ordered so that a group's
-stub crosses only the places of lanes that have already ended above it.
-Each shield ends in a via2 to the cover at the centre of the row where the
-lane outside it ends. The DUM met3 cover lies over the lanes and 0.45 um
+group, 0.14 um wide, with a 0.14 um met2 shield on DUM between every two
+lanes and on the axis between a8 and b8. A lane runs only from its group's
+top unit up, and the lanes are ordered so that a group's stub crosses only
+the places of lanes that have already ended above it. Each shield ends in a
+via2 to the cover at the centre of the row where the lane outside it ends.
+Below each such row the lines that are left step outward, in order and one
+step lower for each line further in, so that their pitch grows from 0.28 um
+at the pixel edge to 0.32, 0.44, 0.74 and 1.12 um (the a8 and b8 lanes
+alone beside the axis shield). Each step lowers the coupling of the longer
+lanes to their shields. The DUM met3 cover lies over the lanes and 0.45 um
 beyond them, so no lane passes under any plate but its own group's.
 
-F leaves on the axis at the OTA edge in a 0.37 um met2 track under the
-bottom strip, and TOP leaves there on two met4 legs 0.7 um to each side of
-it. The top-plate sheet keeps to the plates' outline with 1 um necks across
+F's 0.37 um met2 track leaves Cf's tab on the axis, steps 1.0 um to the
+right in the gap below Cf and runs under the bottom strip to the OTA edge.
+TOP leaves on one met4 leg 0.7 um to 1.3 um left of the axis, so that the
+two wires run 1.5 um apart, as the plan asks of OUT and the summing node.
+The top-plate sheet keeps to the plates' outline with 1 um necks across
 the row gaps, a bar in the gap above Cf joins the two columns to Cf, and no
-sheet lies over the middle column. Every shape is the mirror image of
-another about the axis, the pins' labels aside.
+sheet lies over the middle column. Every shape down to Cf's lower edge is
+the mirror image of another about the axis, the pins' labels aside.
 
 Ports
 -----
@@ -299,10 +305,10 @@ Ports
 =============  =======  ===============================================
 Pin            Layer    Meaning
 =============  =======  ===============================================
-TOP            met4     every top plate, on the left leg at the OTA edge
+TOP            met4     every top plate, on its leg at the OTA edge
 A1 ... B8      met2     each group's lane at the pixel edge, in the
                         order of ``--groups``
-F              met2     Cf's bottom plate, at the OTA edge
+F              met2     Cf's bottom plate, at the OTA edge right of the axis
 DUM            met3     strips, cover, blocks and shields
 =============  =======  ===============================================
 
@@ -321,12 +327,16 @@ area                           2823.4 um2, against 2700 um2
 =============================  ============================================
 
 The height is the floorplan's 16 rows at 7.97 um plus Cf's row, which L3
-asks for, and the strips. The same command with other groups and widths
-(one pair at widths of 1.0, 8.0, 11.9 and 17.3 um, the column's groups at
-1.0 um, three further group sets at 1.5, 3.0, 4.32 and 17.3 um) drew nine
-cells that ``signoff run --only drc,lvs`` on a scratch configuration found
-clean on 2026-12-23. That configuration is not committed, as the project's
-configurations each take a locked limits file.
+asks for, and the strips. ``python -m urbane.study.column_sweep`` draws the
+layout for 124 other cases into ``build/column_sweep`` with a configuration
+beside them: one pair of single units at every width from 1.0 to 11.9 um in
+0.1 um steps, the column's groups in reverse order at 2.0, 3.0, 3.5, 4.32
+and 6.0 um, the column's groups at 1.0, 3.0 and 8.0 um, and six other group
+sets. ``signoff run build/column_sweep/sweep.toml --only drc,lvs`` found all
+of them clean on 2026-12-23, after the review's sweep had found the cover
+too near the dummy strip above Cf for a one-unit last pair at widths of
+3.2 to 5.2 um. The cover now joins the strip's plate there. The sweep is
+not part of ``make test``.
 
 The column layout refuses a unit under 1.0 um wide, a strip under 1.0 um,
 a width whose length would be under 1.0 um (17.4 um for 40 fF), a width off
@@ -346,50 +356,68 @@ a source, as the OTA's virtual ground does, and ties DUM to 0 V. Each group
 and F has its own source behind a resistor of 1 mOhm (driven or tied) or 1
 TOhm (floating, held at its DC level and open at 1 MHz). For each gain
 code and side it drives the selected groups with the others floating
-(Cin), then drives F with the selected groups tied (Cf), then drives TOP
-with the selected groups and F tied, which gives the array's load on the
-summing node beyond Cin and Cf. It prints ``ratio_error_xN_S_pct``, 100
-(Cin/Cf/N - 1), and ``ab_xN_pct``, side b's ratio against side a's, which
-the rows ``floating_error_xN_S`` (within 1 %) and ``floating_ab_xN``
-(within 0.025 %) of ``signoff/prims.toml`` judge at the three corners.
+(Cin), once more with the others tied, then drives F with the selected
+groups tied (Cf), then drives TOP with the selected groups and F tied,
+which gives the array's load on the summing node beyond Cin and Cf. It
+prints these figures, which rows of ``signoff/prims.toml`` judge at the
+three corners:
+
+==========================  ===========================================  ==============
+Figure                      Meaning                                      Row, limit
+==========================  ===========================================  ==============
+``ratio_error_xN_S_pct``    100 (Cin/Cf/N - 1)                           ``floating_error_xN_S``, 1 %
+``ab_xN_pct``               side b's Cin/Cf against side a's             ``floating_ab_xN``, 0.025 %
+``coupling_xN_S_pct``       Cin with the others floating against tied    ``floating_coupling_x1_S``, 0.5 %
+``load_xN_S_ff``            TOP's load beyond Cin and Cf                 ``floating_load_x8`` (stretch), 93 fF
+==========================  ===========================================  ==============
+
+The coupling row holds the part of Cin that reaches TOP through floating
+groups to the plan's gain budget for it (0.2 fF, 0.5 % at x1), which is
+tighter than the error row. The load row is a stretch row, against the
+array's share of the plan's 110 fF (see Summing node). The bench also
+prints ``top_other_ff`` and each group's ``plate_G_ff``.
 
 ``tests/test_floating_bench.py`` runs the deck on a stand-in of plain
 capacitors (``tests/cases/floating/standin.spice``). With 2 fF from A1 to
 the floating A8, whose 320 fF reach TOP and 32 fF reach ground, Cin at x1
-is 40 + 2 x 320 / 354 = 41.808 fF as the bench prints, twice the coupling
-reads twice the error, the same coupling on B1 moves side b only and turns
-the sign of ``ab_x1_pct``, and a coupling from F raises Cf.
+is 40 + 2 x 320 / 354 = 41.808 fF as the bench prints, and the coupling
+figure reads the same share. Twice the coupling reads twice the error, the
+same coupling on B1 moves side b only and turns the sign of ``ab_x1_pct``,
+a coupling from F raises Cf, and groups made larger by amounts that name
+them show that each code drives its own groups.
 
 Figures of ``signoff run signoff/prims.toml`` on 2026-12-23, extracted
 netlist, side a (side b reads the same to every printed digit, and every
 ``ab`` figure is 0):
 
-=====  ==========  ==========  ==========  ======================
-Code   Corner      Cin         Cf          ratio error
-=====  ==========  ==========  ==========  ======================
-x1     tt          41.98 fF    41.942 fF   +0.088 %
-x2     tt          83.86 fF    41.942 fF   -0.033 %
-x4     tt          167.68 fF   41.942 fF   -0.056 %
-x8     tt          335.48 fF   41.942 fF   -0.016 %
-x16    tt          670.15 fF   41.942 fF   -0.138 %
-x1     ss_hot      48.61 fF    48.576 fF   +0.080 %
-x8     ss_hot      388.55 fF   48.576 fF   -0.013 %
-x16    ss_hot      776.28 fF   48.576 fF   -0.119 %
-x1     ff_cold     35.99 fF    35.951 fF   +0.097 %
-x8     ff_cold     287.55 fF   35.951 fF   -0.021 %
-x16    ff_cold     574.29 fF   35.951 fF   -0.161 %
-=====  ==========  ==========  ==========  ======================
+=====  ==========  ==========  ==========  ===========  ===========
+Code   Corner      Cin         Cf          ratio error  coupling
+=====  ==========  ==========  ==========  ===========  ===========
+x1     tt          41.98 fF    41.907 fF   +0.179 %     0.357 %
+x2     tt          83.86 fF    41.907 fF   +0.058 %     0.182 %
+x4     tt          167.73 fF   41.907 fF   +0.062 %     0.151 %
+x8     tt          335.55 fF   41.907 fF   +0.087 %     0.127 %
+x16    tt          670.15 fF   41.907 fF   -0.054 %     0
+x1     ss_hot      48.62 fF    48.540 fF   +0.158 %     0.312 %
+x8     ss_hot      388.62 fF   48.540 fF   +0.076 %     0.111 %
+x16    ss_hot      776.28 fF   48.540 fF   -0.047 %     0
+x1     ff_cold     35.99 fF    35.916 fF   +0.202 %     0.411 %
+x8     ff_cold     287.61 fF   35.916 fF   +0.100 %     0.146 %
+x16    ff_cold     574.29 fF   35.916 fF   -0.063 %     0
+=====  ==========  ==========  ==========  ===========  ===========
 
-x2 and x4 read -0.026 % and -0.047 % at ss_hot and -0.041 % and -0.067 %
-at ff_cold. The x1 figure was worked by hand from the extracted netlist of
+x2 and x4 read +0.051 % and +0.055 % at ss_hot and +0.064 % and +0.070 %
+at ff_cold. The x1 figures were worked by hand from the extracted netlist of
 the tt run: A1 carries 40.005 fF of unit and 1.827 fF of wiring to TOP, and
-its 0.162 fF to the floating A1P reaches TOP in the ratio 41.877 / 46.249
-of A1P's capacitances, so Cin = 41.832 + 0.147 = 41.979 fF. F carries
-40.005 + 1.937 fF to TOP and nothing to any group, so Cf = 41.942 fF and
-the error is +0.088 %, as the bench prints. The residues come from each
-unit's wiring to TOP (1.83 fF for a1 and 1.88 fF a unit for a8, 1.94 fF
-for F) and the couplings of 0.16 to 0.39 fF between the groups that meet
-at a row gap.
+its 0.164 fF to the floating A1P reaches TOP in the ratio 41.877 / 46.210
+of A1P's capacitances, so Cin = 41.832 + 0.149 = 41.981 fF and the coupling
+is 0.149 / 41.832 = 0.356 %. F carries 40.005 + 1.902 fF to TOP and nothing
+to any group, so Cf = 41.907 fF and the error is +0.178 %, against the
+bench's 0.357 % and +0.179 %. The residues come from each unit's wiring to
+TOP (1.83 fF for a1 and 1.88 fF a unit for a8, 1.90 fF for F) and the
+couplings of 0.16 to 0.46 fF between the groups that meet at a row gap.
+The coupling is largest at ff_cold, where the units are smallest against
+the same wiring.
 
 Summing node
 ------------
@@ -400,40 +428,47 @@ other groups floating:
 =====  ==========  ==========  ==========
 Code   tt          ss_hot      ff_cold
 =====  ==========  ==========  ==========
-x1     127.9 fF    129.0 fF    126.5 fF
-x2     124.2 fF    125.3 fF    122.9 fF
-x4     117.0 fF    118.0 fF    115.8 fF
-x8     103.6 fF    104.5 fF    102.5 fF
-x16    77.0 fF     77.6 fF     76.3 fF
+x1     119.7 fF    120.7 fF    118.6 fF
+x2     116.1 fF    117.0 fF    115.0 fF
+x4     109.1 fF    110.0 fF    108.1 fF
+x8     98.1 fF     98.8 fF     97.1 fF
+x16    72.7 fF     73.2 fF     72.1 fF
 =====  ==========  ==========  ==========
 
-Of this, 24.1 fF is TOP's own capacitance to DUM and the substrate
+Of this, 23.7 fF is TOP's own capacitance to DUM and the substrate
 (``top_other_ff``), and the rest is the floating groups' capacitance to
 ground seen through their units. A floating group's plate and lane carry
-2.27 fF (a1), 4.37 fF (a1p), 4.13 fF (a2), 3.89 fF (a4) and 3.61 fF (a8) a
-unit (``plate_*_ff``), about 0.23 fF for each micrometre of lane between
-its shields and the rest from the plates. The architecture puts the whole
+2.28 fF (a1), 4.33 fF (a1p), 4.02 fF (a2), 3.63 fF (a4) and 3.24 fF (a8) a
+unit (``plate_*_ff``), about 0.23 fF for each micrometre of lane at the
+0.28 um pitch and the rest from the plates. The architecture puts the whole
 summing node at about 110 fF, the OTA's 15 fF and INIT's 2 fF included, so
-about 93 fF for the array at x8, and this array gives 104 fF at x8 and 128
-fF at x1 on its own. The OTA's input is 37 fF, not 15 fF (``doc/noise.rst``,
-Expected load of the layout).
+about 93 fF for the array at x8. This array gives 98 fF at x8 and 120 fF at
+x1 on its own, so the stretch row ``floating_load_x8`` is missed, and the
+OTA's input is 37 fF, not 15 fF (``doc/noise.rst``, Expected load of the
+layout). The figure leaves out the switches' junctions and the switch
+block's wiring on each floating group, which the column will add.
 
-Two changes brought the x8 figure down from 131 fF in the first drawing:
-joining a group's lower units under its own plates, so that a lane starts
-at the group's top unit (107 fF), and keeping the sheet to the plates
-(104 fF). Spreading the lanes wider where fewer of them remain would save
-an estimated 15 fF more and is not drawn.
+Three changes brought the x8 figure down from 131 fF in the first drawing:
+joining a group's lower units under their own plates, so that a lane starts
+at the group's top unit (107 fF), keeping the sheet to the plates (104 fF),
+and spreading the lanes where fewer of them remain (98 fF). A sheet cut
+back to the capm edge gave 1 fF more and was not kept. Most of what is
+left is the floating units' own plates and tabs (about 1.4 fF a unit, a1's
+figure less its 4 um of lane), TOP's 24 fF and the shields: the review
+found that a drawing with only the axis shield reads 79.5 fF at x8 and
+99.4 fF at x1, but couples A4 to A8 by 2.26 fF and reads 0.67 % of
+coupling at x1, over the 0.5 % row.
 
 ``python -m urbane.study.extra_sum --femtofarads N`` with ``signoff sim
 build/extra_sumN/pga.toml gain --corner ss_hot --schematic`` (2026-12-23,
-on the column's schematic of commit fdbdc98) shows what such a load does to the column. With
-80 fF more on SUM, change_x1_x8 and change_x4_x8 read -1.08 mV and -1.24 mV
-against 1 mV. With 100 fF more, gain_error_x16 (stretch) reads -3.19 %,
-carry_x8_range_dark1 and dark2 read -0.126 % and -0.128 % against 0.1 %,
-and four change rows read -1.22 to -1.69 mV. With 131 fF more, settle_x8
-reads 582 ns (met) and settle_x16 898 ns (stretch, missed). These runs put
-one fixed capacitor on SUM at every gain, and the array's load falls from
-128 fF at x1 to 77 fF at x16.
+on the column's schematic of commit fdbdc98) shows what such a load does to
+the column. With 80 fF more on SUM, change_x1_x8 and change_x4_x8 read
+-1.08 mV and -1.24 mV against 1 mV. With 100 fF more, gain_error_x16
+(stretch) reads -3.19 %, carry_x8_range_dark1 and dark2 read -0.126 % and
+-0.128 % against 0.1 %, and four change rows read -1.22 to -1.69 mV. With
+131 fF more, settle_x8 reads 582 ns (met) and settle_x16 898 ns (stretch,
+missed). These runs put one fixed capacitor on SUM at every gain, while the
+array's load falls from 120 fF at x1 to 73 fF at x16.
 
 Mismatch of the column's groups
 -------------------------------
@@ -446,8 +481,8 @@ compares the spread of groups of 1, 8 and 16 units with that of the unit F
 ==================  ========  ========  ==================
 Figure              Read      Expected  99 % range
 ==================  ========  ========  ==================
-sigma of unit f     0.1227 %  0.1002 %  0.071 to 0.129 %
-a1 / f              0.774     1         0.656 to 1.524
+sigma of unit f     0.1228 %  0.1003 %  0.071 to 0.129 %
+a1 / f              0.773     1         0.656 to 1.524
 b1 / f              0.758     1         0.656 to 1.524
 a8 / f              0.277     0.354     0.232 to 0.539
 b8 / f              0.293     0.354     0.232 to 0.539
@@ -466,9 +501,10 @@ Planted fault
 columns, as the grid layout routes its tracks, and leaves out the shields,
 so a lane runs under the plates of the groups above its own. The fault is
 clean in DRC and LVS, and the row floating_error_x1_a catches it in
-``signoff run signoff/prims.toml``: +3.71 %, +3.23 % and +4.29 % at tt,
-ss_hot and ff_cold. Its extraction couples A1 to the floating A1P, A2, A4
-and A8 by 0.80, 0.32, 0.32 and 0.30 fF, 1.74 fF in all, against the 2.6 fF
-(+6.2 %) that finding L1 estimates for a unit over four tracks.
-``tests/test_capcol.py`` also finds, net by net, every met2 shape under a
-unit's plate to be on that unit's own net, which the patched layout fails.
+``signoff run signoff/prims.toml``: +3.80 %, +3.30 % and +4.40 % at tt,
+ss_hot and ff_cold (the coupling figure reads 3.98 %, 3.46 % and 4.61 %).
+Its extraction couples A1 to the floating A1P, A2, A4 and A8 by 0.80, 0.32,
+0.32 and 0.30 fF, 1.74 fF in all, against the 2.6 fF (+6.2 %) that finding
+L1 estimates for a unit over four tracks. ``tests/test_capcol.py`` also
+finds, net by net, every met2 shape under a unit's plate to be on that
+unit's own net, which the patched layout fails.

@@ -611,3 +611,146 @@ and at 2.97 V and 3.63 V apart from R22-8, settling at 3.63 V, 2.97 V and
 failing x8 settling (1410 ns at tt, where the earlier OTA escaped at ff_cold
 with 662 ns), and the supply current (7.94 uA at most). The mismatch bench
 and the trnoise bench were not run in the review.
+
+Floorplan findings L1 to L5
+---------------------------
+
+The floorplan review found five faults in the plan of the column's layout
+(``../shared/design-review.md`` holds their cases and fixes). The column's
+capacitor array, ``pga_array``, now covers its part of each. The rest waits
+for the column's layout, under the key in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 35 35
+
+   * - #
+     - Finding
+     - Test or run
+     - Status
+   * - L1
+     - Floating groups turn coupling into gain.
+     - The rows ``floating_error_x1_a`` to ``floating_error_x16_b`` (within
+       1 %) and ``floating_ab_x1`` to ``floating_ab_x16`` (within 0.025 %)
+       of ``signoff run signoff/prims.toml`` on the extracted array at tt,
+       ss_hot and ff_cold: +0.202 % at most and a/b equal. The rows
+       ``floating_coupling_x1_a`` and ``_b`` hold the coupling through
+       floating groups to the plan's 0.5 % at x1 (0.411 % at ff_cold). The
+       fault ``pga_array_unshielded`` reads +3.30 to +4.40 % at x1 and is
+       caught.
+       ``tests/test_capcol.py`` finds every met2 shape under a unit's plate
+       on that unit's own net.
+     - Array covered. The gain rows on the extracted column
+       (``urbane:review_l1``).
+   * - L2
+     - The summing node is twice its budget.
+     - The floating bench prints the array's load on TOP beyond Cin and Cf:
+       98 fF at x8 and 120 fF at x1 at tt, against about 93 fF for the
+       array in the plan's 110 fF (``doc/capcc.rst``, Summing node), and the
+       stretch row ``floating_load_x8`` prints it. On the schematic at
+       ss_hot, 80 fF more on SUM misses two change rows.
+     - Open: ``urbane:summing_node_budget``,
+       ``urbane:stretch_floating_load_x8``, and the settle rows on the
+       extracted column (``urbane:review_l2``).
+   * - L3
+     - Cf is not equal to an input unit.
+     - Cf has a dummy strip above, the bottom strip below and dummy blocks
+       beside it (``doc/capcc.rst``, Neighbours), and the extraction gives
+       F no capacitance to any group.
+     - Array covered. The gain rows on the extracted column
+       (``urbane:review_l3``).
+   * - L4
+     - The area has less margin than shown.
+     - ``pga_array`` is 20.0 um by 141.17 um, 2823 um2, against the
+       floorplan's 20 um by 135 um.
+     - The area row on the extracted column (``urbane:review_l4``, and
+       ``pga:spec:area``).
+   * - L5
+     - The group wiring leaves on the wrong side.
+     - Every group lane of ``pga_array`` ends at the pixel edge, and only
+       F's track and TOP's leg reach the OTA edge
+       (``tests/test_capcol.py``).
+     - Array covered. The column's layout (``urbane:review_l5``).
+
+Review of the column array
+--------------------------
+
+When ``pga_array`` was first drawn, one fresh reviewer read it against the
+plan, the floorplan findings and its datasheet, ran the floating bench on
+its own extraction, swept the layout over 93 group sets and widths through
+both DRC decks, and tried the array without its shields. The figures below
+are the reviewer's, and the last column says what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R23-1
+     - The array alone loads the summing node with 98 fF at x8 and 120 fF
+       at x1, over the 93 fF that the plan's 110 fF leaves it, and the bench
+       does not see the switches' junctions and wiring.
+     - serious
+     - None in the array beyond the three reductions already drawn. The
+       load is printed, and the column's budget stays open.
+     - Stretch row ``floating_load_x8``; ``urbane:summing_node_budget`` and
+       ``urbane:stretch_floating_load_x8``.
+   * - R23-2
+     - With a one-unit last pair and widths of 3.2 to 5.2 um (the square
+       4.32 um unit among them), the cover ended 0.385 um above the dummy
+       strip's plate and within 1.34 um of its capm: capm.11, met3.2 and
+       met3.3d in Magic, m3.3cd in KLayout.
+     - serious
+     - The cover joins the strip's plate when it would come that near.
+     - ``tests/test_capcol.py`` (cover ends on the strip or 1.48 um clear of
+       its capm); ``python -m urbane.study.column_sweep``, 124 cells clean
+       in both decks.
+   * - R23-3
+     - The column's schematic takes 4.32 um square units from
+       ``xschem/pga_sizes.spice`` while the array is drawn with 3.0 um by
+       6.2 um units from the Makefile.
+     - minor
+     - Not made here: the sizes file and the Makefile are to take the unit
+       from one place when the column is laid out.
+     - ``urbane:unit_one_file``.
+   * - R23-4
+     - Without the shields between same-side lanes the array is clean and
+       every floating error row passes (+0.67 % at x1), while A4 couples to
+       A8 by 2.26 fF.
+     - minor
+     - The bench prints the coupling through floating groups apart, and
+       rows hold it to the plan's 0.5 % at x1.
+     - Rows ``floating_coupling_x1_a`` and ``_b`` (0.357 % at tt).
+   * - R23-5
+     - The bench's stand-in test would pass a code that drives the wrong
+       groups of the right count.
+     - minor
+     - Each stand-in group of side a is larger by an amount that names it.
+     - ``test_each_code_drives_its_own_groups`` in
+       ``tests/test_floating_bench.py``.
+   * - R23-6
+     - F's track ran between TOP's two legs, 0.0145 fF of F to TOP for
+       each micrometre that the column would carry on in that pattern.
+     - minor
+     - F steps 1.0 um right below Cf and TOP leaves on one leg on the left,
+       1.5 um apart.
+     - ``test_out_and_summing_node_leave_apart`` in ``tests/test_capcol.py``.
+   * - R23-7
+     - The datasheet called "one pair at 17.3 um" clean, a width that is
+       refused for a one-unit pair.
+     - minor
+     - The datasheet names the sweep's cases.
+     - ``doc/capcc.rst``, Geometry.
+
+The reviewer also found sound: the bench's states against the operation
+table (during amplify S1 and P are off, so the other side and every
+unselected group float, with interleaved codes too), the OTA's unity loop
+with up to 1.28 pF of parked groups on the summing node (65 to 83 degrees
+of phase margin at tt), the 1 TOhm hold of a floating group (the kit's MIM
+model has no voltage coefficient), the mirror symmetry of every layer and
+the absence of any a-to-b coupling, Cf's neighbours, the datasheet's
+figures against the sign-off logs, the refusals, and the planted fault.

@@ -159,7 +159,7 @@ pair                            87.6 um2    12.9 fF
 pair_pfet                       91.6 um2    21.9 fF
 switch_w2_l0p5_f1               12.5 um2    1.3 fF
 capcc_40f_a16_b16_f1            2793 um2    212 fF
-pga_array                       2823 um2    241 fF
+pga_array                       2823 um2    233 fF
 ring_ptap_pair                  127.5 um2   13.3 fF
 ring_ntap_pair_pfet             144.1 um2   32.5 fF
 ==============================  ==========  =====================

@@ -54,13 +54,32 @@ def test_fits_the_column_pitch(array):
     assert cell.info["rows"] == 17
 
 
-def test_every_layer_is_a_mirror_image(array):
+def axis_unit_bottom(path):
+    boxes = [p.bbox() for p in region(path, "capm").each()]
+    return min(box.bottom for box in boxes if box.height() == 6200 and box.center().x == 0)
+
+
+def test_every_layer_is_a_mirror_image_down_to_the_axis_unit(array):
     _, paths = array
     flip = kdb.Trans(kdb.Trans.M90)
+    above = kdb.Region(kdb.Box(-20000, axis_unit_bottom(paths["gds"]), 20000, 10 ** 6))
     for name in ("met2", "via2", "met3", "capm", "via3", "met4"):
-        shapes = region(paths["gds"], name).merged()
+        shapes = region(paths["gds"], name).merged() & above
         mirrored = shapes.transformed(flip).merged()
         assert (shapes ^ mirrored).is_empty(), name
+
+
+def test_out_and_summing_node_leave_apart(array):
+    cell, paths = array
+    below = kdb.Region(kdb.Box(-20000, -10 ** 6, 20000, axis_unit_bottom(paths["gds"]) - 1000))
+    pins = {pin.name: pin.box for pin in cell.pins}
+    at = lambda name: kdb.Region(kdb.Box(*[round(value * 1000) for value in pins[name]]))
+    f = (region(paths["gds"], "met2") & below).interacting(at("F"))
+    top = (region(paths["gds"], "met4") & below).merged().interacting(at("TOP"))
+    assert f.count() == 1 and top.count() == 1
+    assert pins["TOP"][2] < 0 < pins["F"][0]
+    # no part of F's track below the gap under Cf comes within 1.5 um of TOP's leg
+    assert (f.sized(1500) & top).is_empty()
 
 
 def test_group_pins_leave_on_the_pixel_edge_only(array):
@@ -72,7 +91,7 @@ def test_group_pins_leave_on_the_pixel_edge_only(array):
             assert pin.box[1] == pytest.approx(bottom)
         elif pin.name != "DUM":
             assert pin.box[3] == pytest.approx(top), pin.name
-    # nothing of a group reaches below the axis unit: only F's track and TOP's legs do
+    # below the bottom strip under the axis unit only F's track runs in met2
     met2 = region(paths["gds"], "met2")
     axis_unit = [box for box in (p.bbox() for p in region(paths["gds"], "capm").each())
                  if box.width() == 3000 and box.center().x == 0]
@@ -125,6 +144,15 @@ def test_site_map_and_neighbours(array):
     f = cell.info["neighbours"]["f"][0]
     assert f == {"outer": "dummy block", "inner": "dummy block", "above": "dummy strip", "below": "strip"}
     assert cell.info["neighbours"]["b1p"][0]["above"] == "b1"
+
+
+@pytest.mark.parametrize("groups, width", [("a:1,b:1,f:1", 3.2), ("a:1,b:1,f:1", 4.32), ("a:1,b:1,f:1", 5.2),
+                                           ("a:8,b:8,c:1,d:1,f:1", 3.5), ("a:1,b:1,f:1", 11.9), (GROUPS, 3.0)])
+def test_cover_ends_on_the_dummy_strip_or_clear_of_it(groups, width):
+    # with a one-unit last pair the cover ends in the row of the dummy strip above the axis unit
+    info = capcc("40f", groups, layout="column", width=width).info
+    gap = info["cover_low_um"] - info["dummy_strip_top_um"]
+    assert gap <= 0 or gap >= 1.34 + 0.14, (groups, width, gap)
 
 
 @pytest.mark.parametrize("options, message", [

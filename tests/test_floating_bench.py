@@ -60,6 +60,29 @@ def test_uncoupled_array_reads_its_units(figures):
     assert values["plate_b4_ff"] == pytest.approx(BOTTOM, rel=1e-5)
 
 
+def test_each_code_drives_its_own_groups(figures):
+    # each group of side a a little larger than its units, by an amount that names it
+    values = figures(a1_extra=0.5, a1p_extra=1, a2_extra=2, a4_extra=4, a8_extra=8)
+    expected = {1: 40.5, 2: 81.5, 4: 163.5, 8: 328, 16: 655.5}
+    for gain, cin in expected.items():
+        assert values[f"cin_x{gain}_a_ff"] == pytest.approx(cin, rel=1e-6)
+        assert values[f"cin_x{gain}_b_ff"] == pytest.approx(gain * UNIT, rel=1e-6)
+
+
+def test_coupling_figure_is_the_part_through_floating_groups(figures):
+    for gain in GAINS:
+        for side in "ab":
+            assert figures()[f"coupling_x{gain}_{side}_pct"] == pytest.approx(0.0, abs=1e-6)
+    values = figures(a1_a8=2)
+    # with A8 tied the coupling goes to ground, so Cin falls back to the unit
+    assert values["coupling_x1_a_pct"] == pytest.approx(100 * through_a8(2) / UNIT, rel=1e-5)
+    assert values["coupling_x1_b_pct"] == pytest.approx(0.0, abs=1e-6)
+    # at x8 A8 is driven and A1 floats: A1's unit to TOP and its plate to ground take the coupling
+    through_a1 = 2 * UNIT / (2 + UNIT + BOTTOM)
+    assert values["coupling_x8_a_pct"] == pytest.approx(100 * through_a1 / (8 * UNIT), rel=1e-5)
+    assert figures(f_a8=2)["coupling_x1_a_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_coupling_into_a_floating_group_adds_to_cin(figures):
     single = figures(a1_a8=2)
     extra = through_a8(2)

@@ -25,6 +25,8 @@ NECK = 1000
 # the bar joining the columns to the axis unit clears the dummy blocks beside it
 BAR_LOW = 550
 BAR = 600
+# past this pitch a lane's coupling to its neighbours no longer falls much
+MAX_PITCH = 1120
 LEG = 600
 LEG_GAP = 700
 LENGTH_STEP = 0.01
@@ -76,11 +78,12 @@ class ColumnArray:
     """Coordinates in nm. The axis is x = 0 and the first row's centre is y = 0, rows going down.
 
     Side a is the left column and side b its mirror image. Each unit's via2
-    tab sits on its upper inner corner, and a met2 stub runs from it in the
-    row gap to the group's lane under the middle column, where a met3 cover
-    on DUM shields the lanes from above and a met2 shield on DUM runs
-    between every two lanes. The top-plate sheet is cut over the middle
-    column, so the lanes and the cover see TOP only at their edges.
+    tab sits on its upper inner corner. A group's top unit reaches its lane
+    under the middle column by a met2 stub in the row gap, and its lower
+    units join the top one under their own plates. A met3 cover on DUM
+    shields the lanes from above and a met2 shield on DUM runs between
+    every two lanes. The top-plate sheet is cut over the middle column, so
+    the lanes and the cover see TOP only at their edges.
     """
 
     def __init__(self, width, length, strip, groups):
@@ -100,7 +103,7 @@ class ColumnArray:
         self.cover = max(self.lane_half + COVER_MARGIN, self.w // 2 + ENCLOSE)
         self.xa = -(self.w // 2 + NEIGHBOUR + self.cover)
         self.edge = -self.xa + self.w // 2 + ENCLOSE + NEIGHBOUR + self.strip + ENCLOSE
-        # the legs overlap the axis unit's sheet and keep met4 spacing from the strap on the axis
+        # the leg overlaps the axis unit's sheet and keeps met4 spacing from the strap on the axis
         self.leg = max(CUT3 // 2 + M4_ENCLOSE + nm(R["m4.2"]), min(LEG_GAP, self.w // 2 + ENCLOSE - LEG // 4))
 
     # rows 0 .. rows - 1 hold the pairs, row `rows` the axis unit
@@ -113,12 +116,53 @@ class ColumnArray:
     def bottom(self, row):
         return self.y(row) - self.l // 2
 
-    def lane(self, p):
-        return -(2 * (len(self.pairs) - p) - 1) * LANE_PITCH // 2
+    def line_x(self, m, band):
+        """x of the m-th met2 line out from the axis (odd m a lane, even m a shield) in a band of rows.
 
-    def shield(self, p):
-        """x of the shield between lane p and the next lane in, or the axis after the last."""
-        return self.lane(p) + LANE_PITCH // 2
+        Band -1 runs from the pixel edge to the centre of the first pair's top row, and band k from
+        there down to the centre of pair k + 1's top row, below which lane k and the shield outside
+        lane k + 1 have ended. The lines left spread wider in each lower band, keeping their order.
+        """
+        return -m * self.pitch[band]
+
+    def lane(self, p):
+        """x of lane p where its group's stub meets it."""
+        return self.line_x(2 * (len(self.pairs) - 1 - p) + 1, p - 1)
+
+    def pitches(self):
+        pairs = len(self.pairs)
+        pitch = {band: LANE_PITCH // 2 for band in range(-1, pairs - 1)}
+        reach = self.lane_half - LANE // 2 - LANE_PITCH // 2
+        for band in range(pairs - 1):
+            lines = 2 * (pairs - 1 - band) - 1
+            pitch[band] = max(LANE_PITCH // 2, min(reach, lines * MAX_PITCH) // lines // 10 * 10)
+        # the steps of a band's lines must fit above the next group's stub, or the lines keep the top pitch
+        for band in range(pairs - 1):
+            lowest = self.jog_y(band, 2 * (pairs - 1 - band) - 2) - LANE // 2
+            stub = self.top(self.first[band + 1]) + VIA2_CLEAR + CUT2 + nm(R["via2.4a"])
+            if lowest - stub < LANE_SPACE:
+                return {band: LANE_PITCH // 2 for band in range(-1, pairs - 1)}
+        return pitch
+
+    def jog_y(self, band, j):
+        """Centre of the step of the j-th line from outside, just below the tie of the shield that ends there."""
+        return self.tie_height(band) - PAD_LONG // 2 - LANE_SPACE - LANE // 2 - j * 2 * LANE
+
+    def draw_line(self, shapes, m, last_band, end):
+        """One lane or shield of side a and its mirror, from the pixel edge down to end, stepping at each band."""
+        pairs = len(self.pairs)
+        high = self.y_top
+        for band in range(-1, last_band + 1):
+            x = self.line_x(m, band)
+            if band == last_band:
+                shapes.add("met2", x - LANE // 2, end, x + LANE // 2, high, m > 0)
+                break
+            step = self.jog_y(band + 1, 2 * (pairs - 1 - (band + 1)) - 1 - m)
+            below = self.line_x(m, band + 1)
+            shapes.add("met2", x - LANE // 2, step - LANE // 2, x + LANE // 2, high, m > 0)
+            shapes.add("met2", min(x, below) - LANE // 2, step - LANE // 2, max(x, below) + LANE // 2,
+                       step + LANE // 2, m > 0)
+            high = step + LANE // 2
 
     def tie_height(self, p):
         """y of the via2 that ties shield p to the cover: its row's centre, or clear of the dummy strip below."""
@@ -143,6 +187,7 @@ class ColumnArray:
 
     def draw(self, canvas):
         shapes = Shapes()
+        self.pitch = self.pitches()
         w2, l2 = self.w // 2, self.l // 2
         xa = self.xa
         axis_row = self.rows
@@ -173,17 +218,15 @@ class ColumnArray:
                 shapes.add("met2", tab_x - reach, stub_low, tab_x + reach, self.top(row - 1) + VIA2_CLEAR, True)
 
         # lanes up to the pixel edge, and the shields between them
-        self.lane_pins = []
-        for p in range(len(self.pairs)):
-            x = self.lane(p)
+        pairs = len(self.pairs)
+        for p in range(pairs):
             low = self.top(self.first[p]) + VIA2_CLEAR - nm(R["via2.4a"])
-            shapes.add("met2", x - LANE // 2, low, x + LANE // 2, self.y_top, True)
-            self.lane_pins.append(x)
-        for p in range(len(self.pairs)):
-            x = self.shield(p)
+            self.draw_line(shapes, 2 * (pairs - 1 - p) + 1, p - 1, low)
+        for p in range(pairs):
             end = self.tie_height(p)
-            last = p == len(self.pairs) - 1
-            shapes.add("met2", x - LANE // 2, end, x + LANE // 2, self.y_top, not last)
+            last = p == pairs - 1
+            self.draw_line(shapes, 2 * (pairs - 1 - p), p - 1, end)
+            x = self.line_x(2 * (pairs - 1 - p), p - 1)
             # the shield's tie to the cover widens into its outer lane, which is empty below its stub
             if last:
                 pad = (-PAD_SHORT // 2, end - PAD_LONG // 2, PAD_SHORT // 2, end + PAD_LONG // 2)
@@ -195,6 +238,10 @@ class ColumnArray:
 
         # dummy cover over the lanes, and below them a narrow spine down to the dummy strip above the axis unit
         self.cover_low = self.tie_height(len(self.pairs) - 1) - PAD_LONG // 2 - COVER_MARGIN
+        strip_top = self.bottom(self.rows - 1) + self.strip
+        if self.cover_low - strip_top < NEIGHBOUR + ENCLOSE:
+            # too near the dummy strip's capm for unrelated met3, so the cover becomes part of its plate
+            self.cover_low = min(self.cover_low, strip_top)
         shapes.add("met3", -self.cover, self.cover_low, self.cover, y_strip_top + self.strip + ENCLOSE)
         shapes.add("met3", -SPINE // 2, self.bottom(self.rows - 1), SPINE // 2, self.cover_low)
         shapes.add("met3", -w2 - ENCLOSE, self.bottom(self.rows - 1) - ENCLOSE, w2 + ENCLOSE,
@@ -210,7 +257,12 @@ class ColumnArray:
         self.top_vias(shapes, 0, yc, False)
         shapes.add("met3", -CUT2 // 2 - TAB_ENCLOSE, bottom - TAB_DROP, CUT2 // 2 + TAB_ENCLOSE, bottom)
         shapes.add("via2", -CUT2 // 2, bottom - VIA2_CLEAR - CUT2, CUT2 // 2, bottom - VIA2_CLEAR)
-        shapes.add("met2", -TRACK_F // 2, self.y_bottom, TRACK_F // 2, bottom - VIA2_CLEAR + nm(R["via2.4a"]))
+        # F steps across to the side away from TOP's leg before it leaves, so OUT and the summing node leave apart
+        self.x_f = self.leg + LEG // 2
+        step = bottom - VIA2_CLEAR - CUT2 - nm(R["via2.4a"])
+        shapes.add("met2", -TRACK_F // 2, step, TRACK_F // 2, bottom - VIA2_CLEAR + nm(R["via2.4a"]))
+        shapes.add("met2", -TRACK_F // 2, step - TRACK_F, self.x_f + TRACK_F // 2, step)
+        shapes.add("met2", self.x_f - TRACK_F // 2, self.y_bottom, self.x_f + TRACK_F // 2, step)
 
         # border: strips beside every input row, one above the array and one below the axis unit
         x_strip = -self.edge + ENCLOSE
@@ -237,7 +289,7 @@ class ColumnArray:
         block_top = self.bottom(self.rows - 1) - NEIGHBOUR
         shapes.add("met3", -self.edge, y_strip_bottom, -(w2 + NEIGHBOUR), block_top, True)
 
-        # top-plate sheet: the two columns, the axis unit, a bar joining them and two legs to the OTA edge
+        # top-plate sheet: the two columns, the axis unit, a bar joining them and a leg to the OTA edge
         # the sheet keeps to the plates, with narrow necks across the row gaps, to spare the summing node
         sheet = []
         for row in range(self.rows):
@@ -251,11 +303,10 @@ class ColumnArray:
             (-NECK // 2, self.top(axis_row) + ENCLOSE, NECK // 2, bar[1]),
             (xa - NECK // 2, bar[0], -(xa - NECK // 2), bar[1]),
             (-self.leg - LEG, self.y_bottom, -self.leg, bottom - ENCLOSE),
-            (self.leg, self.y_bottom, self.leg + LEG, bottom - ENCLOSE),
         ]
         if self.leg + LEG > w2 + ENCLOSE:
-            # a narrow axis unit gets a foot as wide as the legs, over its own tab
-            sheet.append((-self.leg - LEG, bottom - ENCLOSE - LEG, self.leg + LEG, bottom - ENCLOSE))
+            # a narrow axis unit gets a foot out to its leg
+            sheet.append((-self.leg - LEG, bottom - ENCLOSE - LEG, 0, bottom - ENCLOSE))
         self.sheet = kdb.Region()
         for box in sheet:
             self.sheet.insert(kdb.Box(*box))
@@ -271,9 +322,10 @@ class ColumnArray:
 
         # pins: groups at the pixel edge, TOP and F at the OTA edge, DUM on the top strip
         um = lambda *values: [value * tech.DBU for value in values]
-        boxes = {self.axis_group: (-TRACK_F // 2, self.y_bottom, TRACK_F // 2, self.y_bottom + PIN)}
+        boxes = {self.axis_group: (self.x_f - TRACK_F // 2, self.y_bottom, self.x_f + TRACK_F // 2,
+                                   self.y_bottom + PIN)}
         for p, (a, b) in enumerate(self.pairs):
-            x = self.lane(p)
+            x = self.line_x(2 * (len(self.pairs) - 1 - p) + 1, -1)
             for k, sign in ((a, 1), (b, -1)):
                 boxes[k] = (sign * x - LANE // 2, self.y_top - PIN, sign * x + LANE // 2, self.y_top)
         canvas.pin("TOP", "met4", *um(-self.leg - LEG, self.y_bottom, -self.leg, self.y_bottom + PIN))
@@ -347,7 +399,11 @@ class ColumnArray:
             "units": units,
             "sites": self.sites(),
             "neighbours": self.neighbours(),
-            "lanes_um": [round(self.lane(p) * tech.DBU, 3) for p in range(len(self.pairs))],
+            "lanes_um": [round(self.line_x(2 * (len(self.pairs) - 1 - p) + 1, -1) * tech.DBU, 3)
+                         for p in range(len(self.pairs))],
+            "cover_low_um": round(self.cover_low * tech.DBU, 3),
+            "dummy_strip_top_um": round((self.bottom(self.rows - 1) + self.strip) * tech.DBU, 3),
+            "pitches_um": [round(self.pitch[band] * tech.DBU, 3) for band in sorted(self.pitch)],
             "width_um": round(x2 - x1, 3),
             "height_um": round(y2 - y1, 3),
             "area_um2": round((x2 - x1) * (y2 - y1), 3),

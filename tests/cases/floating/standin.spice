@@ -6,18 +6,23 @@
 .param a1_a8 = 0
 .param b1_a8 = 0
 .param f_a8 = 0
+.param a1_extra = 0
+.param a1p_extra = 0
+.param a2_extra = 0
+.param a4_extra = 0
+.param a8_extra = 0
 
 .subckt pga_array TOP A1 B1 A1P B1P A2 B2 A4 B4 A8 B8 F DUM
 * top plate
-ca1 TOP A1 {unit}
+ca1 TOP A1 {unit+a1_extra}
 cb1 TOP B1 {unit}
-ca1p TOP A1P {unit}
+ca1p TOP A1P {unit+a1p_extra}
 cb1p TOP B1P {unit}
-ca2 TOP A2 {2*unit}
+ca2 TOP A2 {2*unit+a2_extra}
 cb2 TOP B2 {2*unit}
-ca4 TOP A4 {4*unit}
+ca4 TOP A4 {4*unit+a4_extra}
 cb4 TOP B4 {4*unit}
-ca8 TOP A8 {8*unit}
+ca8 TOP A8 {8*unit+a8_extra}
 cb8 TOP B8 {8*unit}
 cf TOP F {unit}
 ctd TOP DUM {top_dum}
