@@ -407,8 +407,8 @@ x16    ff_cold     574.29 fF   35.916 fF   -0.063 %     0
 =====  ==========  ==========  ==========  ===========  ===========
 
 x2 and x4 read +0.051 % and +0.055 % at ss_hot and +0.064 % and +0.070 %
-at ff_cold. The x1 figures were worked by hand from the extracted netlist of
-the tt run: A1 carries 40.005 fF of unit and 1.827 fF of wiring to TOP, and
+at ff_cold. The x1 figures follow from the extracted netlist of the tt run
+by the series formula of the stand-in test: A1 carries 40.005 fF of unit and 1.827 fF of wiring to TOP, and
 its 0.164 fF to the floating A1P reaches TOP in the ratio 41.877 / 46.210
 of A1P's capacitances, so Cin = 41.832 + 0.149 = 41.981 fF and the coupling
 is 0.149 / 41.832 = 0.356 %. F carries 40.005 + 1.902 fF to TOP and nothing

@@ -429,15 +429,31 @@ def capcc(unit, groups, name=None, columns=None, layout="grid", width=None, stri
     layout = Array(side, groups, rows, cols, sites)
     layout.draw(canvas)
 
+    spice = subcircuit(name, groups, side, side, f"{capacitance:g} fF units ({side:g} um square)", "drawn")
+    return Cell(name, canvas.layout, spice, canvas.pins, layout.info(capacitance))
+
+
+def subcircuit(name, groups, width, length, units, how):
+    """One cap_mim_m3_1 instance per unit, TOP to the group's pin, with no multiplier."""
     pins = ["TOP"] + [g.upper() for g, _ in groups] + ["DUM"]
-    w = f"{side:g}"
-    lines = [f"* {capacitance:g} fF units ({w} um square), groups "
-             + " ".join(f"{g}:{n}" for g, n in groups) + ", drawn by urbane.prims.capcc",
+    w, l = f"{width:g}", f"{length:g}"
+    lines = [f"* {units}, groups " + " ".join(f"{g}:{n}" for g, n in groups) + f", {how} by urbane.prims.capcc",
              f".subckt {name} " + " ".join(pins)]
     for g, n in groups:
-        lines += [f"X{g.upper()}_{k} TOP {g.upper()} {MODEL} W={w} L={w}" for k in range(1, n + 1)]
+        lines += [f"X{g.upper()}_{k} TOP {g.upper()} {MODEL} W={w} L={l}" for k in range(1, n + 1)]
     lines += [".ends", ""]
-    return Cell(name, canvas.layout, "\n".join(lines), canvas.pins, layout.info(capacitance))
+    return "\n".join(lines)
+
+
+def top_vias(shapes, xc, yc, width, length, mirror):
+    """Up to 3 by 3 via3 from the sheet to a unit's top plate, centred on it."""
+    across = max(1, min(3, (width - 2 * VIA3_CLEAR - CUT3) // TOP_VIA_PITCH + 1))
+    along = max(1, min(3, (length - 2 * VIA3_CLEAR - CUT3) // TOP_VIA_PITCH + 1))
+    for a in range(across):
+        for b in range(along):
+            x = xc + (2 * a - (across - 1)) * TOP_VIA_PITCH // 2
+            y = yc + (2 * b - (along - 1)) * TOP_VIA_PITCH // 2
+            shapes.add("via3", x - CUT3 // 2, y - CUT3 // 2, x + CUT3 // 2, y + CUT3 // 2, mirror)
 
 
 class Array:
@@ -620,12 +636,7 @@ class Array:
         self.bbox = canvas.bbox("met1", "met2", "met3", "met4", "capm")
 
     def top_vias(self, shapes, xc, yc, mirror):
-        count = max(1, min(3, (self.s - 2 * VIA3_CLEAR - CUT3) // TOP_VIA_PITCH + 1))
-        for a in range(count):
-            for b in range(count):
-                x = xc + (2 * a - (count - 1)) * TOP_VIA_PITCH // 2
-                y = yc + (2 * b - (count - 1)) * TOP_VIA_PITCH // 2
-                shapes.add("via3", x - CUT3 // 2, y - CUT3 // 2, x + CUT3 // 2, y + CUT3 // 2, mirror)
+        top_vias(shapes, xc, yc, self.s, self.s, mirror)
 
     def info(self, capacitance):
         grid = []
@@ -681,12 +692,6 @@ def column_cell(capacitance, groups, name, width, strip, columns):
     layout = capcol.ColumnArray(width, length, strip, groups)
     layout.draw(canvas)
 
-    pins = ["TOP"] + [g.upper() for g, _ in groups] + ["DUM"]
-    w, l = f"{width:g}", f"{length:g}"
-    lines = [f"* {capacitance:g} fF units ({w} um by {l} um), groups "
-             + " ".join(f"{g}:{n}" for g, n in groups) + ", column layout drawn by urbane.prims.capcc",
-             f".subckt {name} " + " ".join(pins)]
-    for g, n in groups:
-        lines += [f"X{g.upper()}_{k} TOP {g.upper()} {MODEL} W={w} L={l}" for k in range(1, n + 1)]
-    lines += [".ends", ""]
-    return Cell(name, canvas.layout, "\n".join(lines), canvas.pins, layout.info(capacitance))
+    spice = subcircuit(name, groups, width, length, f"{capacitance:g} fF units ({width:g} um by {length:g} um)",
+                       "column layout drawn")
+    return Cell(name, canvas.layout, spice, canvas.pins, layout.info(capacitance))

@@ -6,8 +6,7 @@ import klayout.db as kdb
 
 from urbane import tech
 from urbane.prims.capcc import (AREA_CAP, CUT2, CUT3, EDGE_GROWTH, ENCLOSE, M4_ENCLOSE, NEIGHBOUR, PIN,
-                                TAB_DROP, TAB_ENCLOSE, TOP_VIA_PITCH, VIA2_CLEAR, VIA3_CLEAR,
-                                Shapes, nm, roles)
+                                TAB_DROP, TAB_ENCLOSE, VIA2_CLEAR, VIA3_CLEAR, Shapes, nm, roles, top_vias)
 
 R = tech.RULES
 
@@ -346,13 +345,7 @@ class ColumnArray:
                    max(x_cap, x_plate) + reach, max(y_cap, y_plate) + reach, mirror)
 
     def top_vias(self, shapes, xc, yc, mirror):
-        across = max(1, min(3, (self.w - 2 * VIA3_CLEAR - CUT3) // TOP_VIA_PITCH + 1))
-        along = max(1, min(3, (self.l - 2 * VIA3_CLEAR - CUT3) // TOP_VIA_PITCH + 1))
-        for a in range(across):
-            for b in range(along):
-                x = xc + (2 * a - (across - 1)) * TOP_VIA_PITCH // 2
-                y = yc + (2 * b - (along - 1)) * TOP_VIA_PITCH // 2
-                shapes.add("via3", x - CUT3 // 2, y - CUT3 // 2, x + CUT3 // 2, y + CUT3 // 2, mirror)
+        top_vias(shapes, xc, yc, self.w, self.l, mirror)
 
     def middle(self, row):
         if row == self.rows - 1:
