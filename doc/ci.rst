@@ -157,3 +157,20 @@ unit tests that re-ran the ota, gain, mismatch and noise benches are gone,
 and the unit run fell from 630 s to 327 s. The faults take about as long as
 before (959 s then), since each noise fault still runs the 288-line bench
 once at ss_hot on its patched copy.
+
+Column capacitor array
+----------------------
+
+The whole ``.ci/run`` took 39 min 51 s (2391 s) on 2 cores (``taskset -c
+0,1``) on 2026-12-23, in a fresh clone of commit ee3861e with an empty HOME
+and the shared lock beside it, and ended green. Its 937 unit tests took
+345 s, and the pga run 809 s of rows and 903 s of faults, as signoff
+printed them. prims ended SIGNOFF PASS with 6 s of rows and 42 s of faults.
+
+A whole ``signoff run signoff/prims.toml`` took 70 s on 2 cores
+(``taskset -c 4,5``) on the same day at that commit's layout, with
+``pga_array``, its floating bench at three corners and five planted faults.
+The unit tests add the 40 extracted mismatch samples of the floating bench
+(about 4 s on eight cores) and the column layout's own tests. The column
+sweep (``python -m urbane.study.column_sweep``, 124 cells, 15 s of DRC and
+LVS on eight cores) is not part of CI.
