@@ -7,7 +7,8 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-from urbane.prims.cell import read_gds
+from urbane import tech
+from urbane.prims.cell import read_top
 
 LAYERS = ("met2", "met3", "capm", "met4")
 STYLE = {
@@ -18,23 +19,14 @@ STYLE = {
 }
 
 
-def draw(gds, out, width=None, height=None):
-    """Writes a PNG of the top cell of gds, by default 640 pixels on its longer side."""
-    from urbane import tech
-
-    try:
-        layout = read_gds(gds)
-    except ValueError as error:
-        raise ValueError(f"{gds}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ValueError(f"{gds}: {len(tops)} top cells, one expected")
-    box = tops[0].dbbox()
+def draw(gds, out, longest=640):
+    """Writes a PNG of the top cell of gds, longest pixels on its longer side."""
+    _, top = read_top(gds)
+    box = top.dbbox()
     if box.empty():
         raise ValueError(f"{gds}: the top cell is empty")
-    if width is None and height is None:
-        scale = 640 / max(box.width(), box.height())
-        width, height = max(1, round(box.width() * scale)), max(1, round(box.height() * scale))
+    scale = longest / max(box.width(), box.height())
+    width, height = max(1, round(box.width() * scale)), max(1, round(box.height() * scale))
 
     view = lay.LayoutView()
     view.load_layout(str(gds), False)

@@ -399,6 +399,9 @@ class Shapes:
 def capcc(unit, groups, name=None, columns=None, layout="grid", width=None, strip=None):
     """Common-centroid array of square cap_mim_m3_1 units in a one-unit dummy border.
 
+    layout="column" draws the column's array instead (urbane.prims.capcol), with
+    units width um across and border strips of strip um.
+
     Pins TOP (every top plate, met4), one pin per group in the given order
     named by the group in upper case (bottom plates, met1 bus), and DUM (the
     dummies, met3). Two consecutive groups of equal count are exact mirror

@@ -181,3 +181,16 @@ def read_gds(path):
     except RuntimeError as error:
         raise ValueError(f"unreadable GDS ({str(error).splitlines()[0]})") from None
     return layout
+
+
+def read_top(path):
+    """The layout of a GDS file and its one top cell, or a ValueError that names the file."""
+    try:
+        layout = read_gds(path)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        found = ", ".join(cell.name for cell in tops) or "none"
+        raise ValueError(f"{path}: needs exactly one top cell, found {len(tops)} ({found})")
+    return layout, tops[0]

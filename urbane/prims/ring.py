@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from urbane import tech
-from urbane.prims.cell import Canvas, Cell, ports_in, read_gds, read_pin_list, read_pins, subckt_ports
+from urbane.prims.cell import Canvas, Cell, ports_in, read_pin_list, read_pins, read_top, subckt_ports
 from urbane.prims.mosfet import check_name
 
 R = tech.RULES
@@ -133,15 +133,8 @@ def load_inner(around):
         if not companion.is_file():
             raise ValueError(f"{path}: no {companion.name} beside it")
 
-    try:
-        layout = read_gds(path)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        found = ", ".join(cell.name for cell in tops) or "none"
-        raise ValueError(f"{path}: needs exactly one top cell, found {len(tops)} ({found})")
-    top = tops[0].name
+    layout, top = read_top(path)
+    top = top.name
 
     names = read_pins(pins)
     ports = subckt_ports(spice, top)

@@ -14,29 +14,6 @@ from urbane.prims import capcc
 
 COLUMN = "a1:1,b1:1,a1p:1,b1p:1,a2:2,b2:2,a4:4,b4:4,a8:8,b8:8,f:1"
 REVERSED = "a8:8,b8:8,a4:4,b4:4,a2:2,b2:2,a1p:1,b1p:1,a1:1,b1:1,f:1"
-CORNERS = """
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 3.3
-temp = 27
-
-[[corner]]
-name = "ss_hot"
-process = "ss"
-vdd = 3.3
-temp = 85
-res = "high"
-cap = "high"
-
-[[corner]]
-name = "ff_cold"
-process = "ff"
-vdd = 3.3
-temp = -40
-res = "low"
-cap = "low"
-"""
 
 
 def cases():
@@ -67,7 +44,7 @@ def main(argv=None):
     config = ['include = "signoff/prims.limits.toml"', 'name = "column_sweep"', "", "[library]",
               "cells = [" + ", ".join(f'"{name}"' for name in drawn) + "]",
               f'layout = "{out}/{{cell}}.gds"', f'schematic = "{out}/{{cell}}.spice"']
-    write_atomically(out / "sweep.toml", "\n".join(config) + "\n" + CORNERS)
+    write_atomically(out / "sweep.toml", "\n".join(config) + "\n")
     print(f"{len(drawn)} cells in {out}; signoff run {out}/sweep.toml --only drc,lvs judges them")
     return 0
 

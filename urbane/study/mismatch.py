@@ -14,14 +14,15 @@ MISMATCH_COEFFICIENT = 4.7e-3
 SIDE_GROWTH_UM = 0.15
 
 
-def unit_sigma(side_um):
-    """Relative sigma of one square unit of the given drawn side."""
-    return MISMATCH_COEFFICIENT / (side_um + SIDE_GROWTH_UM)
+def unit_sigma(side_um, length_um=None):
+    """Relative sigma of one unit of the given drawn side, square unless a length is given."""
+    length_um = side_um if length_um is None else length_um
+    return MISMATCH_COEFFICIENT / math.sqrt((side_um + SIDE_GROWTH_UM) * (length_um + SIDE_GROWTH_UM))
 
 
-def read_run(path):
+def read_run(path, names=NAMES):
     """The figures that one run.log printed, each name exactly once and a positive capacitance."""
-    figures = read_figures(path, NAMES)
+    figures = read_figures(path, names)
     for name, value in figures.items():
         if value <= 0:
             raise ValueError(f"{path}: {name} = {value:g} is not a positive capacitance")
@@ -102,14 +103,7 @@ COLUMN_NAMES = (COLUMN_UNIT,) + tuple(COLUMN_GROUPS)
 
 def read_column_samples(folder, expected):
     """The floating bench's capacitances in every tt_sample_N run, each a positive capacitance."""
-    runs = []
-    for run in sample_runs(folder, expected):
-        figures = read_figures(run / "run.log", COLUMN_NAMES)
-        for name, value in figures.items():
-            if value <= 0:
-                raise ValueError(f"{run / 'run.log'}: {name} = {value:g} is not a positive capacitance")
-        runs.append(figures)
-    return runs
+    return [read_run(run / "run.log", COLUMN_NAMES) for run in sample_runs(folder, expected)]
 
 
 def judge_column(samples, width_um, length_um, confidence=0.99):
@@ -118,7 +112,7 @@ def judge_column(samples, width_um, length_um, confidence=0.99):
     unit = relative_sigma([sample[COLUMN_UNIT] for sample in samples])
     area = (width_um + SIDE_GROWTH_UM) * (length_um + SIDE_GROWTH_UM)
     mean_unit = sum(sample[COLUMN_UNIT] for sample in samples) / count
-    expected_unit = MISMATCH_COEFFICIENT / math.sqrt(area) * min(2.0 * area / mean_unit, 1.0)
+    expected_unit = unit_sigma(width_um, length_um) * min(2.0 * area / mean_unit, 1.0)
     low, high = ratio_bounds(count, confidence)
     unit_low, unit_high = sigma_bounds(count, confidence)
     result = {"samples": count, "sigma_unit_pct": 100 * unit, "expected_unit_pct": 100 * expected_unit,
