@@ -11,7 +11,8 @@ from urbane.prims.capcc import EDGE_GROWTH
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-UNIT_SIDE = 4.32
+SIZES = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", (ROOT / "xschem/pga_sizes.spice").read_text(), re.M))
+UNIT_W, UNIT_L = float(SIZES["w_cap"]), float(SIZES["l_cap"])
 
 # a unit made larger or smaller by a factor, against the x1 figure it must give;
 # b/a moves by +1 % for Cin_b 1 % larger, and Cin_a 1 % larger moves it the other way
@@ -24,10 +25,10 @@ def column(unit=None, factor=1.0):
     text = (ROOT / "build/pga.spice").read_text()
     if unit is None:
         return text
-    length = factor * (UNIT_SIDE + EDGE_GROWTH) - EDGE_GROWTH
-    pattern = rf"^(X{unit} SUM \S+ sky130_fd_pr__cap_mim_m3_1 W={UNIT_SIDE:g}) L={UNIT_SIDE:g} "
+    length = factor * (UNIT_L + EDGE_GROWTH) - EDGE_GROWTH
+    pattern = rf"^(X{unit} SUM \S+ sky130_fd_pr__cap_mim_m3_1 W={UNIT_W:g}) L={UNIT_L:g} "
     text, count = re.subn(pattern, rf"\1 L={length:.6f} ", text, flags=re.M)
-    assert count == 1, f"build/pga.spice has no unit {unit} of {UNIT_SIDE:g} um"
+    assert count == 1, f"build/pga.spice has no unit {unit} of {UNIT_W:g} um by {UNIT_L:g} um"
     return text
 
 

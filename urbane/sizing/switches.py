@@ -25,20 +25,24 @@ from pathlib import Path
 from urbane import spice
 from urbane.control import GROUPS, HIGHEST, UNITS, Timing
 from urbane.prims.capcc import unit_capacitance as unit_femtofarads
+from urbane.prims.capcol import unit_length
 from urbane.sizing import gmid
 
 SWITCH = "nfet_03v3_nvt"
 PARAMS = Path("xschem/pga_sizes.spice")
 CANDIDATES = (0.42, 0.5, 0.6, 0.7, 0.8, 1.0, 1.5, 2.0)
 CORNERS = ("tt", "ss_hot", "ff_cold")
+# the column array's rectangular unit, which pga_array draws from the same file
+UNIT_FF = 40.0
+UNIT_W = 3.0
 
 
 @dataclass(frozen=True)
 class Targets:
     """Unit capacitor in um, levels in V, budget in V at OUT."""
 
-    unit_w: float = 4.32
-    unit_l: float = 4.32
+    unit_w: float = UNIT_W
+    unit_l: float = unit_length(UNIT_FF, UNIT_W)
     switch_l: float = 0.5
     reset: float = 2.1
     dark_budget: float = 0.050
