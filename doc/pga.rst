@@ -83,11 +83,19 @@ never parked, and no S and P of one group are high together.
 
 ``urbane.control`` turns a row file (``benches/*_rows.toml``, rows of gain
 code, reset level, signal level and label) into the PWL sources of every
-control line and of an ideal PIX source, and into a file of the instants at
-which R and S of each row are read. ``make control`` writes them under
-``build/control/``. Edge times that break one of the rules above are refused
-with the rule named, and so are an unknown code, a garbled row file and a
-missing one.
+control line and of an ideal PIX source, or of the stand-in's gate FD with
+``drive = "FD"``, and into a file of the instants at which R and S of each row
+are read. ``make control`` writes them under ``build/control/``. Edge times
+that break one of the rules above are refused with the rule named, and so are
+an unknown code, a garbled row file and a missing one. A level on PIX must lie
+within the port's 0.8 V to 2.2 V, because an input switch that is off conducts
+once the bus falls below 0.8 V. A level on FD must lie within 2.08 V to
+3.59 V, where the stand-in holds the bus within that range at tt, ss_hot and
+ff_cold. A label must be one of ``LABELS`` in ``urbane.control``, from which
+the measurements take the labels they read, with ``fill`` for a row that only
+settles the column and ``supply`` for the line that the supply bench averages.
+The message of each refusal names the row file and the row, the command exits
+with status 1, and no file is written.
 
 Switch sizes
 ------------

@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import subprocess
 import sys
@@ -6,7 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from urbane.control import CODES, GROUPS, HIGHEST, ControlError, Row, Schedule, Timing, level_at, read_rows
+from benchdeck import parse_figures
+from urbane import measure, spice
+from urbane.control import (CODES, DRIVES, GATE_RANGE, GROUPS, HIGHEST, LABELS, PIX_RANGE, ControlError, Row,
+                            Schedule, Timing, generate, level_at, read_rows, row_label)
+from urbane.noise import bench
+from urbane.noise.sources import CORNERS, VPIX, read_corner
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/control"
@@ -206,6 +212,8 @@ BAD = [
     ("missing", None, "no such row file"),
     ("bad_drive", None, "drive must be"),
     ("negative_widen", None, "widen_ns must be"),
+    ("bogus_label", 2, "no bench reads the label 'bogus'"),
+    ("blank_label", 1, "no bench reads the label ''"),
 ]
 
 
@@ -223,7 +231,7 @@ def test_bad_rows_refused(case, number, word):
 @pytest.mark.parametrize("case, number, word", BAD)
 def test_bad_rows_fail_the_command(case, number, word, tmp_path):
     result = run(CASES / f"{case}.toml", tmp_path / "out")
-    assert result.returncode != 0
+    assert result.returncode == 1
     assert "error" in result.stderr and word in result.stderr
     assert not (tmp_path / "out.spice").exists() and not (tmp_path / "out.json").exists()
 
@@ -299,12 +307,87 @@ def test_bad_widen_option_fails(tmp_path, value):
     assert not (tmp_path / "out.json").exists()
 
 
-@pytest.mark.parametrize("drive, level, allowed", [("PIX", 3.3, True), ("PIX", 3.31, False), ("FD", 3.6, True),
-                                                   ("FD", 3.71, False), ("FD", -0.01, False)])
-def test_levels_are_held_to_the_driven_nets_range(drive, level, allowed):
-    rows = [Row(8, level, level)]
+@pytest.mark.parametrize("field", ["reset", "signal"])
+@pytest.mark.parametrize("drive, level, allowed", [
+    ("PIX", 0.8, True), ("PIX", 0.79, False), ("PIX", 2.2, True), ("PIX", 2.21, False), ("PIX", 0.2, False),
+    ("PIX", 2.6, False), ("PIX", math.nan, False), ("FD", 2.08, True), ("FD", 2.07, False), ("FD", 3.59, True),
+    ("FD", 3.6, False), ("FD", 3.7, False), ("FD", -0.01, False)])
+def test_levels_are_held_to_the_driven_nets_range(drive, level, allowed, field):
+    middle = sum(DRIVES[drive]) / 2
+    rows = [Row(8, middle, middle), Row(8, **{"reset": middle, "signal": middle, field: level})]
     if allowed:
         Schedule(rows, drive=drive)
     else:
-        with pytest.raises(ControlError, match=f"of {drive} is outside"):
+        with pytest.raises(ControlError, match=f"row 2: {field} level .* of {drive} is outside"):
             Schedule(rows, drive=drive)
+
+
+OUTSIDE = [
+    ("pix_low", 2, "signal level 0.79 of PIX is outside 0.8 V to 2.2 V"),
+    ("pix_high", 3, "reset level 2.21 of PIX is outside 0.8 V to 2.2 V"),
+    ("gate_low", 2, "signal level 2.07 of FD is outside 2.08 V to 3.59 V"),
+    ("gate_high", 1, "reset level 3.6 of FD is outside 2.08 V to 3.59 V"),
+]
+
+
+@pytest.mark.parametrize("case, number, words", OUTSIDE)
+def test_levels_outside_the_driven_net_fail_the_command(case, number, words, tmp_path):
+    path = CASES / f"{case}.toml"
+    result = run(path, tmp_path / "out")
+    assert result.returncode == 1
+    assert f"{path}: row {number}: {words}" in result.stderr
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("case", ["pix_ends", "gate_ends"])
+def test_levels_at_the_ends_of_the_driven_net_pass(case, tmp_path):
+    result = run(CASES / f"{case}.toml", tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "out.spice").is_file() and (tmp_path / "out.json").is_file()
+
+
+def standin_bus(corner, gates, folder):
+    """The bus level that the stand-in settles to at each gate level, at one corner."""
+    deck = [f"* stand-in bus at {corner.name}", *corner.lines(), f".include {ROOT / 'benches/pixel_standin.spice'}",
+            f"vpix vpix 0 {VPIX:g}"]
+    for index, gate in enumerate(gates):
+        deck += [f"vgate{index} gate{index} 0 {gate:g}", f"x{index} gate{index} vpix bus{index} 0 pixel_standin"]
+    deck += [".control", "op", *(f"let bus{index} = v(bus{index})" for index in range(len(gates))),
+             "print " + " ".join(f"bus{index}" for index in range(len(gates))), ".endc", ".end"]
+    figures = parse_figures(spice.run("\n".join(deck) + "\n", folder, name=f"{corner.name}.sp"))
+    return [figures[f"bus{index}"][0] for index in range(len(gates))]
+
+
+def test_gate_range_holds_the_bus_within_pix_at_every_corner(tmp_path):
+    low, high = GATE_RANGE
+    buses = {name: standin_bus(read_corner(name, ROOT / "signoff/pga.limits.toml"), (low, high, low - 0.01,
+                                                                                       high + 0.01), tmp_path)
+             for name in CORNERS}
+    for name, (bottom, top, _, _) in buses.items():
+        assert PIX_RANGE[0] <= bottom < top <= PIX_RANGE[1], (name, bottom, top)
+
+    # 10 mV further out, the bus leaves PIX's range at some corner
+    assert min(under for _, _, under, _ in buses.values()) < PIX_RANGE[0]
+    assert max(over for _, _, _, over in buses.values()) > PIX_RANGE[1]
+
+
+# row labels
+
+@pytest.mark.parametrize("path", sorted((ROOT / "benches").glob("*_rows.toml")), ids=lambda path: path.stem)
+def test_every_committed_row_file_passes(path, tmp_path):
+    generate(path, tmp_path / "out")
+    readings = json.loads((tmp_path / "out.json").read_text())
+    assert {row["label"] for row in readings["rows"]} <= LABELS
+
+
+def test_every_allowed_label_but_fill_and_supply_has_a_reader():
+    read = {measure.DARK, measure.BRIGHT, measure.DARK1, measure.DARK2, measure.CHAIN, measure.SETTLE,
+            measure.SWEEP, *measure.CARRY, bench.NOISE}
+    assert read <= LABELS
+    assert LABELS - read == {"fill", "supply"}
+
+
+def test_reader_label_outside_the_set_is_refused():
+    assert row_label("dark") == "dark"
+    with pytest.raises(ControlError, match="'bogus'"):
+        row_label("bogus")

@@ -31,9 +31,21 @@ BUS_AFTER_SAMPLE = 20.0
 LOWEST = 0.0
 HIGHEST = 3.3
 
-# the net that a row's levels drive, the column bus itself or the gate of the pixel stand-in, and its top level;
-# the stand-in's follower runs from its own 3.7 V supply, so that a 2.1 V bus needs its gate near 3.54 V
-DRIVES = {"PIX": HIGHEST, "FD": 3.7}
+# PIX's own range; an off native switch conducts once the bus falls below 0.8 V
+PIX_RANGE = (0.8, 2.2)
+
+# the stand-in's gate levels that hold the bus within PIX_RANGE at tt, ss_hot and ff_cold (the bus leaves it
+# below 2.071 V at ss_hot and above 3.593 V at ff_cold); both ends lie below its own 3.7 V supply VPIX and
+# well inside the 5.5 V gate rating of nfet_g5v0d10v5
+GATE_RANGE = (2.08, 3.59)
+
+# the net that a row's levels drive, the column bus itself or the gate of the pixel stand-in
+DRIVES = {"PIX": PIX_RANGE, "FD": GATE_RANGE}
+
+# every label that a reader of the readings takes rows by; fill rows only settle the column, and the supply
+# bench averages the line of its supply row by time
+LABELS = frozenset({"fill", "dark", "bright", "carry_range", "carry_clip", "dark1", "dark2", "chain", "settle",
+                    "sweep", "supply", "noise"})
 
 
 class ControlError(ValueError):
@@ -123,6 +135,13 @@ class Row:
     label: str = ""
 
 
+def row_label(name):
+    """A label that a reader takes rows by, refused unless a row file may carry it."""
+    if name not in LABELS:
+        raise ControlError(f"no row file may carry the label {name!r}; a reader's label must be in LABELS")
+    return name
+
+
 def code_of(text):
     """The gain of a code written as x1, x2, x4, x8 or x16."""
     word = str(text).strip().lower()
@@ -158,12 +177,13 @@ class Schedule:
         self.drive = drive
         if not rows:
             raise ControlError("the row list is empty")
-        top = DRIVES[drive]
+        low, high = DRIVES[drive]
         for number, row in enumerate(rows, 1):
             groups_of(row.code)
-            for level in (row.reset, row.signal):
-                if not isinstance(level, (int, float)) or not math.isfinite(level) or not 0 <= level <= top:
-                    raise ControlError(f"row {number}: level {level!r} of {drive} is outside 0 V to {top} V")
+            for name, level in (("reset", row.reset), ("signal", row.signal)):
+                if not isinstance(level, (int, float)) or not math.isfinite(level) or not low <= level <= high:
+                    raise ControlError(f"row {number}: {name} level {level!r} of {drive} is outside "
+                                       f"{low:g} V to {high:g} V")
         self.rows = list(rows)
 
         # a row 0 before the first and a row n + 1 after the last copy their neighbours
@@ -310,6 +330,9 @@ def read_rows(path, widen=None):
             raise ControlError(f"{path}: row {number}: the levels must be numbers in volts: {entry!r}")
         if not isinstance(label, str):
             raise ControlError(f"{path}: row {number}: the label must be a string: {entry!r}")
+        if label not in LABELS:
+            raise ControlError(f"{path}: row {number}: no bench reads the label {label!r}; the labels are "
+                               + ", ".join(sorted(LABELS)))
         try:
             rows.append(Row(code_of(code), float(reset), float(signal), label))
         except ControlError as error:

@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from urbane import spice
+from urbane.control import row_label
 
 GAINS = (1, 2, 4, 8, 16)
 CHANGES = ((1, 8), (8, 1), (4, 8), (16, 1), (1, 2))
@@ -27,6 +28,11 @@ SETTLE_AFTER_NS = 3000.0
 RANGE_TOLERANCE = 0.005
 RANGE_STEPS = 25
 PIXEL_GAINS = (1, 8)
+
+# row labels that the figures take rows by
+DARK, BRIGHT, DARK1, DARK2, CHAIN, SETTLE, SWEEP = (
+    row_label(name) for name in ("dark", "bright", "dark1", "dark2", "chain", "settle", "sweep"))
+CARRY = {row_label(f"carry_{mode}"): mode for mode in ("range", "clip")}
 
 
 class MeasureError(ValueError):
@@ -113,7 +119,7 @@ def mean(values, what):
 
 def dark_reference(rows, code, side, row=None):
     """Mean S - R of the dark rows of a code on one side, and their levels."""
-    darks = [r for r in rows if r["label"] == "dark" and r["code"] == code and r["side"] == side]
+    darks = [r for r in rows if r["label"] == DARK and r["code"] == code and r["side"] == side]
     if not darks:
         raise MeasureError(f"no dark row at x{code} on side {side}")
     if row is not None and any((d["reset"], d["signal"]) != (row["reset"], row["signal"]) for d in darks):
@@ -123,8 +129,8 @@ def dark_reference(rows, code, side, row=None):
 
 def side_slope(rows, gain, side):
     """Two-point slope of one side at a gain, from its dark and bright rows, in V/V."""
-    bright = [r for r in rows if r["label"] == "bright" and r["code"] == gain and r["side"] == side]
-    dark = [r for r in rows if r["label"] == "dark" and r["code"] == gain and r["side"] == side]
+    bright = [r for r in rows if r["label"] == BRIGHT and r["code"] == gain and r["side"] == side]
+    dark = [r for r in rows if r["label"] == DARK and r["code"] == gain and r["side"] == side]
     if not bright or not dark:
         raise MeasureError(f"x{gain} needs a dark and a bright row on side {side}")
     step = mean((r["reset"] - r["signal"] for r in bright), "bright") - \
@@ -196,7 +202,7 @@ def linear_span(inputs, outputs, tolerance=RANGE_TOLERANCE, least=3):
 
 def range_figures(rows):
     """Span of S over the sweep rows within RANGE_TOLERANCE of a straight line, and its ends."""
-    sweep = [r for r in rows if r["label"] == "sweep"]
+    sweep = [r for r in rows if r["label"] == SWEEP]
     codes = {r["code"] for r in sweep}
     if len(codes) > 1:
         raise MeasureError(f"the sweep rows mix the codes {', '.join(f'x{code}' for code in sorted(codes))}")
@@ -222,11 +228,11 @@ def carry_figures(rows, referred="output"):
     for index, row in enumerate(rows):
         if not row["label"].startswith("carry_"):
             continue
-        mode = row["label"][len("carry_"):]
-        if mode not in ("range", "clip"):
-            raise MeasureError(f"row {row['row']}: unknown carry-over mode {mode!r}")
+        mode = CARRY.get(row["label"])
+        if mode is None:
+            raise MeasureError(f"row {row['row']}: unknown carry-over mode {row['label'].removeprefix('carry_')!r}")
         darks = rows[index + 1:index + 3]
-        if len(darks) != 2 or [d["label"] for d in darks] != ["dark1", "dark2"]:
+        if len(darks) != 2 or [d["label"] for d in darks] != [DARK1, DARK2]:
             raise MeasureError(f"row {row['row']}: a bright row of carry-over needs rows dark1 and dark2 after it")
         if referred == "input":
             step = row["code"] * (row["reset"] - row["signal"])
@@ -252,7 +258,7 @@ def change_figures(rows):
     first and second rows at the new code, over every time that change is made.
     """
     figures, cases = {}, {}
-    chain = [index for index, row in enumerate(rows) if row["label"] == "chain"]
+    chain = [index for index, row in enumerate(rows) if row["label"] == CHAIN]
     for index in chain:
         if index - 1 not in chain or rows[index - 1]["code"] == rows[index]["code"]:
             continue
@@ -297,7 +303,7 @@ def pixel_figures(rows, levels):
     figures = {}
     for gain in PIXEL_GAINS:
         figures[f"error_x{gain}_pct"] = gain_error(rows, gain)
-        steps = {r["reset"] - r["signal"] for r in rows if r["label"] == "bright" and r["code"] == gain}
+        steps = {r["reset"] - r["signal"] for r in rows if r["label"] == BRIGHT and r["code"] == gain}
         figures[f"bus_step_x{gain}_v"] = max(steps)
     carry, cases = carry_figures(rows, "input")
     if not carry:
@@ -332,7 +338,7 @@ def settle_figures(waves, readings):
     """Settling of each row labelled settle, from its transfer edge, and the step that OUT made."""
     figures = {}
     for row in readings:
-        if row["label"] != "settle":
+        if row["label"] != SETTLE:
             continue
         start = row["transfer_ns"]
         name = f"settle_x{row['code']}"

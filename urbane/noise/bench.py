@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 from urbane import measure
+from urbane.control import row_label
 from urbane.spice import run
 
 DECK = Path("benches/noise.sp")
@@ -21,6 +22,7 @@ SOURCES = Path("build/noise")
 BENCHES = {"noise": "", "noise_trnoise": "_trnoise"}
 GAIN = 8
 LEAST_LINES = 70
+NOISE = row_label("noise")
 
 
 class BenchError(ValueError):
@@ -33,7 +35,7 @@ def noise_figures(rows, gain=GAIN, least=LEAST_LINES):
     The two sides hold separate dark offsets, so each side's mean is taken out, which costs two degrees
     of freedom. error_uv is the standard error of the rms, rms / sqrt(2 (n - 2)).
     """
-    lines = [row for row in rows if row["label"] == "noise"]
+    lines = [row for row in rows if row["label"] == NOISE]
     if len(lines) < least:
         raise BenchError(f"{len(lines)} noise rows, fewer than the {least} that the figure needs")
     codes = {row["code"] for row in lines}
