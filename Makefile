@@ -42,7 +42,7 @@ build/pga.spice: xschem/pga.sch xschem/pga.sym xschem/ota.sch xschem/ota.sym xsc
 	$(PYTHON) -m urbane.netlist xschem/pga.sch --params xschem/ota_sizes.spice --params xschem/pga_sizes.spice -o $@
 
 # control sources and reading instants of the column's benches, from their row files
-BENCH_ROWS = gain settle supply mismatch range pixel noise noise_trnoise
+BENCH_ROWS = gain settle supply mismatch range pixel noise noise_trnoise float_settle
 
 control: $(BENCH_ROWS:%=build/control/%.spice)
 
