@@ -18,8 +18,9 @@ prims:
 	$(PRIM) pair --dev pfet_g5v0d10v5 --name pair_pfet
 	$(PRIM) switch
 	$(PRIM) capcc --unit 40f --groups a:16,b:16,f:1
-	$(PRIM) capcc --unit 40f --layout column --width 3.0 --name pga_array \
+	$(PRIM) capcc --unit 40f --layout column --unit-file xschem/pga_sizes.spice --name pga_array \
 		--groups a1:1,b1:1,a1p:1,b1p:1,a2:2,b2:2,a4:4,b4:4,a8:8,b8:8,f:1
+	$(PRIM) abut --around build/pga_array.gds
 	$(PRIM) ring --kind ptap --around build/pair.gds
 	$(PRIM) ring --kind ntap --around build/pair_pfet.gds
 

@@ -206,14 +206,20 @@ Column array
 The column's Cin_a, Cin_b and Cf are one array, ``pga_array``, drawn in the
 column layout of the same primitive:
 
-``python -m urbane prim capcc --unit 40f --layout column --width 3.0 --name pga_array --groups a1:1,b1:1,a1p:1,b1p:1,a2:2,b2:2,a4:4,b4:4,a8:8,b8:8,f:1``
+``python -m urbane prim capcc --unit 40f --layout column --unit-file xschem/pga_sizes.spice --name pga_array --groups a1:1,b1:1,a1p:1,b1p:1,a2:2,b2:2,a4:4,b4:4,a8:8,b8:8,f:1``
 
 The column layout takes the groups as pairs of equal count, side a then
 side b, and exactly one unpaired group of one unit, which goes on the axis.
 Side a fills the left column from the pixel side down in the order given,
 side b is its mirror image on the right, and Cf sits on the axis below the
 last row. The unit is 3.0 um across by 6.2 um (40.005 fF by the model's
-area term), the length being solved from the width and rounded to 10 nm.
+area term). Its width and length are ``w_cap`` and ``l_cap`` of
+``xschem/pga_sizes.spice``, the parameter file from which the column's
+schematic takes its capacitors, so the layout and the schematic that LVS
+compares it with always draw the same unit. The file's length must be the
+one that the capacitance gives at its width by the model's area term,
+rounded to 10 nm. ``--width`` gives the width directly instead, with the
+length solved in the same way.
 
 .. image:: pga_array.png
 
@@ -262,14 +268,15 @@ a4, b4     strip           cover                 a2 (b2) above the first, a8
                                                  (b8) below the last, own units
                                                  between
 a8, b8     strip           cover for the first,  a4 (b4) above the first, a
-                           nothing within 3.9 um  dummy block below the last
-                           below it
+                           nothing within        dummy block below the last
+                           3.6 um below it
 f          dummy block     dummy block           dummy strip above, bottom
                                                  strip below
 =========  ==============  ====================  ==============================
 
 Cf faces no input unit. The extraction gives F capacitance to TOP, DUM and
-the substrate only (1.09 fF to DUM), and none to any group.
+the substrate only (1.10 fF to DUM in the tt run of 2026-12-23), and none
+to any group.
 
 Wiring
 ------
@@ -287,8 +294,10 @@ Below each such row the lines that are left step outward, in order and one
 step lower for each line further in, so that their pitch grows from 0.28 um
 at the pixel edge to 0.32, 0.44, 0.74 and 1.12 um (the a8 and b8 lanes
 alone beside the axis shield). Each step lowers the coupling of the longer
-lanes to their shields. The DUM met3 cover lies over the lanes and 0.45 um
-beyond them, so no lane passes under any plate but its own group's.
+lanes to their shields. The DUM met3 cover lies over the lanes and 0.17 um
+beyond the outermost one, a1's, which runs beside the top strip only. Below
+a1's row every line that is left lies at least 0.45 um inside the cover's
+edge. No lane passes under any plate but its own group's.
 
 F's 0.37 um met2 track leaves Cf's tab on the axis, steps 1.0 um to the
 right in the gap below Cf and runs under the bottom strip to the OTA edge.
@@ -319,9 +328,10 @@ Geometry
 Figure                         Value
 =============================  ============================================
 unit                           3.0 um by 6.2 um, 40.005 fF in the model
-column centres                 5.88 um from the axis
+column centres                 5.60 um from the axis
 row pitch                      7.97 um, 17 rows (16 input rows and Cf)
-width                          20.00 um, the floorplan's 20 um
+width                          20.00 um, the floorplan's 20 um, abutting
+                               at that pitch (see Side edges)
 height                         141.17 um, against the floorplan's 135 um
 area                           2823.4 um2, against 2700 um2
 =============================  ============================================
@@ -332,18 +342,103 @@ layout for 124 other cases into ``build/column_sweep`` with a configuration
 beside them: one pair of single units at every width from 1.0 to 11.9 um in
 0.1 um steps, the column's groups in reverse order at 2.0, 3.0, 3.5, 4.32
 and 6.0 um, the column's groups at 1.0, 3.0 and 8.0 um, and six other group
-sets. ``signoff run build/column_sweep/sweep.toml --only drc,lvs`` found all
-of them clean on 2026-12-23, after the review's sweep had found the cover
-too near the dummy strip above Cf for a one-unit last pair at widths of
-3.2 to 5.2 um. The cover now joins the strip's plate there. The sweep is
-not part of ``make test``.
+sets. The review's sweep had found the cover too near the dummy strip above
+Cf for a one-unit last pair at widths of 3.2 to 5.2 um, and the cover now
+joins the strip's plate there. Every case also keeps the side clearances
+below, and ``signoff run`` of the sweep's configuration with ``--only
+drc,lvs`` found all 124 clean on 2026-12-23. The sweep is not part of
+``make test``.
 
 The column layout refuses a unit under 1.0 um wide, a strip under 1.0 um,
 a width whose length would be under 1.0 um (17.4 um for 40 fF), a width off
 the 10 nm grid, a group set that is not pairs and one single-unit group,
 and, when the last pair has one unit each, a unit too short to hold the
-central shield's tie beside the dummy strip (under 1.51 um long). Each
-refusal is an error of ``python -m urbane prim capcc`` with no file written.
+central shield's tie beside the dummy strip (under 1.51 um long). It also
+refuses a drawing in which any shape crowds a side edge. With
+``--unit-file`` it refuses a missing file, a file without ``w_cap`` or
+``l_cap``, a value that is not a number, a length that differs from the
+solved one by a grid step or more (6.19 um or 6.21 um for the 3.0 um
+unit), and ``--width`` given beside it. Each refusal is an error of
+``python -m urbane prim capcc`` with no file written.
+
+Side edges
+----------
+
+Columns abut at the 20 um pitch, so every shape keeps half its layer's
+spacing from the two side edges, and the neighbour's copy keeps the other
+half. Metal on DUM may reach an edge, where it joins the neighbour's DUM.
+The border's met3 does so along the whole height of both edges, so met3 of
+any other net keeps the whole spacing from an edge, and capm on another
+plate keeps capm.11 from it.
+
+======================  ============  ======================================
+Shape                   From an edge  Rule
+======================  ============  ======================================
+capm on the DUM plate   0.42 um       half of capm.2a (0.84 um)
+capm on another plate   1.34 um       capm.11, to the neighbour's DUM met3
+                                      at the joint
+met3 off DUM            0.40 um       the whole 0.4 um to a line over 3 um
+                                      wide, since DUM's met3 reaches the edge
+met4                    0.20 um       half of that 0.4 um
+met2                    0.07 um       half of m2.2
+via2 and via3           0.10 um       half of via2.2 and via3.2
+met3 on DUM             0             joins the neighbour's
+======================  ============  ======================================
+
+In ``pga_array`` the border's met3 reaches both edges and the strips' capm
+lies 0.42 um inside them (capm from -9.58 um to 9.58 um). The first drawing
+had the strips' capm 0.14 um from the edges, where two columns put it
+0.28 um apart (finding M3). The 0.28 um on each side came from the cover,
+which now reaches 0.17 um past the outermost lane instead of 0.45 um, so
+the cell stays 20.00 um wide and both columns moved 0.28 um toward the
+axis. No spacing rule is spent, but a8's and b8's bottom plates, with the
+met2 under them, are now 7.92 um apart, inside the 8 um over which Magic
+extracts coupling, and the extraction gives 0.32 fF from A8 to B8. At x8
+side b floats, so this coupling adds to Cin. Against the drawing before
+(``signoff run signoff/prims.toml``, both on 2026-12-23, tt) the x8 ratio
+error went from +0.087 % to +0.184 % and its coupling figure from 0.127 %
+to 0.224 %, the x16 coupling figure from 0 to 0.044 %, and the coupling row
+at x1 from 0.357 % to 0.361 % (0.411 % to 0.416 % at ff_cold, against
+0.5 %). TOP's own capacitance fell from 23.7 fF to 20.6 fF, most of it to
+the substrate (16.7 fF to 13.4 fF). The a and b figures stay equal to every
+printed digit.
+
+``tests/test_capcol.py`` reads the GDS and finds every shape of every
+layer within its clearance, fails a met2, met3, met4, via2, via3 or capm
+shape placed 5 nm nearer an edge than it allows, and accepts DUM met3 that
+reaches the edge. The check (``urbane.prims.abut.side_clearance``) runs on
+every column drawing, and a drawing that fails it is refused.
+
+The pair
+--------
+
+``pga_array_pair`` is two ``pga_array`` instances abutted with the joint at
+x = 0, their centres 20 um apart, so that DRC sees what two columns put
+across the joint:
+
+``python -m urbane prim abut --around build/pga_array.gds``
+
+``make prims`` draws it after the array, and ``signoff/prims.toml`` signs
+it off with the library's other cells, DRC and LVS among them. Its
+subcircuit holds the two instances, XL and XR, with their DUM pins on one
+net. On 2026-12-23 ``signoff run signoff/prims.toml`` found it clean in
+both, and a DRC run (``--only drc``) of the same pair drawn from the first
+drawing's GDS failed capm.2a in 16 places in the KLayout deck and 64 in
+Magic's rules.
+
+=============  ==========  ============================================
+Pin            Layer       Meaning
+=============  ==========  ============================================
+L_TOP ... L_F  met4, met2  the left array's TOP, groups and F, in the
+                           array's order
+R_TOP ... R_F  met4, met2  the right array's TOP, groups and F
+DUM            met3        both arrays' dummies, joined at the joint
+=============  ==========  ============================================
+
+The abut primitive takes any drawn cell with a pin to share (``--shared``,
+DUM by default). It refuses a cell with shapes on layers other than metal,
+via and capm, a cell that fails the side clearance above, and a shared pin
+that the cell lacks.
 
 The floating bench
 ------------------
@@ -386,38 +481,40 @@ same coupling on B1 moves side b only and turns the sign of ``ab_x1_pct``,
 a coupling from F raises Cf, and groups made larger by amounts that name
 them show that each code drives its own groups.
 
-Figures of ``signoff run signoff/prims.toml`` on 2026-12-23, extracted
-netlist, side a (side b reads the same to every printed digit, and every
-``ab`` figure is 0):
+Figures of ``signoff run signoff/prims.toml`` on 2026-12-23, on the
+drawing that abuts at 20 um, extracted netlist, side a (side b reads the
+same to every printed digit, and every ``ab`` figure is 0):
 
 =====  ==========  ==========  ==========  ===========  ===========
 Code   Corner      Cin         Cf          ratio error  coupling
 =====  ==========  ==========  ==========  ===========  ===========
-x1     tt          41.98 fF    41.907 fF   +0.179 %     0.357 %
-x2     tt          83.86 fF    41.907 fF   +0.058 %     0.182 %
-x4     tt          167.73 fF   41.907 fF   +0.062 %     0.151 %
-x8     tt          335.55 fF   41.907 fF   +0.087 %     0.127 %
-x16    tt          670.15 fF   41.907 fF   -0.054 %     0
-x1     ss_hot      48.62 fF    48.540 fF   +0.158 %     0.312 %
-x8     ss_hot      388.62 fF   48.540 fF   +0.076 %     0.111 %
-x16    ss_hot      776.28 fF   48.540 fF   -0.047 %     0
-x1     ff_cold     35.99 fF    35.916 fF   +0.202 %     0.411 %
-x8     ff_cold     287.61 fF   35.916 fF   +0.100 %     0.146 %
-x16    ff_cold     574.29 fF   35.916 fF   -0.063 %     0
+x1     tt          41.98 fF    41.907 fF   +0.183 %     0.361 %
+x2     tt          83.86 fF    41.907 fF   +0.060 %     0.184 %
+x4     tt          167.75 fF   41.907 fF   +0.074 %     0.163 %
+x8     tt          335.87 fF   41.907 fF   +0.184 %     0.224 %
+x16    tt          670.45 fF   41.907 fF   -0.009 %     0.044 %
+x1     ss_hot      48.62 fF    48.540 fF   +0.162 %     0.316 %
+x8     ss_hot      388.95 fF   48.540 fF   +0.161 %     0.195 %
+x16    ss_hot      776.58 fF   48.540 fF   -0.008 %     0.039 %
+x1     ff_cold     35.99 fF    35.916 fF   +0.207 %     0.416 %
+x8     ff_cold     287.94 fF   35.916 fF   +0.211 %     0.258 %
+x16    ff_cold     574.59 fF   35.916 fF   -0.012 %     0.051 %
 =====  ==========  ==========  ==========  ===========  ===========
 
-x2 and x4 read +0.051 % and +0.055 % at ss_hot and +0.064 % and +0.070 %
+x2 and x4 read +0.053 % and +0.066 % at ss_hot and +0.067 % and +0.084 %
 at ff_cold. The x1 figures follow from the extracted netlist of the tt run
-by the series formula of the stand-in test: A1 carries 40.005 fF of unit and 1.827 fF of wiring to TOP, and
-its 0.164 fF to the floating A1P reaches TOP in the ratio 41.877 / 46.210
-of A1P's capacitances, so Cin = 41.832 + 0.149 = 41.981 fF and the coupling
-is 0.149 / 41.832 = 0.356 %. F carries 40.005 + 1.902 fF to TOP and nothing
-to any group, so Cf = 41.907 fF and the error is +0.178 %, against the
-bench's 0.357 % and +0.179 %. The residues come from each unit's wiring to
-TOP (1.83 fF for a1 and 1.88 fF a unit for a8, 1.90 fF for F) and the
-couplings of 0.16 to 0.46 fF between the groups that meet at a row gap.
-The coupling is largest at ff_cold, where the units are smallest against
-the same wiring.
+by the series formula of the stand-in test: A1 carries 40.005 fF of unit
+and 1.827 fF of wiring to TOP, and its 0.166 fF to the floating A1P reaches
+TOP in the ratio 41.878 / 46.138 of A1P's capacitances, so Cin = 41.832 +
+0.151 = 41.983 fF and the coupling is 0.151 / 41.832 = 0.360 %. F carries
+40.005 + 1.902 fF to TOP and nothing to any group, so Cf = 41.907 fF and
+the error is +0.181 %, against the bench's 0.361 % and +0.183 %. The
+residues come from each unit's wiring to TOP (1.83 fF for a1 and 1.88 fF a
+unit for a8, 1.90 fF for F) and the couplings of 0.17 to 0.49 fF between
+the groups that meet at a row gap. At x8 and x16 most of the coupling
+figure is the 0.32 fF from A8 to the floating B8 (see Side edges). The
+coupling is largest at ff_cold, where the units are smallest against the
+same wiring.
 
 Summing node
 ------------
@@ -428,22 +525,23 @@ other groups floating:
 =====  ==========  ==========  ==========
 Code   tt          ss_hot      ff_cold
 =====  ==========  ==========  ==========
-x1     119.7 fF    120.7 fF    118.6 fF
-x2     116.1 fF    117.0 fF    115.0 fF
-x4     109.1 fF    110.0 fF    108.1 fF
-x8     98.1 fF     98.8 fF     97.1 fF
-x16    72.7 fF     73.2 fF     72.1 fF
+x1     115.1 fF    116.1 fF    114.0 fF
+x2     111.5 fF    112.5 fF    110.5 fF
+x4     104.7 fF    105.5 fF    103.7 fF
+x8     93.8 fF     94.6 fF     92.9 fF
+x16    68.9 fF     69.3 fF     68.3 fF
 =====  ==========  ==========  ==========
 
-Of this, 23.7 fF is TOP's own capacitance to DUM and the substrate
+Of this, 20.6 fF is TOP's own capacitance to DUM and the substrate
 (``top_other_ff``), and the rest is the floating groups' capacitance to
 ground seen through their units. A floating group's plate and lane carry
-2.28 fF (a1), 4.33 fF (a1p), 4.02 fF (a2), 3.63 fF (a4) and 3.24 fF (a8) a
+2.22 fF (a1), 4.26 fF (a1p), 3.98 fF (a2), 3.60 fF (a4) and 3.22 fF (a8) a
 unit (``plate_*_ff``), about 0.23 fF for each micrometre of lane at the
 0.28 um pitch and the rest from the plates. The architecture puts the whole
 summing node at about 110 fF, the OTA's 15 fF and INIT's 2 fF included, so
-about 93 fF for the array at x8. This array gives 98 fF at x8 and 120 fF at
-x1 on its own, so the stretch row ``floating_load_x8`` is missed, and the
+about 93 fF for the array at x8. This array gives 94 fF at x8 (92.9 fF at
+ff_cold) and 115 fF at x1 on its own, so the stretch row
+``floating_load_x8`` is missed at tt and ss_hot, and the
 OTA's input is 37 fF, not 15 fF (``doc/noise.rst``, Expected load of the
 layout). The figure leaves out the switches' junctions and the switch
 block's wiring on each floating group, which the column will add.
@@ -451,10 +549,11 @@ block's wiring on each floating group, which the column will add.
 Three changes brought the x8 figure down from 131 fF in the first drawing:
 joining a group's lower units under their own plates, so that a lane starts
 at the group's top unit (107 fF), keeping the sheet to the plates (104 fF),
-and spreading the lanes where fewer of them remain (98 fF). A sheet cut
+and spreading the lanes where fewer of them remain (98 fF). The drawing
+that abuts at 20 um reads 94 fF. A sheet cut
 back to the capm edge gave 1 fF more and was not kept. Most of what is
 left is the floating units' own plates and tabs (about 1.4 fF a unit, a1's
-figure less its 4 um of lane), TOP's 24 fF and the shields: the review
+figure less its 4 um of lane), TOP's 21 fF and the shields: the review
 found that a drawing with only the axis shield reads 79.5 fF at x8 and
 99.4 fF at x1, but couples A4 to A8 by 2.26 fF and reads 0.67 % of
 coupling at x1, over the 0.5 % row.
@@ -468,7 +567,7 @@ the column. With 80 fF more on SUM, change_x1_x8 and change_x4_x8 read
 -0.128 % against 0.1 %, and four change rows read -1.22 to -1.69 mV. With
 131 fF more, settle_x8 reads 582 ns (met) and settle_x16 898 ns (stretch,
 missed). These runs put one fixed capacitor on SUM at every gain, while the
-array's load falls from 120 fF at x1 to 73 fF at x16.
+array's load falls from 115 fF at x1 to 69 fF at x16.
 
 Mismatch of the column's groups
 -------------------------------
@@ -476,23 +575,26 @@ Mismatch of the column's groups
 ``tests/test_capcc_mismatch.py`` also runs ``signoff sim signoff/prims.toml
 floating --corner tt --samples 40`` on the extracted ``pga_array`` and
 compares the spread of groups of 1, 8 and 16 units with that of the unit F
-(``urbane.study.mismatch.judge_column``). Run of 2026-12-23:
+(``urbane.study.mismatch.judge_column``). Run of 2026-12-23, on the drawing
+that abuts at 20 um:
 
 ==================  ========  ========  ==================
 Figure              Read      Expected  99 % range
 ==================  ========  ========  ==================
-sigma of unit f     0.1228 %  0.1003 %  0.071 to 0.129 %
-a1 / f              0.773     1         0.656 to 1.524
-b1 / f              0.758     1         0.656 to 1.524
-a8 / f              0.277     0.354     0.232 to 0.539
-b8 / f              0.293     0.354     0.232 to 0.539
-a (16 units) / f    0.176     0.250     0.164 to 0.381
-b (16 units) / f    0.245     0.250     0.164 to 0.381
+sigma of unit f     0.0946 %  0.1003 %  0.071 to 0.129 %
+a1 / f              0.983     1         0.656 to 1.524
+b1 / f              0.976     1         0.656 to 1.524
+a8 / f              0.345     0.354     0.232 to 0.539
+b8 / f              0.402     0.354     0.232 to 0.539
+a (16 units) / f    0.228     0.250     0.164 to 0.381
+b (16 units) / f    0.223     0.250     0.164 to 0.381
 ==================  ========  ========  ==================
 
-Every ratio lies within its range. They all read low together because this
-draw of unit f spreads 22 % above the model. The extracted netlist keeps the
-33 units as separate devices.
+Every ratio lies within its range. The drawing before it, whose units sat
+0.28 um further out, drew other samples (unit f at 0.1228 %, 22 % above
+the model, with every ratio low), as any change of placement does (see
+Order of the units). The extracted netlist keeps the 33 units as separate
+devices.
 
 Planted fault
 -------------
@@ -501,10 +603,10 @@ Planted fault
 columns, as the grid layout routes its tracks, and leaves out the shields,
 so a lane runs under the plates of the groups above its own. The fault is
 clean in DRC and LVS, and the row floating_error_x1_a catches it in
-``signoff run signoff/prims.toml``: +3.80 %, +3.30 % and +4.40 % at tt,
-ss_hot and ff_cold (the coupling figure reads 3.98 %, 3.46 % and 4.61 %).
-Its extraction couples A1 to the floating A1P, A2, A4 and A8 by 0.80, 0.32,
-0.32 and 0.30 fF, 1.74 fF in all, against the 2.6 fF (+6.2 %) that finding
-L1 estimates for a unit over four tracks. ``tests/test_capcol.py`` also
+``signoff run signoff/prims.toml`` (2026-12-23): +3.81 %, +3.31 % and
++4.41 % at tt, ss_hot and ff_cold (the coupling figure reads 3.99 %, 3.46 %
+and 4.62 %). Its extraction couples A1 to the floating A1P, A2, A4 and A8
+by 0.80, 0.32, 0.32 and 0.30 fF, 1.75 fF in all, against the 2.6 fF
+(+6.2 %) that finding L1 estimates for a unit over four tracks. ``tests/test_capcol.py`` also
 finds, net by net, every met2 shape under a unit's plate to be on that
 unit's own net, which the patched layout fails.

@@ -6,18 +6,20 @@ import klayout.db as kdb
 import pytest
 
 from urbane import tech
-from urbane.prims import read_pins, subckt_ports
+from urbane.prims import abut, mosfet, read_pins, subckt_ports
+from urbane.prims.abut import side_clearance
 from urbane.prims.capcc import capcc
-from urbane.prims.capcol import unit_length
+from urbane.prims.capcol import unit_from_file, unit_length
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "capcol"
 GROUPS = "a1:1,b1:1,a1p:1,b1p:1,a2:2,b2:2,a4:4,b4:4,a8:8,b8:8,f:1"
 PINS = ["TOP", "A1", "B1", "A1P", "B1P", "A2", "B2", "A4", "B4", "A8", "B8", "F", "DUM"]
 
 
 @pytest.fixture(scope="module")
 def array(tmp_path_factory):
-    cell = capcc("40f", GROUPS, name="pga_array", layout="column", width=3.0)
+    cell = capcc("40f", GROUPS, name="pga_array", layout="column", unit_file=CASES / "unit.spice")
     paths = cell.write(tmp_path_factory.mktemp("capcol"))
     return cell, paths
 
@@ -50,7 +52,7 @@ def test_pins_netlist_and_units(array):
 
 def test_fits_the_column_pitch(array):
     cell, _ = array
-    assert cell.info["width_um"] <= 20.0
+    assert cell.info["width_um"] == pytest.approx(20.0)
     assert cell.info["rows"] == 17
 
 
@@ -205,4 +207,173 @@ def test_command_refuses_and_writes_nothing(tmp_path, option):
     result = subprocess.run(command + option, cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 1
     assert "error:" in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def read(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def test_every_shape_keeps_half_its_spacing_from_the_side_edges(array):
+    _, paths = array
+    layout, top = read(paths["gds"])
+    assert side_clearance(layout, top) == []
+    assert top.bbox().left == -10000 and top.bbox().right == 10000
+    capm = region(paths["gds"], "capm").bbox()
+    assert (capm.left, capm.right) == (-9580, 9580)
+
+
+# half the spacing, or the whole where DUM's met3 runs along the edge, and capm.11 for capm off DUM's plate
+@pytest.mark.parametrize("layer, clearance", [("met2", 70), ("via2", 100), ("via3", 100), ("met4", 200),
+                                               ("met3", 400), ("capm", 1340)])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_a_shape_five_nanometres_too_near_an_edge_is_found(array, layer, clearance, side):
+    _, paths = array
+    # the gap beside F's pin holds no shape of any layer
+    y = -134000
+    for distance, crowded in ((clearance, False), (clearance - 5, True)):
+        layout, top = read(paths["gds"])
+        x = side * (10000 - distance)
+        box = kdb.Box(min(x, x - side * 200), y, max(x, x - side * 200), y + 200)
+        top.shapes(layout.layer(*tech.LAYERS[layer])).insert(box)
+        found = side_clearance(layout, top)
+        assert bool(found) == crowded, (layer, distance, found)
+        if crowded:
+            assert [(item.layer, item.side, item.distance) for item in found] == \
+                [(layer, "left" if side < 0 else "right", distance / 1000)]
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_capm_on_the_dummy_plate_keeps_half_its_spacing(array, side):
+    _, paths = array
+    for distance, crowded in ((420, False), (415, True)):
+        layout, top = read(paths["gds"])
+        x = side * (10000 - distance)
+        # a capm strip on the border's met3 beside the top row
+        top.shapes(layout.layer(*tech.LAYERS["capm"])).insert(kdb.Box(min(x, x - side * 1000), -2000,
+                                                                      max(x, x - side * 1000), -1000))
+        assert bool(side_clearance(layout, top)) == crowded, distance
+
+
+def test_dummy_metal_may_reach_the_edge_and_other_metal_may_not(array):
+    _, paths = array
+    layout, top = read(paths["gds"])
+    met3 = layout.layer(*tech.LAYERS["met3"])
+    # joined to the top strip, so on DUM
+    top.shapes(met3).insert(kdb.Box(-10000, 5000, -9000, 6600))
+    assert side_clearance(layout, top) == []
+    # the same metal in the gap beside F's pin is on no net of the border
+    top.shapes(met3).insert(kdb.Box(-10000, -134400, -9000, -134000))
+    assert [(item.layer, item.distance) for item in side_clearance(layout, top)] == [("met3", 0.0)]
+
+
+@pytest.fixture(scope="module")
+def pair(array, tmp_path_factory):
+    _, paths = array
+    cell = abut(paths["gds"])
+    return cell, cell.write(tmp_path_factory.mktemp("pair"))
+
+
+def test_pair_abuts_two_arrays_at_twenty_micrometres(pair):
+    cell, paths = pair
+    assert cell.name == "pga_array_pair"
+    layout, top = read(paths["gds"])
+    places = sorted(instance.trans.disp.x for instance in top.each_inst())
+    assert places == [-10000, 10000]
+    assert all(instance.cell.name == "pga_array" for instance in top.each_inst())
+    assert top.bbox().width() == 40000
+    assert cell.info["pitch_um"] == 20.0
+
+
+def test_pair_shares_dum_and_keeps_every_other_pin_apart(pair):
+    cell, paths = pair
+    outer = [f"L_{name}" for name in PINS[:-1]] + [f"R_{name}" for name in PINS[:-1]] + ["DUM"]
+    assert read_pins(paths["pins"]) == outer
+    assert subckt_ports(paths["spice"], "pga_array_pair") == outer
+    assert subckt_ports(paths["spice"], "pga_array") == PINS
+    calls = [line.split() for line in cell.spice.splitlines() if line.startswith("X") and line.endswith("pga_array")]
+    assert calls == [["XL"] + [f"L_{name}" for name in PINS[:-1]] + ["DUM", "pga_array"],
+                     ["XR"] + [f"R_{name}" for name in PINS[:-1]] + ["DUM", "pga_array"]]
+    assert not any("m=" in line.lower() for line in cell.spice.splitlines() if line.startswith("X"))
+
+
+def test_pair_dummy_metal_joins_across_the_joint(pair):
+    cell, paths = pair
+    layout, top = read(paths["gds"])
+    met3 = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["met3"]))).merged()
+    dum = next(pin for pin in cell.pins if pin.name == "DUM")
+    point = kdb.Point(round((dum.box[0] + dum.box[2]) * 500), round((dum.box[1] + dum.box[3]) * 500))
+    joined = met3.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1)))
+    assert joined.count() == 1 and joined.bbox().width() == 40000
+    # nothing else crosses the joint
+    others = (met3 - joined) + kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["met4"]))).merged()
+    others += kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["met2"]))).merged()
+    assert others.interacting(kdb.Region(kdb.Box(-1, -10 ** 6, 1, 10 ** 6))).is_empty()
+
+
+def test_abut_refuses_a_cell_that_crowds_its_edge(array, tmp_path):
+    _, paths = array
+    layout, top = read(paths["gds"])
+    top.shapes(layout.layer(*tech.LAYERS["met2"])).insert(kdb.Box(-9935, -134000, -9735, -133800))
+    layout.write(str(tmp_path / "pga_array.gds"))
+    for suffix in ("spice", "pins"):
+        (tmp_path / f"pga_array.{suffix}").write_text(paths[suffix].read_text())
+    with pytest.raises(ValueError, match="cannot abut a copy of itself: met2 0.065 um from the left edge"):
+        abut(tmp_path / "pga_array.gds")
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"shared": ["VSS"]}, "no pin VSS to share"),
+    ({"shared": []}, "no shared pin"),
+    ({"name": "pga_array"}, "inner cell's own name"),
+])
+def test_abut_refusals(pair, array, options, message):
+    _, paths = array
+    with pytest.raises(ValueError, match=message):
+        abut(paths["gds"], **options)
+
+
+def test_abut_refuses_a_cell_with_devices():
+    with pytest.raises(ValueError, match="only metal, via and capm layers"):
+        abut(mosfet("nfet_g5v0d10v5", 2.0, 0.5, 1), shared=["B"])
+
+
+def test_unit_file_gives_the_unit():
+    assert unit_from_file(CASES / "unit.spice", 40.0) == (3.0, 6.2)
+    cell = capcc("40f", "a:1,b:1,f:1", layout="column", unit_file=CASES / "unit.spice")
+    assert cell.info["width_of_unit_um"] == 3.0 and cell.info["length_of_unit_um"] == 6.2
+    assert "W=3 L=6.2" in cell.spice
+
+
+@pytest.mark.parametrize("name, message", [
+    ("none.spice", "no such parameter file"),
+    ("empty.spice", "holds no .param line"),
+    ("no_width.spice", "no .param w_cap"),
+    ("no_length.spice", "no .param l_cap"),
+    ("garbled.spice", "value of w_cap is not a number"),
+    ("long.spice", "l_cap = 6.21 um with w_cap = 3 um gives 40.068 fF"),
+    ("short.spice", "l_cap = 6.19 um with w_cap = 3 um gives 39.942 fF"),
+    ("width_off_grid.spice", "w_cap = 3.005: .* not on the 10 nm grid"),
+])
+def test_unit_file_refusals(name, message):
+    with pytest.raises(ValueError, match=message):
+        unit_from_file(CASES / name, 40.0)
+
+
+def test_unit_file_takes_no_width_and_no_grid_layout():
+    with pytest.raises(ValueError, match="not both"):
+        capcc("40f", GROUPS, layout="column", width=3.0, unit_file=CASES / "unit.spice")
+    with pytest.raises(ValueError, match="column layout only"):
+        capcc("40f", "a:16,b:16,f:1", unit_file=CASES / "unit.spice")
+
+
+@pytest.mark.parametrize("name", ["none.spice", "no_length.spice", "garbled.spice", "long.spice"])
+def test_command_refuses_a_bad_unit_file_and_writes_nothing(tmp_path, name):
+    command = [sys.executable, "-m", "urbane", "prim", "capcc", "--unit", "40f", "--layout", "column",
+               "--groups", "a:1,b:1,f:1", "--unit-file", str(CASES / name), "--out", str(tmp_path)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1
+    assert "error:" in result.stderr and name in result.stderr
     assert list(tmp_path.iterdir()) == []

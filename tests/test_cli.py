@@ -1,9 +1,12 @@
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from urbane.prims import read_pins, subckt_ports
+
+UNIT = str(Path(__file__).resolve().parent / "cases" / "capcol" / "unit.spice")
 
 
 def run(tmp_path, *args):
@@ -33,6 +36,11 @@ def run(tmp_path, *args):
     (["capcc", "--groups", "a:16,,b"], "group"),
     (["ring", "--kind", "ptap", "--around", "nothing.gds"], "no such GDS file"),
     (["ring", "--kind", "wide", "--around", "nothing.gds"], "unknown ring kind"),
+    (["abut", "--around", "nothing.gds"], "no such GDS file"),
+    (["capcc", "--layout", "column", "--groups", "a:1,b:1,f:1", "--unit-file", "nothing.spice"],
+     "no such parameter file"),
+    (["capcc", "--layout", "column", "--groups", "a:1,b:1,f:1", "--unit-file", UNIT, "--width", "3"], "not both"),
+    (["capcc", "--unit-file", UNIT], "column layout only"),
 ])
 def test_bad_input_fails_and_writes_nothing(tmp_path, args, message):
     result = run(tmp_path, *args)
@@ -85,3 +93,18 @@ def test_readme_capcc_and_ring_write_their_views(tmp_path):
     result = run(tmp_path, "capcc", "--unit", "40f", "--groups", "a:16,b:16,f:1")
     assert result.returncode == 0, result.stderr
     assert subckt_ports(out / "capcc_40f_a16_b16_f1.spice") == ["TOP", "A", "B", "F", "DUM"]
+
+
+def test_readme_column_array_and_its_pair_write_their_views(tmp_path):
+    out = tmp_path / "out"
+    result = run(tmp_path, "capcc", "--unit", "40f", "--layout", "column", "--unit-file", UNIT, "--name", "pga_array",
+                 "--groups", "a1:1,b1:1,a1p:1,b1p:1,a2:2,b2:2,a4:4,b4:4,a8:8,b8:8,f:1")
+    assert result.returncode == 0, result.stderr
+    result = run(tmp_path, "abut", "--around", str(out / "pga_array.gds"))
+    assert result.returncode == 0, result.stderr
+    pins = read_pins(out / "pga_array_pair.pins")
+    assert pins == subckt_ports(out / "pga_array_pair.spice", "pga_array_pair")
+    assert pins[0] == "L_TOP" and pins[12] == "R_TOP" and pins[-1] == "DUM" and len(pins) == 25
+    result = run(tmp_path, "abut", "--around", str(out / "pga_array.gds"), "--shared", "DUM,VSS", "--name", "other")
+    assert result.returncode == 1 and "no pin VSS to share" in result.stderr
+    assert not (out / "other.gds").exists()

@@ -67,12 +67,18 @@ def build_parser():
     array.add_argument("--width", type=float, help="unit width across the column in um; the length follows from "
                                                    "the capacitance (column layout, default square)")
     array.add_argument("--strip", type=float, help="border strip width in um (column layout, default the capm minimum)")
+    array.add_argument("--unit-file", help="parameter file whose w_cap and l_cap give the unit, such as "
+                                           "xschem/pga_sizes.spice (column layout, in place of --width)")
 
     guard = kinds.add_parser("ring", help="closed tap ring around a drawn cell, which it instantiates")
     guard.add_argument("--kind", dest="well", required=True, help="ptap or ntap")
     guard.add_argument("--around", required=True, help="GDS file of the inner cell, with its .spice and .pins beside it")
 
-    for sub in (one, ratio, diff, native, array, guard):
+    tile = kinds.add_parser("abut", help="two copies of a drawn cell side by side at its own width")
+    tile.add_argument("--around", required=True, help="GDS file of the cell, with its .spice and .pins beside it")
+    tile.add_argument("--shared", default="DUM", help="comma-separated pins that the two copies share (default DUM)")
+
+    for sub in (one, ratio, diff, native, array, guard, tile):
         sub.add_argument("--name", help="cell name (default from the parameters)")
         sub.add_argument("--out", default="build", help="folder for NAME.gds, NAME.spice and NAME.pins (default build)")
 
@@ -92,7 +98,9 @@ def draw(args):
         return prims.switch(args.w, args.l, args.fingers, name=args.name)
     if args.kind == "capcc":
         return prims.capcc(args.unit, args.groups, name=args.name, columns=args.columns, layout=args.layout,
-                           width=args.width, strip=args.strip)
+                           width=args.width, strip=args.strip, unit_file=args.unit_file)
+    if args.kind == "abut":
+        return prims.abut(args.around, name=args.name, shared=[pin.strip() for pin in args.shared.split(",")])
     return prims.ring(args.well, args.around, name=args.name)
 
 

@@ -396,11 +396,12 @@ class Shapes:
         return kdb.Region(self.boxes.get(layer, []))
 
 
-def capcc(unit, groups, name=None, columns=None, layout="grid", width=None, strip=None):
+def capcc(unit, groups, name=None, columns=None, layout="grid", width=None, strip=None, unit_file=None):
     """Common-centroid array of square cap_mim_m3_1 units in a one-unit dummy border.
 
     layout="column" draws the column's array instead (urbane.prims.capcol), with
-    units width um across and border strips of strip um.
+    units width um across and border strips of strip um, or with the unit's
+    w_cap and l_cap from the parameter file unit_file.
 
     Pins TOP (every top plate, met4), one pin per group in the given order
     named by the group in upper case (bottom plates, met1 bus), and DUM (the
@@ -415,11 +416,11 @@ def capcc(unit, groups, name=None, columns=None, layout="grid", width=None, stri
     """
     capacitance = parse_unit(unit)
     if layout == "column":
-        return column_cell(capacitance, parse_groups(groups), name, width, strip, columns)
+        return column_cell(capacitance, parse_groups(groups), name, width, strip, columns, unit_file)
     if layout != "grid":
         raise ValueError(f"layout '{layout}' is neither grid nor column")
-    if width is not None or strip is not None:
-        raise ValueError("a rectangular unit and border strips are drawn in the column layout only")
+    if width is not None or strip is not None or unit_file is not None:
+        raise ValueError("a rectangular unit, a unit file and border strips are drawn in the column layout only")
     side = unit_side(capacitance)
     groups = parse_groups(groups)
     if columns is not None and (isinstance(columns, bool) or not isinstance(columns, int) or columns < 1):
@@ -674,14 +675,21 @@ class Array:
         }
 
 
-def column_cell(capacitance, groups, name, width, strip, columns):
+def column_cell(capacitance, groups, name, width, strip, columns, unit_file=None):
     """The column layout: see urbane.prims.capcol."""
     from urbane.prims import capcol
+    from urbane.prims.abut import side_clearance
 
     if columns is not None:
         raise ValueError("the column layout has three columns, so --columns is not taken")
-    if width is None:
-        width = unit_side(capacitance)
+    if unit_file is not None and width is not None:
+        raise ValueError("give the unit's width or a unit file, not both")
+    if unit_file is not None:
+        width, length = capcol.unit_from_file(unit_file, capacitance)
+        source = f" from {unit_file}"
+    else:
+        width = unit_side(capacitance) if width is None else width
+        source = ""
     if isinstance(width, bool) or not isinstance(width, (int, float)) or not math.isfinite(width):
         raise ValueError(f"unit width {width!r} is not a number of um")
     if width > MAX_SIDE:
@@ -694,7 +702,10 @@ def column_cell(capacitance, groups, name, width, strip, columns):
     canvas = Canvas(name)
     layout = capcol.ColumnArray(width, length, strip, groups)
     layout.draw(canvas)
+    crowded = side_clearance(canvas.layout, canvas.cell)
+    if crowded:
+        raise ValueError("the column array cannot abut a copy of itself: " + "; ".join(map(str, crowded[:4])))
 
-    spice = subcircuit(name, groups, width, length, f"{capacitance:g} fF units ({width:g} um by {length:g} um)",
-                       "column layout drawn")
+    spice = subcircuit(name, groups, width, length,
+                       f"{capacitance:g} fF units ({width:g} um by {length:g} um{source})", "column layout drawn")
     return Cell(name, canvas.layout, spice, canvas.pins, layout.info(capacitance))

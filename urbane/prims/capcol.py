@@ -5,16 +5,22 @@ import math
 import klayout.db as kdb
 
 from urbane import tech
+from urbane.netlist import read_params
 from urbane.prims.capcc import (AREA_CAP, CUT2, CUT3, EDGE_GROWTH, ENCLOSE, M4_ENCLOSE, NEIGHBOUR, PIN,
-                                TAB_DROP, TAB_ENCLOSE, VIA2_CLEAR, VIA3_CLEAR, Shapes, nm, roles, top_vias)
+                                TAB_DROP, TAB_ENCLOSE, VIA2_CLEAR, VIA3_CLEAR, Shapes, nm, roles, top_vias,
+                                unit_capacitance)
 
 R = tech.RULES
 
 LANE = nm(R["m2.1"])
 LANE_SPACE = nm(R["m2.2"])
 LANE_PITCH = 2 * (LANE + LANE_SPACE)
-# the dummy cover reaches this far past the outermost lane
-COVER_MARGIN = 450
+# the dummy cover reaches this far past the outermost lane, which runs beside the top strip only,
+# and this far below the last shield's tie
+COVER_MARGIN = 170
+COVER_END = 450
+# a strip's capm keeps half its spacing from the side edge, where the next column's strip faces it
+CAPM_EDGE = nm(R["capm.2a"]) // 2
 # via2 in met2 with 0.085 um on two adjacent sides
 PAD_LONG = CUT2 + 2 * nm(R["via2.4a"])
 PAD_SHORT = CUT2 + 2 * nm(R["via2.4"])
@@ -29,6 +35,8 @@ MAX_PITCH = 1120
 LEG = 600
 LEG_GAP = 700
 LENGTH_STEP = 0.01
+# the unit's width and length in the column schematic's parameter file
+UNIT_PARAMS = ("w_cap", "l_cap")
 
 
 def unit_length(capacitance, width):
@@ -43,6 +51,27 @@ def unit_length(capacitance, width):
         raise ValueError(f"a {capacitance:g} fF unit {width:g} um wide would be {raw:.3f} um long, under the capm "
                          f"minimum width of {R['capm.1']:g} um; no aspect at that width gives the capacitance")
     return length
+
+
+def unit_from_file(path, capacitance):
+    """Width and length in um of the unit that a parameter file sets as w_cap and l_cap.
+
+    The length must be the one that unit_length gives for the capacitance at that width.
+    """
+    params = read_params(path)
+    missing = [name for name in UNIT_PARAMS if name not in params]
+    if missing:
+        raise ValueError(f"{path}: no .param {' or '.join(missing)} for the unit capacitor")
+    width, length = (params[name] for name in UNIT_PARAMS)
+    try:
+        expected = unit_length(capacitance, width)
+    except ValueError as error:
+        raise ValueError(f"{path}: w_cap = {width:g}: {error}") from None
+    if abs(length - expected) > 1e-6:
+        raise ValueError(f"{path}: l_cap = {length:g} um with w_cap = {width:g} um gives "
+                         f"{unit_capacitance(width, length):.3f} fF by the model's area term, but a "
+                         f"{capacitance:g} fF unit {width:g} um wide is {expected:g} um long on the 10 nm grid")
+    return width, length
 
 
 def check_strip(strip):
@@ -101,7 +130,7 @@ class ColumnArray:
         # the middle column is at least as wide as the axis unit, so that the dummy strip above it fits
         self.cover = max(self.lane_half + COVER_MARGIN, self.w // 2 + ENCLOSE)
         self.xa = -(self.w // 2 + NEIGHBOUR + self.cover)
-        self.edge = -self.xa + self.w // 2 + ENCLOSE + NEIGHBOUR + self.strip + ENCLOSE
+        self.edge = -self.xa + self.w // 2 + ENCLOSE + NEIGHBOUR + self.strip + CAPM_EDGE
         # the leg overlaps the axis unit's sheet and keeps met4 spacing from the strap on the axis
         self.leg = max(CUT3 // 2 + M4_ENCLOSE + nm(R["m4.2"]), min(LEG_GAP, self.w // 2 + ENCLOSE - LEG // 4))
 
@@ -236,7 +265,7 @@ class ColumnArray:
             shapes.add("via2", cx - CUT2 // 2, cy - CUT2 // 2, cx + CUT2 // 2, cy + CUT2 // 2, not last)
 
         # dummy cover over the lanes, and below them a narrow spine down to the dummy strip above the axis unit
-        self.cover_low = self.tie_height(len(self.pairs) - 1) - PAD_LONG // 2 - COVER_MARGIN
+        self.cover_low = self.tie_height(len(self.pairs) - 1) - PAD_LONG // 2 - COVER_END
         strip_top = self.bottom(self.rows - 1) + self.strip
         if self.cover_low - strip_top < NEIGHBOUR + ENCLOSE:
             # too near the dummy strip's capm for unrelated met3, so the cover becomes part of its plate
@@ -264,8 +293,8 @@ class ColumnArray:
         shapes.add("met2", self.x_f - TRACK_F // 2, self.y_bottom, self.x_f + TRACK_F // 2, step)
 
         # border: strips beside every input row, one above the array and one below the axis unit
-        x_strip = -self.edge + ENCLOSE
-        shapes.add("met3", -self.edge, self.y_bottom + PIN + island_drop, -self.edge + self.strip + 2 * ENCLOSE,
+        x_strip = -self.edge + CAPM_EDGE
+        shapes.add("met3", -self.edge, self.y_bottom + PIN + island_drop, x_strip + self.strip + ENCLOSE,
                    y_strip_top + self.strip + ENCLOSE, True)
         for row in range(self.rows):
             y1, y2 = self.bottom(row), self.top(row)

@@ -1,0 +1,3 @@
+* unit capacitor, cap_mim_m3_1
+.param w_cap = 3.005
+.param l_cap = 6.2
