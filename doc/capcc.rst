@@ -294,10 +294,12 @@ Below each such row the lines that are left step outward, in order and one
 step lower for each line further in, so that their pitch grows from 0.28 um
 at the pixel edge to 0.32, 0.44, 0.74 and 1.12 um (the a8 and b8 lanes
 alone beside the axis shield). Each step lowers the coupling of the longer
-lanes to their shields. The DUM met3 cover lies over the lanes and 0.17 um
-beyond the outermost one, a1's, which runs beside the top strip only. Below
-a1's row every line that is left lies at least 0.45 um inside the cover's
-edge. No lane passes under any plate but its own group's.
+lanes to their shields. The DUM met3 cover lies over the lanes and 0.22 um
+beyond the outermost one, a1's, which runs beside the top strip only. Its
+width is set by the distance that the two columns must keep (see Separation
+of the sides), and below a1's row every line that is left lies at least
+0.50 um inside its edge. No lane passes under any plate but its own
+group's.
 
 F's 0.37 um met2 track leaves Cf's tab on the axis, steps 1.0 um to the
 right in the gap below Cf and runs under the bottom strip to the OTA edge.
@@ -328,16 +330,18 @@ Geometry
 Figure                         Value
 =============================  ============================================
 unit                           3.0 um by 6.2 um, 40.005 fF in the model
-column centres                 5.60 um from the axis
+column centres                 5.65 um from the axis
 row pitch                      7.97 um, 17 rows (16 input rows and Cf)
-width                          20.00 um, the floorplan's 20 um, abutting
-                               at that pitch (see Side edges)
+width                          20.10 um, against the floorplan's 20 um,
+                               abutting at that pitch (see Side edges)
+plates of the two columns      8.02 um apart (see Separation of the sides)
 height                         141.17 um, against the floorplan's 135 um
-area                           2823.4 um2, against 2700 um2
+area                           2837.5 um2, against 2700 um2
 =============================  ============================================
 
 The height is the floorplan's 16 rows at 7.97 um plus Cf's row, which L3
-asks for, and the strips. ``python -m urbane.study.column_sweep`` draws the
+asks for, and the strips. The width is the floorplan's 20 um plus the
+0.10 um that keeps the two columns out of each other's coupling range. ``python -m urbane.study.column_sweep`` draws the
 layout for 124 other cases into ``build/column_sweep`` with a configuration
 beside them: one pair of single units at every width from 1.0 to 11.9 um in
 0.1 um steps, the column's groups in reverse order at 2.0, 3.0, 3.5, 4.32
@@ -364,7 +368,7 @@ unit), and ``--width`` given beside it. Each refusal is an error of
 Side edges
 ----------
 
-Columns abut at the 20 um pitch, so every shape keeps half its layer's
+Columns abut at the cell's width, so every shape keeps half its layer's
 spacing from the two side edges, and the neighbour's copy keeps the other
 half. Metal on DUM may reach an edge, where it joins the neighbour's DUM.
 The border's met3 does so along the whole height of both edges, so met3 of
@@ -386,22 +390,9 @@ met3 on DUM             0             joins the neighbour's
 ======================  ============  ======================================
 
 In ``pga_array`` the border's met3 reaches both edges and the strips' capm
-lies 0.42 um inside them (capm from -9.58 um to 9.58 um). The first drawing
-had the strips' capm 0.14 um from the edges, where two columns put it
-0.28 um apart (finding M3). The 0.28 um on each side came from the cover,
-which now reaches 0.17 um past the outermost lane instead of 0.45 um, so
-the cell stays 20.00 um wide and both columns moved 0.28 um toward the
-axis. No spacing rule is spent, but a8's and b8's bottom plates, with the
-met2 under them, are now 7.92 um apart, inside the 8 um over which Magic
-extracts coupling, and the extraction gives 0.32 fF from A8 to B8. At x8
-side b floats, so this coupling adds to Cin. Against the drawing before
-(``signoff run signoff/prims.toml``, both on 2026-12-23, tt) the x8 ratio
-error went from +0.087 % to +0.184 % and its coupling figure from 0.127 %
-to 0.224 %, the x16 coupling figure from 0 to 0.044 %, and the coupling row
-at x1 from 0.357 % to 0.361 % (0.411 % to 0.416 % at ff_cold, against
-0.5 %). TOP's own capacitance fell from 23.7 fF to 20.6 fF, most of it to
-the substrate (16.7 fF to 13.4 fF). The a and b figures stay equal to every
-printed digit.
+lies 0.42 um inside them (capm from -9.63 um to 9.63 um in a cell 20.10 um
+wide). The first drawing had the strips' capm 0.14 um from the edges, where
+two columns put it 0.28 um apart (finding M3).
 
 ``tests/test_capcol.py`` reads the GDS and finds every shape of every
 layer within its clearance, fails a met2, met3, met4, via2, via3 or capm
@@ -409,11 +400,73 @@ shape placed 5 nm nearer an edge than it allows, and accepts DUM met3 that
 reaches the edge. The check (``urbane.prims.abut.side_clearance``) runs on
 every column drawing, and a drawing that fails it is refused.
 
+Separation of the sides
+-----------------------
+
+No capacitor may join a net of side a to one of side b. At a gain change
+one side's group moves while the same group of the other side holds a
+reset, and 0.32 fF between them moves the held sample by 5 mV at OUT for
+a 0.65 V step against Cf's 42 fF, where the column's gain-change rows allow
+1 mV. Magic extracts coupling between edges less than 8 um apart (the
+``sidehalo`` of the kit's tech file). The nearest shapes of the two sides
+are the input units' bottom plates, with the met2 under the lower units
+5 nm further out, and the cover between the columns sets their distance.
+It is made as wide as keeps the plates 8.02 um apart (``SIDE_GAP`` in
+``urbane/prims/capcol.py``), a 10 nm grid step on each side beyond the
+range, and the cell is then 20.10 um wide.
+
+The drawing that first abutted at 20.00 um took the strips' 0.28 um on each
+side from the cover, which reached 0.17 um past the outermost lane, and put
+the plates 7.92 um apart. Its extraction held 0.32 fF from A8 to B8.
+Drawings with the cover's margin in 5 nm steps (``signoff run`` with
+``--only pex``, 2026-12-23) gave 0.32 fF with the plates 7.98 um apart and
+no capacitor between the sides at 7.99 um, where the met2 under them is
+8.00 um apart. The least width without the coupling is therefore 20.07 um,
+and the drawing keeps the plates and the met2 under them 8 um apart with
+the grid step to spare. The lanes under the cover are nearer to each other
+than that, but a DUM shield runs between every two of them and the
+extraction couples no lane to another.
+
+The extraction of ``signoff run signoff/prims.toml`` (2026-12-23) holds no
+capacitor between the sides and none from a group to F. Each side a net
+has these capacitors to the other nets, in fF, besides its units, and the
+side b net of the same group has the same to every printed digit:
+
+=====  =======  =======  ==========  ==========================
+Net    TOP      DUM      substrate   groups of its own side
+=====  =======  =======  ==========  ==========================
+A1     1.827    1.353    0.709       A1P 0.166
+A1P    1.873    3.137    0.804       A1 0.166, A2 0.168
+A2     3.758    5.774    1.748       A1P 0.168, A4 0.292
+A4     7.530    9.697    3.935       A2 0.292, A8 0.486
+A8     15.082   15.519   9.885       A4 0.486
+=====  =======  =======  ==========  ==========================
+
+F has 1.902 fF of wiring to TOP, 1.104 fF to DUM and 0.852 fF to the
+substrate. Against the 20.00 um drawing (tt) the x8 ratio error went from
++0.184 % to +0.094 % and its coupling figure from 0.224 % to 0.134 %, the
+x16 coupling figure from 0.044 % to 0, and the coupling row at x1 from
+0.361 % to 0.360 % (0.416 % to 0.415 % at ff_cold). Magic's range also
+decides how much of an edge's fringe goes to the substrate. A8's
+capacitance to the substrate steps from 9.44 fF to 9.88 fF as its coupling
+to B8 goes, and TOP's from 13.4 fF to 16.5 fF where the met4 sheets over
+the two columns, which reach as far as the plates, pass 8 um apart. TOP's
+own capacitance is now 23.7 fF, and the load at x8 rose by 3.6 fF (see
+Summing node).
+
+``tests/test_capcol.py`` reads the extracted netlist in
+``build/signoff/prims/netlists`` when it is there, and fails on any
+capacitor between the sides and on any total capacitance between two nets
+that differs from its mirror image by more than 0.001 fF. On written
+netlists it fails 1e-21 F from A8 to B8, a mirror image 0.00101 fF off and
+a netlist cut off before its ``.ends``, and passes the same netlist without
+these and one 0.00099 fF off.
+
 The pair
 --------
 
 ``pga_array_pair`` is two ``pga_array`` instances abutted with the joint at
-x = 0, their centres 20 um apart, so that DRC sees what two columns put
+x = 0, their centres 20.10 um apart, so that DRC sees what two columns put
 across the joint:
 
 ``python -m urbane prim abut --around build/pga_array.gds``
@@ -424,7 +477,9 @@ subcircuit holds the two instances, XL and XR, with their DUM pins on one
 net. On 2026-12-23 ``signoff run signoff/prims.toml`` found it clean in
 both, and a DRC run (``--only drc``) of the same pair drawn from the first
 drawing's GDS failed capm.2a in 16 places in the KLayout deck and 64 in
-Magic's rules.
+Magic's rules. Its extraction joins no net of one array to a net of the
+other but TOP, by 1.68 fF between the met4 sheets that face each other
+5.52 um apart across the joint.
 
 =============  ==========  ============================================
 Pin            Layer       Meaning
@@ -482,39 +537,40 @@ a coupling from F raises Cf, and groups made larger by amounts that name
 them show that each code drives its own groups.
 
 Figures of ``signoff run signoff/prims.toml`` on 2026-12-23, on the
-drawing that abuts at 20 um, extracted netlist, side a (side b reads the
-same to every printed digit, and every ``ab`` figure is 0):
+drawing 20.10 um wide, extracted netlist, side a (side b reads the same to
+every printed digit, and every ``ab`` figure is 0 but for the 2e-14 % of
+the arithmetic's rounding):
 
 =====  ==========  ==========  ==========  ===========  ===========
 Code   Corner      Cin         Cf          ratio error  coupling
 =====  ==========  ==========  ==========  ===========  ===========
-x1     tt          41.98 fF    41.907 fF   +0.183 %     0.361 %
-x2     tt          83.86 fF    41.907 fF   +0.060 %     0.184 %
-x4     tt          167.75 fF   41.907 fF   +0.074 %     0.163 %
-x8     tt          335.87 fF   41.907 fF   +0.184 %     0.224 %
-x16    tt          670.45 fF   41.907 fF   -0.009 %     0.044 %
-x1     ss_hot      48.62 fF    48.540 fF   +0.162 %     0.316 %
-x8     ss_hot      388.95 fF   48.540 fF   +0.161 %     0.195 %
-x16    ss_hot      776.58 fF   48.540 fF   -0.008 %     0.039 %
-x1     ff_cold     35.99 fF    35.916 fF   +0.207 %     0.416 %
-x8     ff_cold     287.94 fF   35.916 fF   +0.211 %     0.258 %
-x16    ff_cold     574.59 fF   35.916 fF   -0.012 %     0.051 %
+x1     tt          41.98 fF    41.907 fF   +0.182 %     0.360 %
+x2     tt          83.86 fF    41.907 fF   +0.059 %     0.183 %
+x4     tt          167.75 fF   41.907 fF   +0.072 %     0.161 %
+x8     tt          335.57 fF   41.907 fF   +0.094 %     0.134 %
+x16    tt          670.15 fF   41.907 fF   -0.054 %     0
+x1     ss_hot      48.62 fF    48.540 fF   +0.161 %     0.315 %
+x8     ss_hot      388.64 fF   48.540 fF   +0.082 %     0.117 %
+x16    ss_hot      776.28 fF   48.540 fF   -0.046 %     0
+x1     ff_cold     35.99 fF    35.916 fF   +0.206 %     0.415 %
+x8     ff_cold     287.64 fF   35.916 fF   +0.108 %     0.154 %
+x16    ff_cold     574.30 fF   35.916 fF   -0.063 %     0
 =====  ==========  ==========  ==========  ===========  ===========
 
-x2 and x4 read +0.053 % and +0.066 % at ss_hot and +0.067 % and +0.084 %
+x2 and x4 read +0.053 % and +0.063 % at ss_hot and +0.066 % and +0.081 %
 at ff_cold. The x1 figures follow from the extracted netlist of the tt run
 by the series formula of the stand-in test: A1 carries 40.005 fF of unit
 and 1.827 fF of wiring to TOP, and its 0.166 fF to the floating A1P reaches
-TOP in the ratio 41.878 / 46.138 of A1P's capacitances, so Cin = 41.832 +
-0.151 = 41.983 fF and the coupling is 0.151 / 41.832 = 0.360 %. F carries
+TOP in the ratio 41.878 / 46.152 of A1P's capacitances, so Cin = 41.832 +
+0.150 = 41.983 fF and the coupling is 0.150 / 41.832 = 0.359 %. F carries
 40.005 + 1.902 fF to TOP and nothing to any group, so Cf = 41.907 fF and
-the error is +0.181 %, against the bench's 0.361 % and +0.183 %. The
+the error is +0.180 %, against the bench's 0.360 % and +0.182 %. The
 residues come from each unit's wiring to TOP (1.83 fF for a1 and 1.88 fF a
 unit for a8, 1.90 fF for F) and the couplings of 0.17 to 0.49 fF between
-the groups that meet at a row gap. At x8 and x16 most of the coupling
-figure is the 0.32 fF from A8 to the floating B8 (see Side edges). The
-coupling is largest at ff_cold, where the units are smallest against the
-same wiring.
+the groups that meet at a row gap. At x8 the coupling figure is A8's
+0.486 fF to the floating A4, and at x16 no group floats, so it is 0 (see
+Separation of the sides). The coupling is largest at ff_cold, where the
+units are smallest against the same wiring.
 
 Summing node
 ------------
@@ -525,23 +581,23 @@ other groups floating:
 =====  ==========  ==========  ==========
 Code   tt          ss_hot      ff_cold
 =====  ==========  ==========  ==========
-x1     115.1 fF    116.1 fF    114.0 fF
-x2     111.5 fF    112.5 fF    110.5 fF
-x4     104.7 fF    105.5 fF    103.7 fF
-x8     93.8 fF     94.6 fF     92.9 fF
-x16    68.9 fF     69.3 fF     68.3 fF
+x1     119.1 fF    120.1 fF    118.0 fF
+x2     115.5 fF    116.5 fF    114.4 fF
+x4     108.6 fF    109.5 fF    107.6 fF
+x8     97.5 fF     98.2 fF     96.5 fF
+x16    72.4 fF     72.9 fF     71.8 fF
 =====  ==========  ==========  ==========
 
-Of this, 20.6 fF is TOP's own capacitance to DUM and the substrate
+Of this, 23.7 fF is TOP's own capacitance to DUM and the substrate
 (``top_other_ff``), and the rest is the floating groups' capacitance to
 ground seen through their units. A floating group's plate and lane carry
-2.22 fF (a1), 4.26 fF (a1p), 3.98 fF (a2), 3.60 fF (a4) and 3.22 fF (a8) a
+2.23 fF (a1), 4.27 fF (a1p), 3.99 fF (a2), 3.60 fF (a4) and 3.24 fF (a8) a
 unit (``plate_*_ff``), about 0.23 fF for each micrometre of lane at the
 0.28 um pitch and the rest from the plates. The architecture puts the whole
 summing node at about 110 fF, the OTA's 15 fF and INIT's 2 fF included, so
-about 93 fF for the array at x8. This array gives 94 fF at x8 (92.9 fF at
-ff_cold) and 115 fF at x1 on its own, so the stretch row
-``floating_load_x8`` is missed at tt and ss_hot, and the
+about 93 fF for the array at x8. This array gives 97.5 fF at x8 (96.5 fF
+at ff_cold) and 119 fF at x1 on its own, so the stretch row
+``floating_load_x8`` is missed at all three corners, and the
 OTA's input is 37 fF, not 15 fF (``doc/noise.rst``, Expected load of the
 layout). The figure leaves out the switches' junctions and the switch
 block's wiring on each floating group, which the column will add.
@@ -550,10 +606,12 @@ Three changes brought the x8 figure down from 131 fF in the first drawing:
 joining a group's lower units under their own plates, so that a lane starts
 at the group's top unit (107 fF), keeping the sheet to the plates (104 fF),
 and spreading the lanes where fewer of them remain (98 fF). The drawing
-that abuts at 20 um reads 94 fF. A sheet cut
+that abutted at 20.00 um read 94 fF, and the one 20.10 um wide reads
+97.5 fF, because Magic gives more of TOP's and the plates' edges to the
+substrate once the two sides are out of its range. A sheet cut
 back to the capm edge gave 1 fF more and was not kept. Most of what is
 left is the floating units' own plates and tabs (about 1.4 fF a unit, a1's
-figure less its 4 um of lane), TOP's 21 fF and the shields: the review
+figure less its 4 um of lane), TOP's 24 fF and the shields: the review
 found that a drawing with only the axis shield reads 79.5 fF at x8 and
 99.4 fF at x1, but couples A4 to A8 by 2.26 fF and reads 0.67 % of
 coupling at x1, over the 0.5 % row.
@@ -567,7 +625,7 @@ the column. With 80 fF more on SUM, change_x1_x8 and change_x4_x8 read
 -0.128 % against 0.1 %, and four change rows read -1.22 to -1.69 mV. With
 131 fF more, settle_x8 reads 582 ns (met) and settle_x16 898 ns (stretch,
 missed). These runs put one fixed capacitor on SUM at every gain, while the
-array's load falls from 115 fF at x1 to 69 fF at x16.
+array's load falls from 119 fF at x1 to 72 fF at x16.
 
 Mismatch of the column's groups
 -------------------------------
@@ -576,23 +634,23 @@ Mismatch of the column's groups
 floating --corner tt --samples 40`` on the extracted ``pga_array`` and
 compares the spread of groups of 1, 8 and 16 units with that of the unit F
 (``urbane.study.mismatch.judge_column``). Run of 2026-12-23, on the drawing
-that abuts at 20 um:
+20.10 um wide:
 
 ==================  ========  ========  ==================
 Figure              Read      Expected  99 % range
 ==================  ========  ========  ==================
-sigma of unit f     0.0946 %  0.1003 %  0.071 to 0.129 %
-a1 / f              0.983     1         0.656 to 1.524
-b1 / f              0.976     1         0.656 to 1.524
-a8 / f              0.345     0.354     0.232 to 0.539
-b8 / f              0.402     0.354     0.232 to 0.539
-a (16 units) / f    0.228     0.250     0.164 to 0.381
-b (16 units) / f    0.223     0.250     0.164 to 0.381
+sigma of unit f     0.0924 %  0.1003 %  0.071 to 0.129 %
+a1 / f              1.033     1         0.656 to 1.524
+b1 / f              1.197     1         0.656 to 1.524
+a8 / f              0.404     0.354     0.232 to 0.539
+b8 / f              0.321     0.354     0.232 to 0.539
+a (16 units) / f    0.272     0.250     0.164 to 0.381
+b (16 units) / f    0.283     0.250     0.164 to 0.381
 ==================  ========  ========  ==================
 
-Every ratio lies within its range. The drawing before it, whose units sat
-0.28 um further out, drew other samples (unit f at 0.1228 %, 22 % above
-the model, with every ratio low), as any change of placement does (see
+Every ratio lies within its range. The drawings before it, with the units
+0.05 um nearer the axis and 0.23 um further from it, drew other samples
+(unit f at 0.0946 % and 0.1228 %), as any change of placement does (see
 Order of the units). The extracted netlist keeps the 33 units as separate
 devices.
 
@@ -603,9 +661,9 @@ Planted fault
 columns, as the grid layout routes its tracks, and leaves out the shields,
 so a lane runs under the plates of the groups above its own. The fault is
 clean in DRC and LVS, and the row floating_error_x1_a catches it in
-``signoff run signoff/prims.toml`` (2026-12-23): +3.81 %, +3.31 % and
-+4.41 % at tt, ss_hot and ff_cold (the coupling figure reads 3.99 %, 3.46 %
-and 4.62 %). Its extraction couples A1 to the floating A1P, A2, A4 and A8
+``signoff run signoff/prims.toml`` (2026-12-23): +3.80 %, +3.30 % and
++4.40 % at tt, ss_hot and ff_cold (the coupling figure reads 3.98 %, 3.46 %
+and 4.61 %). Its extraction couples A1 to the floating A1P, A2, A4 and A8
 by 0.80, 0.32, 0.32 and 0.30 fF, 1.75 fF in all, against the 2.6 fF
 (+6.2 %) that finding L1 estimates for a unit over four tracks. ``tests/test_capcol.py`` also
 finds, net by net, every met2 shape under a unit's plate to be on that

@@ -10,11 +10,18 @@ from urbane.prims import abut, mosfet, read_pins, subckt_ports
 from urbane.prims.abut import side_clearance
 from urbane.prims.capcc import capcc
 from urbane.prims.capcol import unit_from_file, unit_length
+from urbane.study.with_array import GROUPS as SIDE_NETS
+from urbane.study.with_array import WithArrayError, read_array
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "capcol"
 GROUPS = "a1:1,b1:1,a1p:1,b1p:1,a2:2,b2:2,a4:4,b4:4,a8:8,b8:8,f:1"
 PINS = ["TOP", "A1", "B1", "A1P", "B1P", "A2", "B2", "A4", "B4", "A8", "B8", "F", "DUM"]
+# half the cell width in nm
+EDGE = 10050
+EXTRACTED = ROOT / "build" / "signoff" / "prims" / "netlists" / "pga_array.spice"
+# fF by which a capacitor of side a and its mirror image on side b may differ
+MIRROR_TOLERANCE = 0.001
 
 
 @pytest.fixture(scope="module")
@@ -50,9 +57,10 @@ def test_pins_netlist_and_units(array):
     assert sum(" TOP A8 " in line for line in units) == 8
 
 
-def test_fits_the_column_pitch(array):
+def test_width_and_gap_between_the_sides(array):
     cell, _ = array
-    assert cell.info["width_um"] == pytest.approx(20.0)
+    assert cell.info["width_um"] == pytest.approx(20.1)
+    assert cell.info["side_gap_um"] == pytest.approx(8.02)
     assert cell.info["rows"] == 17
 
 
@@ -220,9 +228,9 @@ def test_every_shape_keeps_half_its_spacing_from_the_side_edges(array):
     _, paths = array
     layout, top = read(paths["gds"])
     assert side_clearance(layout, top) == []
-    assert top.bbox().left == -10000 and top.bbox().right == 10000
+    assert top.bbox().left == -EDGE and top.bbox().right == EDGE
     capm = region(paths["gds"], "capm").bbox()
-    assert (capm.left, capm.right) == (-9580, 9580)
+    assert (capm.left, capm.right) == (-EDGE + 420, EDGE - 420)
 
 
 # half the spacing, or the whole where DUM's met3 runs along the edge, and capm.11 for capm off DUM's plate
@@ -235,7 +243,7 @@ def test_a_shape_five_nanometres_too_near_an_edge_is_found(array, layer, clearan
     y = -134000
     for distance, crowded in ((clearance, False), (clearance - 5, True)):
         layout, top = read(paths["gds"])
-        x = side * (10000 - distance)
+        x = side * (EDGE - distance)
         box = kdb.Box(min(x, x - side * 200), y, max(x, x - side * 200), y + 200)
         top.shapes(layout.layer(*tech.LAYERS[layer])).insert(box)
         found = side_clearance(layout, top)
@@ -250,7 +258,7 @@ def test_capm_on_the_dummy_plate_keeps_half_its_spacing(array, side):
     _, paths = array
     for distance, crowded in ((420, False), (415, True)):
         layout, top = read(paths["gds"])
-        x = side * (10000 - distance)
+        x = side * (EDGE - distance)
         # a capm strip on the border's met3 beside the top row
         top.shapes(layout.layer(*tech.LAYERS["capm"])).insert(kdb.Box(min(x, x - side * 1000), -2000,
                                                                       max(x, x - side * 1000), -1000))
@@ -262,10 +270,10 @@ def test_dummy_metal_may_reach_the_edge_and_other_metal_may_not(array):
     layout, top = read(paths["gds"])
     met3 = layout.layer(*tech.LAYERS["met3"])
     # joined to the top strip, so on DUM
-    top.shapes(met3).insert(kdb.Box(-10000, 5000, -9000, 6600))
+    top.shapes(met3).insert(kdb.Box(-EDGE, 5000, -9000, 6600))
     assert side_clearance(layout, top) == []
     # the same metal in the gap beside F's pin is on no net of the border
-    top.shapes(met3).insert(kdb.Box(-10000, -134400, -9000, -134000))
+    top.shapes(met3).insert(kdb.Box(-EDGE, -134400, -9000, -134000))
     assert [(item.layer, item.distance) for item in side_clearance(layout, top)] == [("met3", 0.0)]
 
 
@@ -276,15 +284,15 @@ def pair(array, tmp_path_factory):
     return cell, cell.write(tmp_path_factory.mktemp("pair"))
 
 
-def test_pair_abuts_two_arrays_at_twenty_micrometres(pair):
+def test_pair_abuts_two_arrays_at_their_width(pair):
     cell, paths = pair
     assert cell.name == "pga_array_pair"
     layout, top = read(paths["gds"])
     places = sorted(instance.trans.disp.x for instance in top.each_inst())
-    assert places == [-10000, 10000]
+    assert places == [-EDGE, EDGE]
     assert all(instance.cell.name == "pga_array" for instance in top.each_inst())
-    assert top.bbox().width() == 40000
-    assert cell.info["pitch_um"] == 20.0
+    assert top.bbox().width() == 4 * EDGE
+    assert cell.info["pitch_um"] == 20.1
 
 
 def test_pair_shares_dum_and_keeps_every_other_pin_apart(pair):
@@ -306,7 +314,7 @@ def test_pair_dummy_metal_joins_across_the_joint(pair):
     dum = next(pin for pin in cell.pins if pin.name == "DUM")
     point = kdb.Point(round((dum.box[0] + dum.box[2]) * 500), round((dum.box[1] + dum.box[3]) * 500))
     joined = met3.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1)))
-    assert joined.count() == 1 and joined.bbox().width() == 40000
+    assert joined.count() == 1 and joined.bbox().width() == 4 * EDGE
     # nothing else crosses the joint
     others = (met3 - joined) + kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["met4"]))).merged()
     others += kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["met2"]))).merged()
@@ -316,7 +324,7 @@ def test_pair_dummy_metal_joins_across_the_joint(pair):
 def test_abut_refuses_a_cell_that_crowds_its_edge(array, tmp_path):
     _, paths = array
     layout, top = read(paths["gds"])
-    top.shapes(layout.layer(*tech.LAYERS["met2"])).insert(kdb.Box(-9935, -134000, -9735, -133800))
+    top.shapes(layout.layer(*tech.LAYERS["met2"])).insert(kdb.Box(-EDGE + 65, -134000, -EDGE + 265, -133800))
     layout.write(str(tmp_path / "pga_array.gds"))
     for suffix in ("spice", "pins"):
         (tmp_path / f"pga_array.{suffix}").write_text(paths[suffix].read_text())
@@ -377,3 +385,56 @@ def test_command_refuses_a_bad_unit_file_and_writes_nothing(tmp_path, name):
     assert result.returncode == 1
     assert "error:" in result.stderr and name in result.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+def mirrored(net):
+    if net.upper() in SIDE_NETS:
+        return {"A": "B", "B": "A"}[net[0].upper()] + net[1:]
+    return net
+
+
+def side_couplings(path):
+    """Faults of an extracted pga_array: a capacitor from a side-a net to a side-b net, and one that differs
+    from its mirror image by more than MIRROR_TOLERANCE."""
+    array = read_array(Path(path).read_text(), source=str(path))
+    totals = {}
+    for capacitor in array.capacitors:
+        pair = frozenset(capacitor.nodes)
+        if len(pair) == 2:
+            totals[pair] = totals.get(pair, 0.0) + capacitor.femtofarads
+    faults = []
+    for pair, femtofarads in totals.items():
+        sides = {net.upper()[0] for net in pair if net.upper() in SIDE_NETS}
+        if sides == {"A", "B"}:
+            faults.append(f"{' to '.join(sorted(pair))}: {femtofarads:.4g} fF across the axis")
+            continue
+        image = totals.get(frozenset(map(mirrored, pair)), 0.0)
+        if abs(femtofarads - image) > MIRROR_TOLERANCE:
+            faults.append(f"{' to '.join(sorted(pair))}: {femtofarads:.6g} fF against {image:.6g} fF in the mirror")
+    return sorted(faults)
+
+
+@pytest.mark.skipif(not EXTRACTED.exists(), reason=f"{EXTRACTED.relative_to(ROOT)} is absent; "
+                    "signoff run signoff/prims.toml writes it")
+def test_extraction_couples_no_side_a_net_to_side_b():
+    assert side_couplings(EXTRACTED) == []
+
+
+def test_coupling_check_on_written_netlists(tmp_path):
+    assert side_couplings(CASES / "couplings_clean.spice") == []
+    assert side_couplings(CASES / "couplings_cross.spice") == ["A8 to B8: 1e-06 fF across the axis"]
+    with pytest.raises(WithArrayError, match="no .ends"):
+        side_couplings(CASES / "couplings_garbled.spice")
+    with pytest.raises(FileNotFoundError):
+        side_couplings(CASES / "none.spice")
+
+
+@pytest.mark.parametrize("femtofarads, fails", [(1.82832, False), (1.82834, True)])
+def test_coupling_check_holds_the_sides_to_a_mirror_image(tmp_path, femtofarads, fails):
+    text = (CASES / "couplings_clean.spice").read_text()
+    uneven = tmp_path / "uneven.spice"
+    uneven.write_text(text.replace("Cw5 B1 TOP 1.82733e-15", f"Cw5 B1 TOP {femtofarads}e-15"))
+    faults = side_couplings(uneven)
+    assert bool(faults) == fails
+    if fails:
+        assert len(faults) == 2 and all("in the mirror" in fault for fault in faults)

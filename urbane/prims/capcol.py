@@ -15,10 +15,13 @@ R = tech.RULES
 LANE = nm(R["m2.1"])
 LANE_SPACE = nm(R["m2.2"])
 LANE_PITCH = 2 * (LANE + LANE_SPACE)
-# the dummy cover reaches this far past the outermost lane, which runs beside the top strip only,
+# the dummy cover reaches at least this far past the outermost lane, which runs beside the top strip only,
 # and this far below the last shield's tie
 COVER_MARGIN = 170
 COVER_END = 450
+# Magic couples edges less than its sidehalo of 8 um apart, so the two columns' plates stay a grid step
+# further apart than that and no net of side a couples to one of side b
+SIDE_GAP = 8020
 # a strip's capm keeps half its spacing from the side edge, where the next column's strip faces it
 CAPM_EDGE = nm(R["capm.2a"]) // 2
 # via2 in met2 with 0.085 um on two adjacent sides
@@ -127,8 +130,9 @@ class ColumnArray:
         self.py = self.l + self.gap_y
         pairs = len(self.pairs)
         self.lane_half = (2 * pairs - 1) * LANE_PITCH // 2 + LANE // 2
-        # the middle column is at least as wide as the axis unit, so that the dummy strip above it fits
-        self.cover = max(self.lane_half + COVER_MARGIN, self.w // 2 + ENCLOSE)
+        # the middle column is at least as wide as the axis unit, so that the dummy strip above it fits, and
+        # holds the columns' plates SIDE_GAP apart
+        self.cover = max(self.lane_half + COVER_MARGIN, self.w // 2 + ENCLOSE, SIDE_GAP // 2 - NEIGHBOUR + ENCLOSE)
         self.xa = -(self.w // 2 + NEIGHBOUR + self.cover)
         self.edge = -self.xa + self.w // 2 + ENCLOSE + NEIGHBOUR + self.strip + CAPM_EDGE
         # the leg overlaps the axis unit's sheet and keeps met4 spacing from the strap on the axis
@@ -416,6 +420,7 @@ class ColumnArray:
             "length_of_unit_um": round(self.l * tech.DBU, 3),
             "strip_um": round(self.strip * tech.DBU, 3),
             "pitch_x_um": round((-self.xa) * tech.DBU, 3),
+            "side_gap_um": round(2 * (NEIGHBOUR + self.cover - ENCLOSE) * tech.DBU, 3),
             "pitch_y_um": round(self.py * tech.DBU, 3),
             "rows": self.rows + 1,
             "units": units,
