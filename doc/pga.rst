@@ -24,13 +24,14 @@ Cin_a, Cin_b         groups 1, 1', 2, 4, 8 units a side    cap_mim_m3_1, bottom 
 Cf                   1 unit, SUM to OUT                    cap_mim_m3_1, top plate on SUM
 CL                   6 units, SHO to VSS                   cap_mim_m3_1
 S1[k], S2[k]         one a group, PIX to its plate         nfet_03v3_nvt, 0.42 um by 0.5 um
-P[k]                 one a group and side, plate to VREF   nfet_03v3_nvt, 0.42 um by 0.5 um
+P1[k], P2[k]         one a group and side, plate to VREF   nfet_03v3_nvt, 0.42 um by 0.5 um
 INIT                 OUT to SUM                            nfet_g5v0d10v5, 0.42 um by 0.5 um
 S/H                  OUT to SHO                            nfet_03v3_nvt, 0.42 um by 0.5 um
 OTA                  VREF on INP, SUM on INN               the ``ota`` schematic with its bias
 ===================  ====================================  ==========================================
 
-Bit k of S1, S2 and P selects group 1, 1', 2, 4 and 8 for k = 0 to 4.
+Bit k of S1, S2, P1 and P2 selects group 1, 1', 2, 4 and 8 for k = 0 to 4. S1
+and P1 serve side a, S2 and P2 side b.
 
 Ports
 -----
@@ -43,7 +44,7 @@ VREF                 in         1.45 V                OTA reference and reset le
 OUT                  out        VREF to 2.8 V         OTA output
 SHO                  out        as OUT                held output for the column ADC
 S1[4:0], S2[4:0]     in         0 V or 3.3 V          input switches of side a and side b
-P[4:0]               in         0 V or 3.3 V          park switches, both sides
+P1[4:0], P2[4:0]     in         0 V or 3.3 V          park switches of side a and side b
 INIT, SH             in         0 V or 3.3 V          reset across Cf, sample and hold
 IBIAS                in         0.5 uA sunk           bias reference
 VDD, VSS             supply     3.3 V, 0 V            VSS is also the substrate
@@ -65,8 +66,8 @@ P falls                300 ns     at least 60 ns before INIT starts to fall
 INIT falls             360 ns
 sampling side opens    380 ns
 bus moves to signal    420 ns     at least 20 ns after the sampling switches are off
-R read at SHO          500 ns
-transfer side closes   520 ns
+R read at SHO          580 ns     at least 180 ns after the sampling switches are off
+transfer side closes   600 ns
 S/H falls              1180 ns    complete at 1200 ns
 code load, INIT rises  1220 ns    at least 20 ns after S/H has fallen
 S read at SHO          1240 ns
@@ -77,9 +78,19 @@ A row keeps its gain code from its reset sampling to its transfer. The code
 of row r is loaded at 1220 ns of line r - 1, only into the side that samples
 row r, while the other side keeps the code of row r - 1 until its transfer
 ends. The codes are x1 = {1}, x2 = {1, 1'}, x4 = {1, 1', 2}, x8 = {8} and
-x16 = all groups. P[k] parks group k in line r only while neither the code
-of row r nor that of row r - 1 uses it, so a group that holds a reset is
-never parked, and no S and P of one group are high together.
+x16 = all groups. P1[k] parks group k of side a in every line in which side
+a's current code, that of the row it samples or transfers, leaves it out, and
+P2[k] does the same for side b. A group that holds a reset is therefore never
+parked, no S and P of one group are high together, and the groups that a code
+change leaves are parked in the line in which their side samples with its new
+set, while the new set is still on the bus.
+
+R is read 180 ns after the sampling switches are off, about four and a half
+time constants of the loop while every group floats (about 40 ns at ss_hot
+with the drawn array on SUM), because the step that the sampling switches
+leave on OUT depends on the code, and in the last line at an old code the
+sampling side already has the new set (finding M1). The transfer side closes
+20 ns later, so the amplify phase is 580 ns long.
 
 ``urbane.control`` turns a row file (``benches/*_rows.toml``, rows of gain
 code, reset level, signal level and label) into the PWL sources of every

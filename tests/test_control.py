@@ -19,7 +19,11 @@ CASES = ROOT / "tests/cases/control"
 LINE = 1250.0
 BITS = range(len(GROUPS))
 SWITCHES = [f"{name}[{bit}]" for name in ("S1", "S2") for bit in BITS]
-NETS = SWITCHES + [f"P[{bit}]" for bit in BITS] + ["INIT", "SH", "PIX"]
+PARKS = [f"{name}[{bit}]" for name in ("P1", "P2") for bit in BITS]
+NETS = SWITCHES + PARKS + ["INIT", "SH", "PIX"]
+
+# each side's input and park lines
+SIDES = {"S1": "P1", "S2": "P2"}
 
 
 def chain(shift, repeat=2):
@@ -39,6 +43,11 @@ def code(rows, number):
 
 def side(number):
     return "S1" if number % 2 else "S2"
+
+
+def current(rows, line, name):
+    """The code of the row that side `name` samples or transfers in a line."""
+    return code(rows, line) if side(line) == name else code(rows, line - 1)
 
 
 def at(line, ns):
@@ -85,7 +94,7 @@ def rise_gaps(waves):
     """From the start of the last S edge before each P rise to the P rise."""
     switch_starts = starts(waves, SWITCHES)
     gaps = []
-    for rise in starts(waves, [f"P[{bit}]" for bit in BITS], rising=True):
+    for rise in starts(waves, PARKS, rising=True):
         before = [begin for begin in switch_starts if begin <= rise]
         if before:
             gaps.append(rise - before[-1])
@@ -96,7 +105,14 @@ def fall_gaps(waves):
     """From the start of each P fall to the start of the next INIT fall."""
     inits = starts(waves, ["INIT"], rising=False)
     return [min(init for init in inits if init >= fall) - fall
-            for fall in starts(waves, [f"P[{bit}]" for bit in BITS], rising=False)]
+            for fall in starts(waves, PARKS, rising=False)]
+
+
+def init_gaps(waves):
+    """From the start of each INIT fall to the start of the next S fall."""
+    falls = [start for net in SWITCHES for start, _, up in edges(waves[net]) if not up]
+    return [min(fall for fall in falls if fall >= start) - start
+            for start, _, up in edges(waves["INIT"]) if not up and start <= max(falls)]
 
 
 def run(rows_file, out, *options):
@@ -105,34 +121,63 @@ def run(rows_file, out, *options):
 
 
 @pytest.mark.parametrize("name", ROWS)
-def test_park_avoids_used_groups(name):
+def test_park_avoids_the_sides_current_code(name):
     rows, timing = ROWS[name]
     waves = Schedule(rows, timing).waveforms()
     for time in instants(waves, timing.line):
         line = int(time // timing.line) + 1
-        for bit in CODES[code(rows, line)] | CODES[code(rows, line - 1)]:
-            assert level_at(waves[f"P[{bit}]"], time) == 0, (name, bit, time)
+        for switch, park in SIDES.items():
+            for bit in CODES[current(rows, line, switch)]:
+                assert level_at(waves[f"{park}[{bit}]"], time) == 0, (name, park, bit, time)
 
 
 @pytest.mark.parametrize("name", ROWS)
-def test_unused_groups_parked_every_line(name):
+def test_groups_out_of_the_sides_code_parked_every_line(name):
     rows, timing = ROWS[name]
     waves = Schedule(rows, timing).waveforms()
-    for line in range(1, len(rows) + 1):
-        unused = set(BITS) - CODES[code(rows, line)] - CODES[code(rows, line - 1)]
-        parked = {bit for bit in BITS if level_at(waves[f"P[{bit}]"], at(line, 160)) == HIGHEST}
-        assert parked == unused, (name, line)
+    for line in range(1, len(rows) + 2):
+        for switch, park in SIDES.items():
+            unused = set(BITS) - CODES[current(rows, line, switch)]
+            parked = {bit for bit in BITS if level_at(waves[f"{park}[{bit}]"], at(line, 160)) == HIGHEST}
+            assert parked == unused, (name, park, line)
 
 
 @pytest.mark.parametrize("name", ROWS)
-def test_switch_and_park_never_together(name):
+def test_switch_and_park_of_a_side_never_together(name):
     rows, timing = ROWS[name]
     waves = Schedule(rows, timing).waveforms()
     for time in instants(waves, timing.line):
-        for bit in BITS:
-            if level_at(waves[f"P[{bit}]"], time) > 0:
-                assert level_at(waves[f"S1[{bit}]"], time) == 0, (name, bit, time)
-                assert level_at(waves[f"S2[{bit}]"], time) == 0, (name, bit, time)
+        for switch, park in SIDES.items():
+            for bit in BITS:
+                if level_at(waves[f"{park}[{bit}]"], time) > 0:
+                    assert level_at(waves[f"{switch}[{bit}]"], time) == 0, (name, park, bit, time)
+
+
+@pytest.mark.parametrize("name", ROWS)
+def test_park_edges_at_20_and_300_ns(name):
+    rows, timing = ROWS[name]
+    waves = Schedule(rows, timing).waveforms()
+    for net in PARKS:
+        for start, end, up in edges(waves[net]):
+            assert start % timing.line == (20 if up else 300) and end - start == 20, (name, net, start)
+
+
+# the first x1 row is loaded in an odd line after three x16 rows, in an even line after four
+@pytest.mark.parametrize("before", [3, 4], ids=["odd", "even"])
+def test_leaving_groups_parked_while_the_side_samples_the_new_code(before):
+    rows = [Row(16, 2.1, 2.1)] * before + [Row(1, 2.1, 2.1)] * 4
+    waves = Schedule(rows).waveforms()
+    first = before + 1
+    taking, holding = side(first), side(before)
+    leaving = set(BITS) - CODES[1]
+    for ns in (40, 160, 300):
+        time = at(first, ns)
+        assert switches(waves, taking, time) == levels(1), ns
+        assert {bit for bit in BITS if level_at(waves[f"{SIDES[taking]}[{bit}]"], time) == HIGHEST} == leaving, ns
+        assert all(level_at(waves[f"{SIDES[holding]}[{bit}]"], time) == 0 for bit in BITS), ns
+
+    # the load line before parks neither side, since both still hold x16
+    assert all(level_at(waves[net], at(before, 160)) == 0 for net in PARKS)
 
 
 @pytest.mark.parametrize("name", ROWS)
@@ -173,8 +218,9 @@ def test_limits_on_waveforms(name, timing):
     assert min(code_gaps(waves)) >= 20
     assert min(rise_gaps(waves)) >= 50
     assert min(fall_gaps(waves)) >= 60
+    assert min(init_gaps(waves)) >= 0
     for init in starts(waves, ["INIT"], rising=False):
-        assert all(level_at(waves[f"P[{bit}]"], init) == 0 for bit in BITS)
+        assert all(level_at(waves[net], init) == 0 for net in PARKS)
 
 
 @pytest.mark.parametrize("timing, measure, limit", [
@@ -184,6 +230,8 @@ def test_limits_on_waveforms(name, timing):
     (Timing(park_rise=19.0, hold_fall=1179.0, code_load=1219.0), rise_gaps, 50),
     (Timing(), fall_gaps, 60),
     (Timing(park_fall=299.0, init_fall=359.0), fall_gaps, 60),
+    (Timing(), init_gaps, 20),
+    (Timing(init_fall=380.0), init_gaps, 0),
 ])
 def test_timing_exactly_at_limit_accepted(timing, measure, limit):
     waves = Schedule(ROWS["every"][0], timing).waveforms()
@@ -195,10 +243,32 @@ def test_timing_exactly_at_limit_accepted(timing, measure, limit):
     ({"park_rise": 19.0}, "P rises 49 ns after the code load"),
     ({"park_fall": 301.0}, "P falls 59 ns before INIT"),
     ({"bus_signal": 419.0}, "bus moves 19 ns after the sampling switches"),
+    ({"read_reset": 579.0}, "R is read 179 ns after the sampling switches are off"),
+    ({"init_fall": 381.0}, "init_fall (381.0 ns) comes after sample_fall (380.0 ns)"),
 ])
 def test_timing_past_limit_refused(change, message):
     with pytest.raises(ControlError, match=re.escape(message)):
         Schedule(ROWS["every"][0], Timing(**change))
+
+
+@pytest.mark.parametrize("change", [{}, {"init_fall": 380.0},
+                                    {"read_reset": 580.0, "transfer_rise": 580.0}])
+def test_init_and_reset_reading_exactly_at_their_limits_accepted(change):
+    Schedule(ROWS["every"][0], Timing(**change))
+
+
+@pytest.mark.parametrize("name", ["odd", "even", "every"])
+def test_r_read_180_ns_after_the_sampling_side_is_off(name):
+    rows, timing = ROWS[name]
+    schedule = Schedule(rows, timing)
+    waves = schedule.waveforms()
+    for row in schedule.readings():
+        line = row["read_reset_ns"] - timing.read_reset
+        sampling = side(row["row"] + 1)
+        ends = [end for net in (f"{sampling}[{bit}]" for bit in BITS)
+                for _, end, up in edges(waves[net]) if not up and line <= end < row["read_reset_ns"]]
+        assert ends and row["read_reset_ns"] - max(ends) >= 180, row["row"]
+        assert level_at(waves["INIT"], line + timing.sample_fall) == 0, row["row"]
 
 
 BAD = [
@@ -275,6 +345,7 @@ def test_widened_line_keeps_every_rule_and_moves_only_the_reset_window():
     assert widened.line == 1500.0
     assert (widened.park_rise, widened.hold_rise) == (20.0, 150.0)
     assert widened.bus_signal - widened.sample_fall == Timing().bus_signal - Timing().sample_fall
+    assert widened.sample_fall - widened.init_fall == Timing().sample_fall - Timing().init_fall == 20.0
     assert widened.line - widened.code_load == Timing().line - Timing().code_load
 
 

@@ -5,6 +5,8 @@ Rows of odd number are sampled on side a (S1) and rows of even number on side b
 (S2). A row keeps its gain code from its reset sampling to its transfer, so the
 code of row r is loaded at the code load of line r - 1, into side r's switches
 only, while the other side keeps the code of row r - 1 until its transfer ends.
+Each side has its own park lines (P1 for side a, P2 for side b), which park the
+groups that the side's current code leaves out.
 """
 
 import argparse
@@ -17,7 +19,7 @@ from pathlib import Path
 
 from urbane.netlist import write_atomically
 
-# groups in bit order of S1[4:0], S2[4:0] and P[4:0]
+# groups in bit order of S1[4:0], S2[4:0], P1[4:0] and P2[4:0]
 GROUPS = ("1", "1p", "2", "4", "8")
 UNITS = (1, 1, 2, 4, 8)
 CODES = {1: {0}, 2: {0, 1}, 4: {0, 1, 2}, 8: {4}, 16: {0, 1, 2, 3, 4}}
@@ -27,6 +29,9 @@ CODE_AFTER_HOLD = 20.0
 PARK_AFTER_CODE = 50.0
 PARK_BEFORE_INIT = 60.0
 BUS_AFTER_SAMPLE = 20.0
+# about four and a half time constants of the loop while every group floats, with the extracted array at
+# ss_hot, so that R holds no part of the sampling switches' code-dependent step (finding M1)
+READ_AFTER_SAMPLE = 180.0
 
 LOWEST = 0.0
 HIGHEST = 3.3
@@ -64,8 +69,8 @@ class Timing:
     init_fall: float = 360.0
     sample_fall: float = 380.0
     bus_signal: float = 420.0
-    read_reset: float = 500.0
-    transfer_rise: float = 520.0
+    read_reset: float = 580.0
+    transfer_rise: float = 600.0
     hold_fall: float = 1180.0
     code_load: float = 1220.0
     init_rise: float = 1220.0
@@ -116,14 +121,18 @@ class Timing:
         if gap < PARK_BEFORE_INIT:
             raise ControlError(f"P falls {gap:g} ns before INIT starts to fall; "
                                f"at least {PARK_BEFORE_INIT:g} ns are needed")
+        gap = self.read_reset - (self.sample_fall + self.edge)
+        if gap < READ_AFTER_SAMPLE:
+            raise ControlError(f"R is read {gap:g} ns after the sampling switches are off; "
+                               f"at least {READ_AFTER_SAMPLE:g} ns are needed")
         gap = self.bus_signal - (self.sample_fall + self.edge)
         if gap < BUS_AFTER_SAMPLE:
             raise ControlError(f"the bus moves {gap:g} ns after the sampling switches are off; "
                                f"at least {BUS_AFTER_SAMPLE:g} ns are needed")
         if self.init_rise < self.hold_fall + self.edge:
             raise ControlError("INIT must not rise before S/H has fallen")
-        if self.read_signal < self.hold_fall + self.edge or self.read_reset < self.sample_fall + self.edge:
-            raise ControlError("a reading falls on an edge it depends on")
+        if self.read_signal < self.hold_fall + self.edge:
+            raise ControlError("S is read before S/H has fallen")
         return self
 
 
@@ -161,10 +170,14 @@ def side_of(row):
     return "a" if row % 2 else "b"
 
 
-def parked(codes, line):
-    """Groups that P parks in a line: those that neither side's current code uses."""
-    used = groups_of(codes[line]) | groups_of(codes[line - 1])
-    return set(range(len(GROUPS))) - used
+def current_code(codes, line, side):
+    """The code of the row that a side samples or transfers in a line."""
+    return codes[line] if side_of(line) == side else codes[line - 1]
+
+
+def parked(codes, line, side):
+    """Groups that a side's park lines hold at VREF in a line: those that its current code leaves out."""
+    return set(range(len(GROUPS))) - groups_of(current_code(codes, line, side))
 
 
 class Schedule:
@@ -215,12 +228,13 @@ class Schedule:
                 events.append((begin + t.code_load, groups_of(self.codes[line + 1])))
         return events
 
-    def park_events(self):
+    def park_events(self, side):
+        """(time, set of groups parked) for one side's park lines, from t = 0."""
         t = self.timing
         events = [(0.0, set())]
         for line in range(1, self.lines + 1):
             begin = self.start(line)
-            events.append((begin + t.park_rise, parked(self.codes, line)))
+            events.append((begin + t.park_rise, parked(self.codes, line, side)))
             events.append((begin + t.park_fall, set()))
         return events
 
@@ -265,9 +279,10 @@ class Schedule:
             events = self.switch_events(side)
             for bit in range(len(GROUPS)):
                 lines[f"{name}[{bit}]"] = steps([(time, bit in on) for time, on in events], edge)
-        events = self.park_events()
-        for bit in range(len(GROUPS)):
-            lines[f"P[{bit}]"] = steps([(time, bit in on) for time, on in events], edge)
+        for side, name in (("a", "P1"), ("b", "P2")):
+            events = self.park_events(side)
+            for bit in range(len(GROUPS)):
+                lines[f"{name}[{bit}]"] = steps([(time, bit in on) for time, on in events], edge)
         t = self.timing
         lines["INIT"] = steps(self.every_line(True, (t.init_fall, False), (t.init_rise, True)), edge)
         lines["SH"] = steps(self.every_line(False, (t.hold_rise, True), (t.hold_fall, False)), edge)

@@ -23,7 +23,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -1180 -480 0 1 {name=l5 sig_type=std_logic lab=A1}
-C {devices/lab_pin.sym} -1220 -450 0 0 {name=l6 sig_type=std_logic lab=P[0]}
+C {devices/lab_pin.sym} -1220 -450 0 0 {name=l6 sig_type=std_logic lab=P1[0]}
 C {devices/lab_pin.sym} -1180 -420 0 1 {name=l7 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} -1180 -450 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -1000 -600 0 0 {name=MSA1P
@@ -45,7 +45,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -980 -480 0 1 {name=l13 sig_type=std_logic lab=A1P}
-C {devices/lab_pin.sym} -1020 -450 0 0 {name=l14 sig_type=std_logic lab=P[1]}
+C {devices/lab_pin.sym} -1020 -450 0 0 {name=l14 sig_type=std_logic lab=P1[1]}
 C {devices/lab_pin.sym} -980 -420 0 1 {name=l15 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} -980 -450 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -800 -600 0 0 {name=MSA2
@@ -67,7 +67,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -480 0 1 {name=l21 sig_type=std_logic lab=A2}
-C {devices/lab_pin.sym} -820 -450 0 0 {name=l22 sig_type=std_logic lab=P[2]}
+C {devices/lab_pin.sym} -820 -450 0 0 {name=l22 sig_type=std_logic lab=P1[2]}
 C {devices/lab_pin.sym} -780 -420 0 1 {name=l23 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} -780 -450 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -600 -600 0 0 {name=MSA4
@@ -89,7 +89,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -580 -480 0 1 {name=l29 sig_type=std_logic lab=A4}
-C {devices/lab_pin.sym} -620 -450 0 0 {name=l30 sig_type=std_logic lab=P[3]}
+C {devices/lab_pin.sym} -620 -450 0 0 {name=l30 sig_type=std_logic lab=P1[3]}
 C {devices/lab_pin.sym} -580 -420 0 1 {name=l31 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} -580 -450 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -400 -600 0 0 {name=MSA8
@@ -111,7 +111,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -480 0 1 {name=l37 sig_type=std_logic lab=A8}
-C {devices/lab_pin.sym} -420 -450 0 0 {name=l38 sig_type=std_logic lab=P[4]}
+C {devices/lab_pin.sym} -420 -450 0 0 {name=l38 sig_type=std_logic lab=P1[4]}
 C {devices/lab_pin.sym} -380 -420 0 1 {name=l39 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} -380 -450 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -1200 -200 0 0 {name=MSB1
@@ -133,7 +133,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -1180 -80 0 1 {name=l45 sig_type=std_logic lab=B1}
-C {devices/lab_pin.sym} -1220 -50 0 0 {name=l46 sig_type=std_logic lab=P[0]}
+C {devices/lab_pin.sym} -1220 -50 0 0 {name=l46 sig_type=std_logic lab=P2[0]}
 C {devices/lab_pin.sym} -1180 -20 0 1 {name=l47 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} -1180 -50 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -1000 -200 0 0 {name=MSB1P
@@ -155,7 +155,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -980 -80 0 1 {name=l53 sig_type=std_logic lab=B1P}
-C {devices/lab_pin.sym} -1020 -50 0 0 {name=l54 sig_type=std_logic lab=P[1]}
+C {devices/lab_pin.sym} -1020 -50 0 0 {name=l54 sig_type=std_logic lab=P2[1]}
 C {devices/lab_pin.sym} -980 -20 0 1 {name=l55 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} -980 -50 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -800 -200 0 0 {name=MSB2
@@ -177,7 +177,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -80 0 1 {name=l61 sig_type=std_logic lab=B2}
-C {devices/lab_pin.sym} -820 -50 0 0 {name=l62 sig_type=std_logic lab=P[2]}
+C {devices/lab_pin.sym} -820 -50 0 0 {name=l62 sig_type=std_logic lab=P2[2]}
 C {devices/lab_pin.sym} -780 -20 0 1 {name=l63 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} -780 -50 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -600 -200 0 0 {name=MSB4
@@ -199,7 +199,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -580 -80 0 1 {name=l69 sig_type=std_logic lab=B4}
-C {devices/lab_pin.sym} -620 -50 0 0 {name=l70 sig_type=std_logic lab=P[3]}
+C {devices/lab_pin.sym} -620 -50 0 0 {name=l70 sig_type=std_logic lab=P2[3]}
 C {devices/lab_pin.sym} -580 -20 0 1 {name=l71 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} -580 -50 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -400 -200 0 0 {name=MSB8
@@ -221,7 +221,7 @@ mult=1
 model=nfet_03v3_nvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -80 0 1 {name=l77 sig_type=std_logic lab=B8}
-C {devices/lab_pin.sym} -420 -50 0 0 {name=l78 sig_type=std_logic lab=P[4]}
+C {devices/lab_pin.sym} -420 -50 0 0 {name=l78 sig_type=std_logic lab=P2[4]}
 C {devices/lab_pin.sym} -380 -20 0 1 {name=l79 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} -380 -50 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -600 0 0 {name=CA1 model=cap_mim_m3_1 W=w_cap L=l_cap MF=1 spiceprefix=X}
@@ -295,9 +295,10 @@ C {devices/opin.sym} -1600 -620 0 0 {name=p3 lab=OUT}
 C {devices/opin.sym} -1600 -580 0 0 {name=p4 lab=SHO}
 C {devices/ipin.sym} -1600 -540 0 0 {name=p5 lab=S1[4:0]}
 C {devices/ipin.sym} -1600 -500 0 0 {name=p6 lab=S2[4:0]}
-C {devices/ipin.sym} -1600 -460 0 0 {name=p7 lab=P[4:0]}
-C {devices/ipin.sym} -1600 -420 0 0 {name=p8 lab=INIT}
-C {devices/ipin.sym} -1600 -380 0 0 {name=p9 lab=SH}
-C {devices/ipin.sym} -1600 -340 0 0 {name=p10 lab=IBIAS}
-C {devices/iopin.sym} -1600 -300 0 0 {name=p11 lab=VDD}
-C {devices/iopin.sym} -1600 -260 0 0 {name=p12 lab=VSS}
+C {devices/ipin.sym} -1600 -460 0 0 {name=p7 lab=P1[4:0]}
+C {devices/ipin.sym} -1600 -420 0 0 {name=p13 lab=P2[4:0]}
+C {devices/ipin.sym} -1600 -380 0 0 {name=p8 lab=INIT}
+C {devices/ipin.sym} -1600 -340 0 0 {name=p9 lab=SH}
+C {devices/ipin.sym} -1600 -300 0 0 {name=p10 lab=IBIAS}
+C {devices/iopin.sym} -1600 -260 0 0 {name=p11 lab=VDD}
+C {devices/iopin.sym} -1600 -220 0 0 {name=p12 lab=VSS}

@@ -18,6 +18,7 @@ L 4 100 -80 120 -80 {}
 L 4 -120 -20 -100 -20 {}
 L 4 -120 0 -100 0 {}
 L 4 -120 20 -100 20 {}
+L 4 -120 40 -100 40 {}
 L 4 -120 60 -100 60 {}
 L 4 -120 80 -100 80 {}
 L 4 -120 120 -100 120 {}
@@ -30,7 +31,8 @@ B 5 117.5 -122.5 122.5 -117.5 {name=OUT dir=out}
 B 5 117.5 -82.5 122.5 -77.5 {name=SHO dir=out}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=S1[4:0] dir=in}
 B 5 -122.5 -2.5 -117.5 2.5 {name=S2[4:0] dir=in}
-B 5 -122.5 17.5 -117.5 22.5 {name=P[4:0] dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=P1[4:0] dir=in}
+B 5 -122.5 37.5 -117.5 42.5 {name=P2[4:0] dir=in}
 B 5 -122.5 57.5 -117.5 62.5 {name=INIT dir=in}
 B 5 -122.5 77.5 -117.5 82.5 {name=SH dir=in}
 B 5 -122.5 117.5 -117.5 122.5 {name=IBIAS dir=in}
@@ -42,7 +44,8 @@ T {OUT} 95 -127 0 1 0.2 0.2 {}
 T {SHO} 95 -87 0 1 0.2 0.2 {}
 T {S1[4:0]} -95 -27 0 0 0.2 0.2 {}
 T {S2[4:0]} -95 -7 0 0 0.2 0.2 {}
-T {P[4:0]} -95 13 0 0 0.2 0.2 {}
+T {P1[4:0]} -95 13 0 0 0.2 0.2 {}
+T {P2[4:0]} -95 33 0 0 0.2 0.2 {}
 T {INIT} -95 53 0 0 0.2 0.2 {}
 T {SH} -95 73 0 0 0.2 0.2 {}
 T {IBIAS} -95 113 0 0 0.2 0.2 {}

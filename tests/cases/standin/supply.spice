@@ -3,8 +3,8 @@
 .param held = 330k
 .param returned = 0
 
-.subckt pga PIX VREF OUT SHO S1[4] S1[3] S1[2] S1[1] S1[0] S2[4] S2[3] S2[2] S2[1] S2[0] P[4] P[3] P[2] P[1] P[0]
-+ INIT SH IBIAS VDD VSS
+.subckt pga PIX VREF OUT SHO S1[4] S1[3] S1[2] S1[1] S1[0] S2[4] S2[3] S2[2] S2[1] S2[0]
++ P1[4] P1[3] P1[2] P1[1] P1[0] P2[4] P2[3] P2[2] P2[1] P2[0] INIT SH IBIAS VDD VSS
 .model ideal sw vt=1.65 vh=0 ron=1m roff=1e15
 
 rsteady VDD VSS {steady}

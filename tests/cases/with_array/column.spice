@@ -1,8 +1,8 @@
 * a column netlist cut down to its pga subcircuit's capacitors, three switches and the OTA
-.subckt pga PIX VREF OUT SHO S1[4] S1[3] S1[2] S1[1] S1[0] S2[4] S2[3] S2[2] S2[1] S2[0] P[4] P[3] P[2] P[1] P[0] INIT SH IBIAS VDD VSS
-*.PININFO PIX:I VREF:I OUT:O SHO:O S1[4:0]:I S2[4:0]:I P[4:0]:I INIT:I SH:I IBIAS:I VDD:B VSS:B
+.subckt pga PIX VREF OUT SHO S1[4] S1[3] S1[2] S1[1] S1[0] S2[4] S2[3] S2[2] S2[1] S2[0] P1[4] P1[3] P1[2] P1[1] P1[0] P2[4] P2[3] P2[2] P2[1] P2[0] INIT SH IBIAS VDD VSS
+*.PININFO PIX:I VREF:I OUT:O SHO:O S1[4:0]:I S2[4:0]:I P1[4:0]:I P2[4:0]:I INIT:I SH:I IBIAS:I VDD:B VSS:B
 XMSA8 PIX S1[4] A8 VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476190476 nrs=0.690476190476 sa=0 sb=0 sd=0 mult=1 m=1
-XMPB8 B8 P[4] VREF VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476190476 nrs=0.690476190476 sa=0 sb=0 sd=0 mult=1 m=1
+XMPB8 B8 P2[4] VREF VSS sky130_fd_pr__nfet_03v3_nvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476190476 nrs=0.690476190476 sa=0 sb=0 sd=0 mult=1 m=1
 XCA1 SUM A1 sky130_fd_pr__cap_mim_m3_1 W=3 L=6.2 MF=1 m=1
 XCA1P SUM A1P sky130_fd_pr__cap_mim_m3_1 W=3 L=6.2 MF=1 m=1
 XCA2[1] SUM A2 sky130_fd_pr__cap_mim_m3_1 W=3 L=6.2 MF=1 m=1
