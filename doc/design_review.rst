@@ -754,3 +754,110 @@ of phase margin at tt), the 1 TOhm hold of a floating group (the kit's MIM
 model has no voltage coefficient), the mirror symmetry of every layer and
 the absence of any a-to-b coupling, Cf's neighbours, the datasheet's
 figures against the sign-off logs, the refusals, and the planted fault.
+
+Column assembly findings M1 to M5
+---------------------------------
+
+The review of the column's assembly found five faults in the plan before the
+column is drawn (``../shared/design-review.md`` holds their cases and fixes).
+The study of the column with its extracted array (``doc/pga.rst``, Drawn array
+on the summing node) covers the part of each that the schematic can show. The
+rest waits for the column's layout, under the key in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 35 35
+
+   * - #
+     - Finding
+     - Test or run
+     - Status
+   * - M1
+     - R is read before the loop has settled once the array loads the
+       summing node.
+     - The float_settle bench (S2 held off, OUT at the R reading and at
+       1200 ns per code) on the copy with the extracted array at ss_hot:
+       2.18 mV between codes before the change, 0.43 mV with R read 180 ns
+       after the sampling switches are off. The change rows on the copy at
+       tt, ss_hot, ff_cold and ss at -40 C, within 0.50 mV. The generator
+       refuses an R reading less than 180 ns after the sampling switches.
+     - Copy covered. The change rows on the extracted column
+       (``urbane:review_m1``).
+   * - M2
+     - The array's load spends the noise margin.
+     - noise_x8 over seeds 1 to 8 on the copy before any change (283.8,
+       283.5, 281.6 uV) and for the chosen design (``doc/pga.rst``).
+     - Copy covered. The extracted column (``urbane:review_m2``).
+   * - M3
+     - Abutted columns break the capm spacing rule.
+     - ``pga_array`` keeps capm 0.42 um from its side edges and the cell
+       ``pga_array_pair`` (two arrays abutted) is clean in both DRC decks and
+       LVS in ``signoff run signoff/prims.toml``. ``tests/test_capcol.py``
+       checks every layer's clearance from the side edges.
+     - Array covered. The tile of three abutted ``pga`` cells
+       (``urbane:review_m3``).
+   * - M4
+     - The wiring allowance leaves out the switch block.
+     - The study adds 3 fF from each group net and 5 fF from SUM to VSS;
+       the copy's summing node at x8 is 124.8 fF beyond Cin and Cf.
+     - The column's extracted load at each gain (``urbane:review_m4``).
+   * - M5
+     - The CI budget assumes schematic-speed runs.
+     - None yet; the study's copy runs at schematic speed, since its array
+       adds only capacitors.
+     - A timed whole run on the extracted column (``urbane:review_m5``).
+
+Findings of the column study
+----------------------------
+
+Running the column's schematic with the extracted array showed three faults
+that the plan's reviews had not named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - With one P[4:0] for both sides, the groups that a code change leaves
+       on the side that takes the new code first float at the bus level of
+       its last old-code row until the other side's transfer ends, and the
+       first park moves them while the same side's new group holds its
+       reset. The extracted array couples adjacent groups of one side by
+       0.17 to 0.49 fF, and the first x1 row after x16 read -2.2 to -2.7 mV
+       on the copy, most at ff_cold.
+     - serious
+     - Each side has its own park lines, P1[4:0] and P2[4:0], which park the
+       groups that its current code leaves out, so that the leaving groups
+       are parked while their side still samples with its new set.
+     - ``test_leaving_groups_parked_while_the_side_samples_the_new_code`` in
+       ``tests/test_control.py``; change_x16_x1 on the copy, -0.09 to
+       -0.34 mV.
+   * - W2
+     - Keeping ``pga_array`` 20.00 um wide while its capm moved 0.28 um in
+       from each edge (M3) brought A8's and B8's plates 7.92 um apart, inside
+       the 8 um over which the extraction couples nets. A8 and B8 then
+       coupled by 0.32 fF, and the first x8 row after x1 and after x4 read
+       +3.7 to +5.2 mV on the copy.
+     - serious
+     - The cover keeps the two sides 8.02 um apart, and the array is
+       20.10 um wide.
+     - ``tests/test_capcol.py`` fails on any A-to-B coupling in the
+       extraction; the change rows on the copy.
+   * - W3
+     - Opening INIT after the sampling switches (the plan's third way for
+       M1) leaves the switches' whole charge on the held plates: dark_x16
+       read -55.9 mV at ff_cold on the schematic, and the noise means rose
+       by 6 to 8 uV to 291.3 uV at tt.
+     - serious
+     - Not taken. R is read later instead (``doc/pga.rst``, Attempts).
+     - The dark rows and noise_x8.
+
+Two points are open. In ``pga_array_pair`` the two arrays' summing nodes
+couple by 1.68 fF across the joint, which the column tile must judge
+(``urbane:neighbour_sum_coupling``), and the change from x8 to x16, which
+no row judges, reads +1.44 mV at ss_hot on the copy (``urbane:change_x8_x16``).

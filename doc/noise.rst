@@ -415,7 +415,7 @@ every sample, since S/H is closed from 150 ns to 1180 ns.
 Sample      Time                SUM to ground                   Share at the input
 ==========  ==================  ==============================  ===========================
 reset       380 to 400 ns       C_in on the bus, C_x            beta^2 times OUT's variance
-R           500 ns              C_x only (both sides open)      OUT's variance / gain^2
+R           580 ns              C_x only (both sides open)      OUT's variance / gain^2
 S           1180 to 1200 ns     C_in on the bus, C_x            OUT's variance / gain^2
 ==========  ==================  ==============================  ===========================
 
@@ -528,6 +528,34 @@ commit 85e32ae, ``signoff sim build/extra_sum/pga.toml settle gain --corner
 ss_hot --schematic`` gives settle_x8 518 ns, settle_x16 835 ns (stretch,
 missed), gain_error_x16 -2.76 %, carry_x16_clip_dark2 -0.061 % and
 change_x4_x8 -0.85 mV. These are the figures to expect after extraction.
+
+With the drawn array
+--------------------
+
+``python -m urbane.study.with_array`` puts the extracted ``pga_array`` in
+place of the column's capacitors, with 3 fF of wiring on each group net and
+5 fF on SUM (``doc/pga.rst``, Drawn array on the summing node). Over seeds 1
+to 8 of the 288-line gating bench (``python -m urbane.noise.seeds --netlist
+COPY``), with the noise sources of the schematic:
+
+==========================================  =====================  =====================
+Column                                      noise_x8 means (uV)    errors (uV)
+                                            tt, ss_hot, ff_cold    tt, ss_hot, ff_cold
+==========================================  =====================  =====================
+array of 0a32bc2, the edges of 85e32ae      283.8, 283.5, 281.6    3.6, 3.4, 4.0
+same, INIT opening after the sampling side  291.3, 289.7, 289.9    about 4
+array of 670904b, design of 9a11b2b         282.6, 282.0, 280.1    3.8, 3.9, 4.0
+==========================================  =====================  =====================
+
+The array's load did not raise the figure as finding M2 estimated from the
+OTA's sampled power growing as 1/beta: the copy reads within its errors of
+the schematic's 288.2, 289.0 and 283.7 uV, and a little below them. These
+runs do not separate the causes. Sampling the reset while INIT still holds the loop, the
+second row, keeps the OTA's whole unity-feedback noise in the reset sample
+(``python -m urbane.noise.sampled`` gives 111 to 124 uV for that sample alone
+against 79 to 103 uV 20 ns after INIT opens, on the schematic), and the means rose by 6 to
+8 uV. The design keeps INIT opening 20 ns before the sampling side and reads
+R later instead, which leaves the sampling instants as they were.
 
 Comparison with the exact network
 ---------------------------------

@@ -197,8 +197,8 @@ Results
 -------
 
 ``signoff sim signoff/pga.toml gain settle supply range pixel ota mismatch
---schematic`` at commit 85e32ae, on the schematic, and the two noise rows
-from ``signoff run signoff/pga.toml`` on the same sources (the gating noise
+--schematic`` at commit 9a11b2b, on the schematic, and the two noise rows
+from ``signoff run signoff/pga.toml`` at the same commit (the gating noise
 bench at 288 lines, the trnoise bench at 72). The mismatch rows are judged at
 tt over 40 samples, and the table gives the larger in magnitude of
 mean - 3 sigma and mean + 3 sigma.
@@ -206,48 +206,53 @@ mean - 3 sigma and mean + 3 sigma.
 ==============================  ========  ========  ========  ===============
 Row                             tt        ss_hot    ff_cold   Limit
 ==============================  ========  ========  ========  ===============
-gain_error_x1 (%)               -0.012    -0.014    -0.028    ±3
-gain_error_x2 (%)               -0.017    -0.025    -0.025    ±3
-gain_error_x4 (%)               -0.038    -0.055    -0.035    ±3
-gain_error_x8 (%)               -0.094    -0.215    -0.066    ±3
-gain_error_x16 (%), stretch     -0.641    -2.167    -0.179    ±3
-dark_x1 (mV)                    -9.5      -7.8      -11.6     ±50
-dark_x2 (mV)                    -15.7     -13.0     -19.5     ±50
-dark_x4 (mV)                    -20.9     -17.5     -26.0     ±50
-dark_x8 (mV)                    -2.2      -1.6      -3.6      ±50
-dark_x16 (mV)                   -30.5     -26.2     -36.5     ±50
-carry_x8_range_dark1 (%)        -0.008    -0.011    -0.008    ±0.1
-carry_x8_range_dark2 (%)        -0.008    -0.008    -0.011    ±0.1
-carry_x8_clip_dark1 (%)         -0.008    -0.011    -0.006    ±0.1
-carry_x8_clip_dark2 (%)         -0.007    -0.006    -0.010    ±0.1
-carry_x16_range_dark1 (%)       -0.008    -0.008    -0.005    ±0.1
-carry_x16_range_dark2 (%)       -0.011    -0.019    -0.010    ±0.1
-carry_x16_clip_dark1 (%)        -0.007    -0.009    -0.004    ±0.1
-carry_x16_clip_dark2 (%)        -0.011    -0.039    -0.011    ±0.1
-change_x1_x8 (mV)               -0.073    -0.121    -0.081    ±1
-change_x8_x1 (mV)               -0.036    -0.047    -0.056    ±1
-change_x4_x8 (mV)               -0.096    -0.215    -0.080    ±1
-change_x16_x1 (mV)              +0.046    +0.047    +0.039    ±1
-change_x1_x2 (mV)               -0.019    -0.023    -0.023    ±1
-settle_x8 (ns)                  350       465       249       800
-settle_x16 (ns), stretch        583       783       406       800
+gain_error_x1 (%)               -0.011    -0.012    -0.028    ±3
+gain_error_x2 (%)               -0.016    -0.023    -0.025    ±3
+gain_error_x4 (%)               -0.036    -0.054    -0.033    ±3
+gain_error_x8 (%)               -0.110    -0.351    -0.066    ±3
+gain_error_x16 (%), stretch     -1.078    -3.417    -0.237    ±3, missed
+dark_x1 (mV)                    -9.5      -7.8      -11.7     ±50
+dark_x2 (mV)                    -15.7     -13.0     -19.6     ±50
+dark_x4 (mV)                    -21.0     -17.6     -26.1     ±50
+dark_x8 (mV)                    -2.3      -1.6      -3.7      ±50
+dark_x16 (mV)                   -30.5     -26.0     -36.7     ±50
+carry_x8_range_dark1 (%)        -0.007    -0.006    -0.008    ±0.1
+carry_x8_range_dark2 (%)        -0.010    -0.007    -0.012    ±0.1
+carry_x8_clip_dark1 (%)         -0.005    -0.005    -0.006    ±0.1
+carry_x8_clip_dark2 (%)         -0.008    -0.005    -0.011    ±0.1
+carry_x16_range_dark1 (%)       +0.002    -0.002    +0.005    ±0.1
+carry_x16_range_dark2 (%)       -0.007    -0.017    -0.007    ±0.1
+carry_x16_clip_dark1 (%)        -0.001    -0.003    +0.003    ±0.1
+carry_x16_clip_dark2 (%)        -0.008    -0.039    -0.009    ±0.1
+change_x1_x8 (mV)               -0.076    -0.057    -0.100    ±1
+change_x8_x1 (mV)               -0.071    -0.049    -0.096    ±1
+change_x4_x8 (mV)               -0.086    -0.102    -0.098    ±1
+change_x16_x1 (mV)              -0.037    -0.016    -0.065    ±1
+change_x1_x2 (mV)               -0.023    -0.020    -0.027    ±1
+settle_x8 (ns)                  350       466       249       800
+settle_x16 (ns), stretch        583       785       406       800
 supply_current (uA)             7.89      7.91      7.87      12
 mismatch_x1 (%), 3 sigma        +0.459    \-        \-        ±0.5
-mismatch_x2 (%), 3 sigma        +0.288    \-        \-        ±0.5
-mismatch_x4 (%), 3 sigma        +0.196    \-        \-        ±0.5
-mismatch_x8 (%), 3 sigma        +0.175    \-        \-        ±0.5
-mismatch_x16 (%), 3 sigma       +0.104    \-        \-        ±0.5
-output_range (V), stretch       1.491     1.440     1.543     at least 1.2
-pixel_gain_error_x1 (%), str.   -0.061    -0.152    -0.033    ±3
-pixel_gain_error_x8 (%), str.   -0.144    -0.462    -0.075    ±3
-pixel_carry_x8_dark1 (%), str.  -0.001    -0.004    -0.000    ±0.1
-pixel_carry_x8_dark2 (%), str.  -0.301    -0.702    -0.097    ±0.1, missed
-noise_x8 (uV)                   284.9     282.8     283.9     300
-noise_x8_trnoise (uV), str.     348.8     288.4     347.7     300, missed
+mismatch_x2 (%), 3 sigma        +0.289    \-        \-        ±0.5
+mismatch_x4 (%), 3 sigma        +0.189    \-        \-        ±0.5
+mismatch_x8 (%), 3 sigma        +0.177    \-        \-        ±0.5
+mismatch_x16 (%), 3 sigma       +0.103    \-        \-        ±0.5
+output_range (V), stretch       1.491     1.441     1.543     at least 1.2
+pixel_gain_error_x1 (%), str.   -0.060    -0.150    -0.033    ±3
+pixel_gain_error_x8 (%), str.   -0.182    -0.653    -0.077    ±3
+pixel_carry_x8_dark1 (%), str.  -0.001    -0.003    +0.000    ±0.1
+pixel_carry_x8_dark2 (%), str.  -0.301    -0.703    -0.097    ±0.1, missed
+noise_x8 (uV)                   281.8     279.7     280.7     300
+noise_x8_trnoise (uV), str.     318.8     302.7     263.7     300, missed
 ==============================  ========  ========  ========  ===============
 
 The trnoise figures change from run to run. Over eight seeds the gating
-figure averages 288.2, 289.0 and 283.7 uV (``doc/noise.rst``, Figures).
+figure averaged 288.2, 289.0 and 283.7 uV at commit 85e32ae (``doc/noise.rst``,
+Figures); the schematic has not been run over seeds since the unit, the park
+lines and the R reading changed, and the column with its extracted array
+reads 282.6, 282.0 and 280.1 uV (Chosen design, below). With R read at 580 ns
+the amplify phase is 80 ns shorter than at commit 85e32ae, and the x16 gain
+error at ss_hot went from -2.17 % to -3.42 %.
 
 The dark level is largest at x16, where all five input switches of a side
 leave their charge, and smallest at x8, where one switch does. The x16 gain
@@ -257,6 +262,207 @@ near 0.06. Against the sizes of commit e65f11f (pair at gm/ID 15 and 1.5 um,
 -1.55 % to -2.17 % and x16 settling from 724 ns to 783 ns, because the load
 on OUT grew faster than the gm, while the carry-over rows that missed at
 ss_hot are now met.
+
+Drawn array on the summing node
+-------------------------------
+
+The column's schematic carries only the OTA's gate on its summing node, while
+the drawn array adds its plates' own capacitance, its lanes and shields and
+the coupling between groups. ``python -m urbane.study.with_array`` writes a
+copy of the column's netlist in which Cin_a, Cin_b and Cf are the extracted
+``pga_array`` of ``signoff run signoff/prims.toml`` (pins mapped by name, DUM
+and the substrate on VSS), with 3 fF from each group net and 5 fF from SUM to
+VSS for the wiring that the column will add (finding M4), and a copy of the
+configuration that simulates it. It refuses a missing or garbled extracted
+netlist, an array without a group pin and a wiring load that is not a positive
+capacitance. From the copy's own netlist it gives the summing node's load
+beyond Cin and Cf at x8 with the other groups floating, 97.46 fF for the array
+of commit 670904b at the model's nominal area term, which is the tt figure of
+the row ``floating_load_x8`` (97.46 fF), and 124.77 fF with the wiring.
+
+The copies below were simulated with ``signoff sim COPY.toml gain settle
+supply range pixel ota mismatch float_settle --schematic`` on 2026-12-23. S
+is the schematic and C the copy, and the mismatch rows are judged at tt over
+40 samples.
+
+Before any change
+~~~~~~~~~~~~~~~~~
+
+The column of commit faf3c94 (the 3.0 um by 6.2 um unit) with the array as it
+was drawn at commit 0a32bc2, 20.00 um wide. The change rows, the carry-over
+rows at x8 and x16 and the first x1 row after x16 miss:
+
+========================  =========  =========  =========  =========  =========  =========
+Row                            S:tt   S:ss_hot  S:ff_cold       C:tt   C:ss_hot  C:ff_cold
+========================  =========  =========  =========  =========  =========  =========
+gain_error_x1                -0.012     -0.014     -0.028     +0.114     +0.085     +0.134
+gain_error_x2                -0.017     -0.025     -0.025     +0.002     -0.021     +0.015
+gain_error_x4                -0.038     -0.055     -0.035     -0.015     -0.070     +0.009
+gain_error_x8                -0.094     -0.216     -0.066     -0.102     -0.486     -0.000
+gain_error_x16               -0.643      -2.19     -0.179      -1.10      -3.19     -0.325
+settle_x8                       350        466        249        441        575        320
+settle_x16                      583        785        406        649        864        457
+supply_current                 7.89       7.91       7.87       7.89       7.90       7.87
+mismatch_x1                  +0.459         \-         \-     +0.444         \-         \-
+mismatch_x2                  +0.288         \-         \-     +0.355         \-         \-
+mismatch_x4                  +0.196         \-         \-     +0.148         \-         \-
+mismatch_x8                  +0.175         \-         \-     +0.286         \-         \-
+mismatch_x16                 +0.104         \-         \-     +0.077         \-         \-
+output_range                   1.49       1.44       1.54       1.44       1.34       1.49
+dark_x1                       -9.46      -7.78      -11.7      -8.65      -6.89      -10.8
+dark_x2                       -15.7      -13.0      -19.5      -14.2      -11.6      -17.5
+dark_x4                       -20.9      -17.5      -26.0      -20.2      -17.3      -24.1
+dark_x8                       -2.20      -1.56      -3.62      -4.14      -2.81      -5.83
+dark_x16                      -30.4      -26.1      -36.6      -29.7      -25.6      -34.8
+carry_x8_range_dark1         -0.008     -0.011     -0.008     -0.130     -0.198     -0.063
+carry_x8_range_dark2         -0.008     -0.008     -0.011     -0.128     -0.201     -0.063
+carry_x8_clip_dark1          -0.008     -0.011     -0.006     -0.092     -0.142     -0.044
+carry_x8_clip_dark2          -0.007     -0.006     -0.010     -0.089     -0.150     -0.045
+carry_x16_range_dark1        -0.008     -0.008     -0.005     +0.106     +0.163     +0.048
+carry_x16_range_dark2        -0.011     -0.019     -0.010     +0.104     +0.128     +0.046
+carry_x16_clip_dark1         -0.007     -0.009     -0.004     +0.070     +0.105     +0.031
+carry_x16_clip_dark2         -0.011     -0.041     -0.011     +0.066     -0.096     +0.028
+change_x1_x8                 -0.073     -0.122     -0.082      -1.53      -2.34     -0.731
+change_x8_x1                 -0.036     -0.047     -0.056      -1.40      -2.08     -0.685
+change_x4_x8                 -0.096     -0.218     -0.080      -1.60      -2.53     -0.736
+change_x16_x1                +0.046     +0.047     +0.039      -2.57      -2.43      -2.73
+change_x1_x2                 -0.019     -0.023     -0.023     -0.368     +0.545     -0.185
+pixel_gain_error_x1          -0.061     -0.152     -0.034     -0.018     -0.286     +0.104
+pixel_gain_error_x8          -0.144     -0.465     -0.075     -0.211     -0.905     -0.020
+pixel_carry_x8_dark1         -0.001     -0.004     -0.000     -0.004     -0.015     -0.001
+pixel_carry_x8_dark2         -0.301     -0.705     -0.097     -0.304     -0.715     -0.097
+========================  =========  =========  =========  =========  =========  =========
+
+The float_settle bench holds S2 off, so OUT settles after the sampling side
+opens with no transfer behind it, and prints OUT at 1200 ns less OUT at the R
+reading for each code (finding M1). At ss_hot the copy read -0.72, -0.20,
++0.32, -0.82 and +1.36 mV at x1, x2, x4, x8 and x16, 2.18 mV apart, against
+0.14 mV apart on the schematic. R then still held part of the sampling
+switches' step, which depends on the code, and in the last line at an old
+code the sampling side already has the new set. The cases of the gain bench
+show the second mechanism: every change to x1 after x16 moved the first x1
+row by -2.2 to -2.7 mV, most at ff_cold, whichever line the change was
+written in. With a shared P, the groups that the side taking the new code
+first leaves keep floating at the bus level of its last old-code row until
+the other side's transfer ends, and the first park moves them by about
+0.65 V while the same side's x1 group already holds its reset. The array
+couples adjacent groups of one side by 0.17 fF (A1 to A1P) to 0.49 fF (A4 to
+A8), and 0.17 fF x 0.65 V / 42 fF is 2.6 mV at OUT.
+
+The means over seeds 1 to 8 of noise_x8 on this copy (``python -m
+urbane.noise.seeds --netlist build/wa0/pga.spice``) are 283.8, 283.5 and
+281.6 uV at tt, ss_hot and ff_cold, with errors of 3.6, 3.4 and 4.0 uV, so
+the array's load did not raise the noise as finding M2 estimated. The trnoise
+bench's means are 268.9, 285.5 and 277.9 uV.
+
+Attempts
+~~~~~~~~
+
+Every attempt gives each side its own park lines, P1[4:0] and P2[4:0] (see
+Operation), which park the groups that a code change leaves while their side
+samples with its new set. With per-side parks alone the first x1 row after
+x16 reads -1.38, -2.04 and -0.68 mV at tt, ss_hot and ff_cold, the rest being
+R's settling. The three attempts differ in the edges that let R settle. The
+figures are from the gain bench on the copy of the array of commit 0a32bc2,
+run with the project's own ngspice on the decks that signoff wrote, with the
+control sources of each attempt.
+
+==========================  =======================  =======================  =======================
+Figure at ss_hot            1: INIT opens after S    2: R at 580 ns           3: INIT, S, P 40 ns
+                            (400 ns)                 (chosen)                 earlier, R at 540 ns
+==========================  =======================  =======================  =======================
+worst change row (mV)       -0.49                    -0.50                    -0.50
+change x8 to x16 (mV)       +0.84                    +1.44                    +1.40
+worst carry-over row (%)    -0.049                   -0.094                   -0.80
+dark_x16 (mV), ff_cold      -48.7 (schematic -55.9)  -35.2                    -35.2
+gain_error_x16 (%)          -3.18                    -4.78                    -3.90
+noise_x8 means (uV)         291.3, 289.7, 289.9      282.6, 282.0, 280.1      not run
+==========================  =======================  =======================  =======================
+
+In attempt 1 the sampling side opens while INIT still holds the loop, so
+INIT's loop takes the switches' step and only INIT's own step, the same at
+every code, reaches R. The switches' charge then stays on the held plates in
+full, and the dark level at x16 missed its 50 mV at ff_cold on the schematic,
+while sampling the reset in unity feedback raised the noise means by 6 to
+8 uV. In attempt 3 the INIT loop has 40 ns less to take a bright row's S off
+the summing node, and the second dark row after a clipped bright row at x16
+missed by eight times. Its noise was not run. Attempt 2 reads R 180 ns after
+the sampling switches are off and shortens the amplify phase from 660 ns to
+580 ns, which costs the x16 gain error, a stretch row, 1.6 % at ss_hot.
+
+Chosen design
+~~~~~~~~~~~~~
+
+Attempt 2 with the array of commit 670904b (20.10 um wide, see
+``doc/capcc.rst``), at commit 9a11b2b. Every row is met on the schematic and
+on the copy, except the stretch rows gain_error_x16 (-3.42 % and -4.77 % at
+ss_hot), settle_x16 on the copy (864 ns at ss_hot) and pixel_carry_x8_dark2:
+
+========================  =========  =========  =========  =========  =========  =========
+Row                            S:tt   S:ss_hot  S:ff_cold       C:tt   C:ss_hot  C:ff_cold
+========================  =========  =========  =========  =========  =========  =========
+gain_error_x1                -0.011     -0.012     -0.028     +0.119     +0.088     +0.139
+gain_error_x2                -0.016     -0.023     -0.025     +0.005     -0.026     +0.018
+gain_error_x4                -0.036     -0.054     -0.033     -0.009     -0.109     +0.022
+gain_error_x8                -0.110     -0.351     -0.066     -0.192     -0.879     +0.001
+gain_error_x16                -1.08      -3.42     -0.237      -1.77      -4.77     -0.454
+settle_x8                       350        466        249        441        574        319
+settle_x16                      583        785        406        649        864        457
+supply_current                 7.89       7.91       7.87       7.89       7.90       7.87
+mismatch_x1                  +0.459         \-         \-     +0.413         \-         \-
+mismatch_x2                  +0.289         \-         \-     +0.281         \-         \-
+mismatch_x4                  +0.189         \-         \-     +0.186         \-         \-
+mismatch_x8                  +0.177         \-         \-     +0.150         \-         \-
+mismatch_x16                 +0.103         \-         \-     +0.082         \-         \-
+output_range                   1.49       1.44       1.54       1.44       1.34       1.49
+dark_x1                       -9.51      -7.84      -11.7      -9.46      -8.07      -11.2
+dark_x2                       -15.7      -13.0      -19.6      -15.4      -13.3      -18.0
+dark_x4                       -21.0      -17.6      -26.1      -21.0      -18.3      -24.5
+dark_x8                       -2.25      -1.62      -3.68      -4.87      -3.87      -6.19
+dark_x16                      -30.5      -26.0      -36.7      -30.4      -26.6      -35.2
+carry_x8_range_dark1         -0.007     -0.006     -0.008     -0.019     -0.039     -0.010
+carry_x8_range_dark2         -0.010     -0.007     -0.012     -0.021     -0.047     -0.012
+carry_x8_clip_dark1          -0.005     -0.005     -0.006     -0.015     -0.030     -0.007
+carry_x8_clip_dark2          -0.008     -0.005     -0.011     -0.016     -0.044     -0.010
+carry_x16_range_dark1        +0.002     -0.002     +0.005     +0.013     +0.026     +0.007
+carry_x16_range_dark2        -0.007     -0.017     -0.007     +0.008     -0.042     -0.005
+carry_x16_clip_dark1         -0.001     -0.003     +0.003     +0.008     +0.015     +0.004
+carry_x16_clip_dark2         -0.008     -0.039     -0.009     -0.011     -0.093     -0.007
+change_x1_x8                 -0.076     -0.057     -0.100     -0.213     -0.403     -0.114
+change_x8_x1                 -0.071     -0.049     -0.096     -0.200     -0.372     -0.110
+change_x4_x8                 -0.086     -0.102     -0.098     -0.245     -0.490     -0.117
+change_x16_x1                -0.037     -0.016     -0.065     -0.173     -0.335     -0.087
+change_x1_x2                 -0.023     -0.020     -0.027     -0.057     -0.104     -0.032
+pixel_gain_error_x1          -0.060     -0.150     -0.033     -0.002     -0.247     +0.111
+pixel_gain_error_x8          -0.182     -0.653     -0.077     -0.330      -1.32     -0.026
+pixel_carry_x8_dark1         -0.001     -0.003     +0.000     -0.001     -0.006     -0.000
+pixel_carry_x8_dark2         -0.301     -0.703     -0.097     -0.304     -0.711     -0.097
+========================  =========  =========  =========  =========  =========  =========
+
+On the copy the float_settle bench reads -1.85, -1.75, -1.65, -1.83 and
+-1.42 mV at ss_hot, 0.43 mV apart. OUT drifts by the same 1.4 to 2.0 mV at
+every code and corner from the R reading to the end of the amplify phase with
+S2 off, which the change rows do not see. The loop's phase margin with INIT
+closed, S/H open, the x1 group on the bus and 10 fF on OUT (finding O3, ``python -m
+urbane.study.init_margin``) reads 70.3, 69.5 and 70.0 degrees on the copy at
+tt, ss_hot and ff_cold, against 63.1, 64.3 and 60.7 degrees on the schematic,
+which agrees within 0.1 degree with the run that ``doc/ota.rst`` gives. At
+the slow and cold crossing (ss, -40 C, a copy of the configuration with that
+corner added) the gain and settle benches meet every row on the copy:
+gain_error_x16 -0.76 %, settle_x8 363 ns, settle_x16 530 ns, the change rows
+within 0.12 mV, the carry-over rows within 0.013 % and dark_x16 -31.1 mV.
+
+The means over seeds 1 to 8 of noise_x8 on this copy (``python -m
+urbane.noise.seeds --netlist build/wf/pga.spice``) are 282.6, 282.0 and
+280.1 uV at tt, ss_hot and ff_cold, with errors of 3.8, 3.9 and 4.0 uV, each
+more than two errors inside the row's 300 uV. The trnoise bench's means are
+276.8, 282.7 and 276.2 uV. The noise means of attempt 1 are on the copy of
+the array of commit 0a32bc2, with the same seeds.
+
+The change from x8 to x16, which no row judges, reads +1.44 mV at ss_hot on
+the copy against the plan's 1 mV for every change. Its first x16 row is
+sampled 160 ns after four groups join the bus at the code load, and the
+INIT loop has not quite taken that step off the summing node.
 
 Carry-over into the second dark row
 -----------------------------------

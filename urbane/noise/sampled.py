@@ -19,7 +19,7 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 GAIN = sources.UNITS
 SAMPLE_INTERVAL = sources.SAMPLE_INTERVAL
 
-# the sampling side's input switch opening (380 to 400 ns), R read at 500 ns with both input switches open,
+# the sampling side's input switch opening (380 to 400 ns), R read at 580 ns with both input switches open,
 # and S/H opening during the transfer (1180 to 1200 ns)
 INSTANTS = ("reset", "read", "signal")
 

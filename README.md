@@ -24,6 +24,8 @@ The column's OTA is an xschem schematic, `xschem/ota.sch`, whose device sizes co
 
 The column amplifier is the schematic `xschem/pga.sch`, built from the OTA, the kit's MIM capacitors and native switches. `python -m urbane.sizing.switches` sizes its switches into `xschem/pga_sizes.spice`, and `make netlist` writes `build/pga.spice`. `python -m urbane.control ROWS.toml -o OUT` turns a list of rows (gain code, reset level, signal level) into the PWL sources of its control lines and PIX, following the operation table and the gain-code rules, and `make control` writes those of the gain, settle, supply, mismatch, range, pixel and noise benches under `build/control/`. The pixel bench drives the column bus through `benches/pixel_standin.spice`, a source follower that stands in for a pixel. `make mc RUNS=500` runs the mismatch bench at tt over RUNS Monte Carlo samples and writes the mean, sigma and 3 sigma at each gain, with a histogram of each, under `build/mc/` (`JOBS=N` runs N samples at a time, 2 by default). It is not part of `make test`. `doc/pga.rst` is its datasheet.
 
+The column's study with its drawn array, `python -m urbane.study.with_array`, writes under `build/with_array/` a copy of the column's netlist whose Cin_a, Cin_b and Cf are the extracted `pga_array` of `signoff run signoff/prims.toml`, with 3 fF of wiring on each group net and 5 fF on SUM, and a copy of the pga configuration that simulates it (`signoff sim build/with_array/pga.toml BENCH --schematic`). Its `float_settle` bench holds S2 off and prints how far OUT moves after the R reading at each code, and `python -m urbane.study.init_margin --netlist NETLIST` prints the OTA's phase margin inside the column with INIT closed and S/H open. `doc/pga.rst` (Drawn array on the summing node) gives the results.
+
 `python -m urbane.noise` computes the read noise after CDS by section 5 of the pipeline row paper ("A pipeline row operation method of CMOS image sensors"), with the paper's own equations, their correction and the exact network, and `python -m urbane.noise check` holds the exact network against ngspice `.noise`. `python -m urbane.noise design` runs it with the OTA's and the switch's simulated noise. The column's transient noise benches, `noise` (trrandom sources, the gating row) and `noise_trnoise` (a stretch row), run the column at x8 through the pixel stand-in with noise sources at the stand-in's gate, at PIX and at VREF; `make noise-sources` sizes them at each corner from ngspice runs, `make noise-agreement` compares the two benches of the last pga run, and `make noise-seeds SEEDS=8 JOBS=N` runs both over seeds 1 to 8 for the datasheet, and `make noise-breakdown SEEDS=8 JOBS=N` runs the gating bench with each source alone (neither is part of `make test`). `python -m urbane.noise.sampled` gives the hand figure of the OTA's noise at the column's three sampling instants, and `python -m urbane.study.extra_sum` writes a copy of the column and its configuration with more capacitance on the summing node, as the layout is expected to add. `python -m urbane taus` recomputes the paper's Table I of control-line time constants. `doc/noise.rst` and `doc/taus.rst` give the results.
 
 ## Quick start
