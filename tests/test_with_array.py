@@ -32,7 +32,8 @@ def floating_load_x8():
         if "spec.floating_load_x8" in figures:
             return figures["spec.floating_load_x8"]
     text = (ROOT / "doc/capcc.rst").read_text()
-    row = re.search(r"^x8\s+([\d.]+) fF\s+([\d.]+) fF\s+([\d.]+) fF\s*$", text.split("Summing node")[1], re.M)
+    section = text.split("\nSumming node\n------------\n")[1]
+    row = re.search(r"^x8\s+([\d.]+) fF\s+([\d.]+) fF\s+([\d.]+) fF\s*$", section, re.M)
     return max(float(value) for value in row.groups())
 
 
