@@ -132,14 +132,25 @@ def test_park_avoids_the_sides_current_code(name):
 
 
 @pytest.mark.parametrize("name", ROWS)
-def test_groups_out_of_the_sides_code_parked_every_line(name):
+def test_groups_out_of_the_sides_code_parked_in_its_sampling_lines_only(name):
     rows, timing = ROWS[name]
     waves = Schedule(rows, timing).waveforms()
     for line in range(1, len(rows) + 2):
         for switch, park in SIDES.items():
-            unused = set(BITS) - CODES[current(rows, line, switch)]
+            unused = set(BITS) - CODES[current(rows, line, switch)] if side(line) == switch else set()
             parked = {bit for bit in BITS if level_at(waves[f"{park}[{bit}]"], at(line, 160)) == HIGHEST}
             assert parked == unused, (name, park, line)
+
+
+# the park edges of a line follow the sampling side's code alone, so a line sampled at x16 has none
+@pytest.mark.parametrize("name", ROWS)
+def test_park_edges_of_a_line_follow_the_sampling_code_alone(name):
+    rows, timing = ROWS[name]
+    waves = Schedule(rows, timing).waveforms()
+    for line in range(2, len(rows) + 1):
+        falling = {net for net in PARKS if level_at(waves[net], at(line, 160)) == HIGHEST}
+        expected = {f"{SIDES[side(line)]}[{bit}]" for bit in set(BITS) - CODES[code(rows, line)]}
+        assert falling == expected, (name, line)
 
 
 @pytest.mark.parametrize("name", ROWS)

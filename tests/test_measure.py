@@ -120,6 +120,27 @@ def test_gain_lacking_rows_fails(dropped, message):
         measure.gain_figures(rows)
 
 
+def padded(rows):
+    """The rows with a fill row of the same code before and after each run of dark rows, as a reference needs.
+
+    The fill rows carry number 0, so the other rows keep their numbers and sides.
+    """
+    out = []
+    for index, entry in enumerate(rows):
+        before = rows[index - 1] if index else None
+        after = rows[index + 1] if index + 1 < len(rows) else None
+        if entry["label"] == "dark" and (before is None or before["code"] != entry["code"]):
+            out.append(row(0, "fill", entry["code"], 0.0))
+        out.append(entry)
+        if entry["label"] == "dark" and (after is None or after["code"] != entry["code"]):
+            out.append(row(0, "fill", entry["code"], 0.0))
+    return out
+
+
+def numbered(rows, number):
+    return next(entry for entry in rows if entry["row"] == number)
+
+
 # carry-over
 
 def carry_rows(dark1, dark2, mode="range"):
@@ -139,7 +160,7 @@ def carry_rows(dark1, dark2, mode="range"):
             dark = row(number + offset, label, 8, 0.0)
             dark["sr"] = reference[dark["side"]] + shifts[parity] / 100 * step
             rows.append(dark)
-    return rows
+    return padded(rows)
 
 
 @pytest.mark.parametrize("dark1, expected", [((0.2, -0.4), -0.4), ((-0.4, 0.2), -0.4),
@@ -163,14 +184,14 @@ def test_carry_without_its_dark_rows_fails():
         measure.carry_figures(carry_rows((0.0, 0.0), (0.0, 0.0))[:-1])
 
     rows = carry_rows((0.0, 0.0), (0.0, 0.0))
-    rows[3]["label"], rows[4]["label"] = "dark2", "dark1"
+    numbered(rows, 4)["label"], numbered(rows, 5)["label"] = "dark2", "dark1"
     with pytest.raises(MeasureError, match="needs rows dark1 and dark2"):
         measure.carry_figures(rows)
 
 
 def test_carry_dark_row_at_other_levels_fails():
     rows = carry_rows((0.0, 0.0), (0.0, 0.0))
-    rows[3]["signal"] = 2.0
+    numbered(rows, 4)["signal"] = 2.0
     with pytest.raises(MeasureError, match="row 4 has other levels"):
         measure.carry_figures(rows)
 
@@ -194,7 +215,7 @@ def chain_rows(codes=CHAIN, shifts=None):
         for _ in range(3):
             number = len(rows) + 1
             rows.append(row(number, "chain", code, level(number, code) + 1e-3 * shifts.get(number, 0.0)))
-    return rows
+    return padded(rows)
 
 
 # x4 to x8 is made at rows 25, 26, 27 from an even line and at rows 46, 47, 48 from an odd one
@@ -477,7 +498,7 @@ def pixel_rows(factor=1.0, dark2=0.0, clip=1.3):
         add("carry_clip", 8, bright)
         add("dark1", 8, reset)
         add("dark2", 8, reset, sr=dark2 / 100 * 8 * 1.2)
-    return rows
+    return padded(rows)
 
 
 @pytest.mark.parametrize("factor, expected", [(1.0, 0.0), (1.02, 2.0), (0.5, -50.0)])
@@ -527,3 +548,21 @@ def test_pixel_without_carry_rows_fails():
     rows = [entry for entry in pixel_rows() if not entry["label"].startswith(("carry", "dark1", "dark2"))]
     with pytest.raises(MeasureError, match="no bright row of carry-over"):
         measure.pixel_figures(rows, LEVELS)
+
+
+# a dark reference next to a code change carries that change's error, so the change rows refuse it
+
+def test_reference_with_its_own_code_on_both_sides_is_accepted():
+    rows = chain_rows()
+    figures, _ = measure.change_figures(rows)
+    assert all(value == pytest.approx(0.0, abs=1e-9) for value in figures.values())
+
+
+@pytest.mark.parametrize("where", ["before", "after"])
+def test_reference_next_to_another_code_is_refused(where):
+    rows = chain_rows()
+    index = next(i for i, entry in enumerate(rows) if entry["label"] == "dark" and entry["code"] == 8)
+    neighbour = index - 1 if where == "before" else index + 2
+    rows[neighbour] = {**rows[neighbour], "code": 4}
+    with pytest.raises(MeasureError, match="a dark reference needs a row at x8 before and after it"):
+        measure.change_figures(rows)

@@ -6,7 +6,7 @@ Rows of odd number are sampled on side a (S1) and rows of even number on side b
 code of row r is loaded at the code load of line r - 1, into side r's switches
 only, while the other side keeps the code of row r - 1 until its transfer ends.
 Each side has its own park lines (P1 for side a, P2 for side b), which park the
-groups that the side's current code leaves out.
+groups that the side's code leaves out in the lines in which it samples.
 """
 
 import argparse
@@ -176,7 +176,14 @@ def current_code(codes, line, side):
 
 
 def parked(codes, line, side):
-    """Groups that a side's park lines hold at VREF in a line: those that its current code leaves out."""
+    """Groups that a side's park lines hold at VREF in a line: in the lines that the side samples, those
+    that its code leaves out, and none in the lines that it transfers.
+
+    Parking only in the sampling lines keeps the park edges of every line set by the sampling code alone,
+    as in a steady run, so a change cannot put the other side's park edges into a line sampled at x16.
+    """
+    if side_of(line) != side:
+        return set()
     return set(range(len(GROUPS))) - groups_of(current_code(codes, line, side))
 
 

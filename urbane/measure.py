@@ -118,10 +118,20 @@ def mean(values, what):
 
 
 def dark_reference(rows, code, side, row=None):
-    """Mean S - R of the dark rows of a code on one side, and their levels."""
+    """Mean S - R of the dark rows of a code on one side, and their levels.
+
+    Against a `row`, a dark row is a reference only with a row of its own code on each side of it, since
+    the row before sets the load edges of its sampling line and the row after the set beside its R reading.
+    """
     darks = [r for r in rows if r["label"] == DARK and r["code"] == code and r["side"] == side]
     if not darks:
         raise MeasureError(f"no dark row at x{code} on side {side}")
+    for index, dark in enumerate(rows):
+        if row is None or dark["label"] != DARK or dark["code"] != code or dark["side"] != side:
+            continue
+        neighbours = rows[index - 1:index] + rows[index + 1:index + 2]
+        if len(neighbours) < 2 or any(other["code"] != code for other in neighbours):
+            raise MeasureError(f"row {dark['row']}: a dark reference needs a row at x{code} before and after it")
     if row is not None and any((d["reset"], d["signal"]) != (row["reset"], row["signal"]) for d in darks):
         raise MeasureError(f"row {row['row']} has other levels than the dark rows at x{code} on side {side}")
     return mean((d["sr"] for d in darks), f"x{code} dark on side {side}")
