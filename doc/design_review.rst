@@ -779,7 +779,7 @@ rest waits for the column's layout, under the key in the last column.
        1200 ns per code) on the copy with the extracted array at ss_hot:
        2.18 mV between codes before the change, 0.43 mV with R read 180 ns
        after the sampling switches are off. The change rows on the copy at
-       tt, ss_hot, ff_cold and ss at -40 C, within 0.50 mV. The generator
+       tt, ss_hot and ff_cold, within 0.34 mV. The generator
        refuses an R reading less than 180 ns after the sampling switches.
      - Copy covered. The change rows on the extracted column
        (``urbane:review_m1``).
@@ -829,7 +829,8 @@ that the plan's reviews had not named.
        first park moves them while the same side's new group holds its
        reset. The extracted array couples adjacent groups of one side by
        0.17 to 0.49 fF, and the first x1 row after x16 read -2.2 to -2.7 mV
-       on the copy, most at ff_cold.
+       on the copy, most at ff_cold (-1.89 mV at ss_hot against a clean
+       reference, K2).
      - serious
      - Each side has its own park lines, P1[4:0] and P2[4:0], which park the
        groups that its current code leaves out, so that the leaving groups
@@ -857,7 +858,139 @@ that the plan's reviews had not named.
      - Not taken. R is read later instead (``doc/pga.rst``, Attempts).
      - The dark rows and noise_x8.
 
-Two points are open. In ``pga_array_pair`` the two arrays' summing nodes
-couple by 1.68 fF across the joint, which the column tile must judge
-(``urbane:neighbour_sum_coupling``), and the change from x8 to x16, which
-no row judges, reads +1.44 mV at ss_hot on the copy (``urbane:change_x8_x16``).
+In ``pga_array_pair`` the two arrays' summing nodes couple by 1.68 fF across
+the joint, which the column tile must judge (``urbane:neighbour_sum_coupling``).
+The change from x8 to x16, which no row judges, read +1.44 mV at ss_hot on
+the copy with the first form of the per-side rule and reads +0.40 mV with the
+rule as built.
+
+Review of the park lines and the R reading
+------------------------------------------
+
+The per-side park lines and the timing against M1 are a change of the
+operation table and of the column's ports. Two fresh reviewers read the plan,
+its findings and the change, and built failing cases on the column with its
+extracted array. The first read the change with INIT opening after the
+sampling switches (K1 to K7), while the change was being built; the second
+read the built change with R at 580 ns (N1 to N9). Their figures are from
+their own runs at ss_hot unless a corner is named, referred to steady rows of
+the same code that no change follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Test or run
+   * - K1, N1
+     - With a side's parks in every line where its code leaves a group
+       out, a line sampled at x16 after a smaller code carries the other
+       side's park edges, which a steady x16 line has not, and the INIT loop
+       at x16 has only 60 ns from P's fall to settle: the first x16 row after
+       x8 or x1 read +1.10 to +1.12 mV, in both parities and with
+       interleaved codes. Moving P's fall to 200 ns mends it but releases
+       the parked plates before SUM has recovered from S/H closing onto a
+       clipped row's S, and the carry rows after a clipped x8 row then miss.
+     - serious
+     - A side parks only in the lines in which it samples, so the park
+       edges of a line follow the sampling code alone (the reviewer's run:
+       first x16 row -0.018 mV, carry rows unchanged).
+     - ``test_park_edges_of_a_line_follow_the_sampling_code_alone`` in
+       ``tests/test_control.py``; the change x8 to x16 on the copy.
+   * - K2, N6
+     - The gain bench's side-b dark references were each followed by a code
+       change, so they carried the last-row error. Before the change,
+       change_x1_x8 (-2.34 mV printed) and change_x8_x1 (-2.08 mV) were
+       really -0.13 and +0.15 mV, carry_x8_range_dark1 -0.198 % was really
+       -0.011 %, and the last x16 row before x1, printed 0.000 mV, was
+       really -2.00 mV.
+     - serious
+     - A fill row follows every reference pair, and the change and carry
+       figures refuse a dark reference without a row of its own code on
+       each side.
+     - ``test_reference_next_to_another_code_is_refused`` in
+       ``tests/test_measure.py``.
+   * - K3
+     - With INIT opening after the sampling switches, dark_x16 reads
+       -50.0 mV at ff_cold with a 2.2 V reset and -51.6 mV at 3.63 V.
+     - serious
+     - Not taken (W3).
+     - The dark rows.
+   * - K4, N8
+     - Sampling the reset in unity feedback raises noise_x8 by
+       6.2 +- 1.2 uV at ss_hot, paired over seeds 1 to 8.
+     - serious
+     - Not taken (W3). The chosen design's noise means are run
+       (``doc/pga.rst``, Chosen design).
+     - noise_x8 over seeds 1 to 8 at three corners.
+   * - K5
+     - INIT starting to fall as the sampling switches end leaves about
+       0.12 mV a switch of their step in R.
+     - minor
+     - Not taken (W3).
+     - \-
+   * - K6
+     - With per-side parks a side's leaving groups move by up to 0.75 V
+       while the other side holds its last old-code row: 0.1 fF from A8 to
+       B8 moves that row by -1.66 mV (about 16 mV a femtofarad).
+     - minor
+     - The array couples no A net to a B net (W2); the switch block is not
+       drawn yet (``urbane:ab_coupling_column``).
+     - Every A-to-B coupling of the column's extraction.
+   * - K7
+     - The generator and the plan's text lag the change.
+     - minor
+     - The generator's rules and tests follow the built change; the plan's
+       text stays open (``urbane:architecture_parks``).
+     - ``tests/test_control.py``.
+   * - N2
+     - R 180 ns after the sampling switches is about 3.0 to 3.6 time
+       constants of the all-floating loop (50 to 61 ns at ss_hot), not the
+       plan's five; the last rows at an old code still read up to 0.41 mV.
+     - serious
+     - The comment in the generator gives three time constants. Five would
+       need about 280 ns, which the amplify phase cannot give up (N3).
+     - ``urbane:r_reading_tau``; the change rows.
+   * - N3
+     - The amplify phase of 580 ns leaves settle_x8 (574 ns at ss_hot on
+       the copy) 6 ns of room, and the wiring of the switch block will add
+       load.
+     - serious
+     - Open (``urbane:amplify_window``).
+     - The settle and gain rows on the extracted column.
+   * - N4
+     - At a 0.8 V reset, the code load at 1220 ns connects up to 15 parked
+       units to the bus, SUM dips to 0.98 V and the other side's held plate
+       falls from 0.80 V to 0.38 V, below the switches' off condition; the
+       last x1 row before x16 reads +1.31 mV (+2.28 mV before the change).
+     - serious if resets reach 0.8 V
+     - Open (``urbane:code_load_kick``).
+     - Gain-change cases at 0.8 V and 1.1 V resets.
+   * - N5
+     - The plan still binds a shared P[4:0] and R at 500 ns.
+     - serious
+     - Open, the plan is not the project's to edit
+       (``urbane:architecture_parks``).
+     - \-
+   * - N7
+     - A steady x16 bright row clipped at the 0.8 V floor leaves -0.105 %
+       in the second dark row (-0.108 % before the change); the bench's
+       clipped row at 1.95 V reads -0.094 %.
+     - serious, present before the change
+     - Open (``urbane:carry_x16_floor``).
+     - carry_x16_clip rows at a 0.8 V signal.
+   * - N9
+     - The datasheet named the amplify phase as 680 ns and the gain bench as
+       140 rows.
+     - minor
+     - Mended.
+     - \-
+
+Both reviewers also found sound: no group that a side holds is parked, S
+and P of a group never overlap, every unused plate is refreshed each line
+with interleaved codes too, bright and clipped rows just before a change add
+at most 0.39 mV, and the first x1 row after x16 fell from -1.89 mV to
++0.02 mV with per-side parks.

@@ -78,16 +78,17 @@ A row keeps its gain code from its reset sampling to its transfer. The code
 of row r is loaded at 1220 ns of line r - 1, only into the side that samples
 row r, while the other side keeps the code of row r - 1 until its transfer
 ends. The codes are x1 = {1}, x2 = {1, 1'}, x4 = {1, 1', 2}, x8 = {8} and
-x16 = all groups. P1[k] parks group k of side a in every line in which side
-a's current code, that of the row it samples or transfers, leaves it out, and
-P2[k] does the same for side b. A group that holds a reset is therefore never
-parked, no S and P of one group are high together, and the groups that a code
-change leaves are parked in the line in which their side samples with its new
-set, while the new set is still on the bus.
+x16 = all groups. P1[k] parks group k of side a in every line in which side a
+samples and its code leaves group k out, and P2[k] does the same for side b.
+A group that holds a reset is therefore never parked, no S and P of one group
+are high together, and the groups that a code change leaves are parked in the
+line in which their side samples with its new set, while the new set is still
+on the bus. A side does not park in the lines in which it transfers, so the
+park edges of a line follow the sampling code alone, as in a steady run.
 
-R is read 180 ns after the sampling switches are off, about four and a half
-time constants of the loop while every group floats (about 40 ns at ss_hot
-with the drawn array on SUM), because the step that the sampling switches
+R is read 180 ns after the sampling switches are off, about three time
+constants of the loop while every group floats (50 to 60 ns at ss_hot with
+the drawn array on SUM, short of the plan's five), because the step that the sampling switches
 leave on OUT depends on the code, and in the last line at an old code the
 sampling side already has the new set (finding M1). The transfer side closes
 20 ns later, so the amplify phase is 580 ns long.
@@ -140,9 +141,9 @@ the default reltol and a 5 ns step the gain-change figures moved by up to
 0.6 mV from run settings alone, while at 1 ns they agree within 0.01 mV for
 reltol 1e-4, 1e-5 and 1e-6 (ss_hot, 2026-12-22).
 
-- ``gain`` runs the 140 rows of ``benches/gain_rows.toml`` in one run per
+- ``gain`` runs the 145 rows of ``benches/gain_rows.toml`` in one run per
   corner. Dark rows (signal equal to the reset, 2.1 V) at every gain come
-  first, two lines after each code change. They are the references of the
+  first, two lines after each code change and one line before the next. They are the references of the
   two-point slopes, of the carry-over and of the gain changes. Bright rows
   (1 V at OUT) follow, three lines after any other bright row, because a
   bright row upsets the OTA for about three lines. Then one bright and two
@@ -349,6 +350,16 @@ the other side's transfer ends, and the first park moves them by about
 couples adjacent groups of one side by 0.17 fF (A1 to A1P) to 0.49 fF (A4 to
 A8), and 0.17 fF x 0.65 V / 42 fF is 2.6 mV at OUT.
 
+The review of the change (``doc/design_review.rst``, K2) found that each of
+the gain bench's side-b dark references was then followed by a code change,
+so it carried the last-row error of that change. Against clean references
+change_x1_x8 and change_x8_x1 read -0.13 and +0.15 mV at ss_hot, the
+carry-over rows -0.011 % (x8) and -0.009 % (x16), while the last x16 row
+before x1 read -2.00 mV and the first x1 row after it -1.89 mV. The two
+mechanisms above are therefore real, and the misses of the other change
+rows and of the carry-over rows in the table were mostly that bias. The
+bench now has a row of the reference's own code after each reference pair.
+
 The means over seeds 1 to 8 of noise_x8 on this copy (``python -m
 urbane.noise.seeds --netlist build/wa0/pga.spice``) are 283.8, 283.5 and
 281.6 uV at tt, ss_hot and ff_cold, with errors of 3.6, 3.4 and 4.0 uV, so
@@ -390,53 +401,61 @@ missed by eight times. Its noise was not run. Attempt 2 reads R 180 ns after
 the sampling switches are off and shortens the amplify phase from 660 ns to
 580 ns, which costs the x16 gain error, a stretch row, 1.6 % at ss_hot.
 
+The attempts were run with a first form of the per-side rule, which parked a
+side's unused groups in every line, and with the bench's earlier references
+(K2), so their change and carry figures carry that bias. The review then
+found that the first form put the transferring side's park edges into lines
+sampled at x16 (K1), and each side now parks only in the lines in which it
+samples. The chosen design below is run with that rule and clean references.
+
 Chosen design
 ~~~~~~~~~~~~~
 
-Attempt 2 with the array of commit 670904b (20.10 um wide, see
-``doc/capcc.rst``), at commit 9a11b2b. Every row is met on the schematic and
-on the copy, except the stretch rows gain_error_x16 (-3.42 % and -4.77 % at
-ss_hot), settle_x16 on the copy (864 ns at ss_hot) and pixel_carry_x8_dark2:
+Attempt 2 with each side parking only in its sampling lines and the array of
+commit 670904b (20.10 um wide, see ``doc/capcc.rst``), at commit d343cf0.
+Every row is met on the schematic and on the copy, except the stretch rows
+gain_error_x16 (-3.42 % and -4.79 % at ss_hot), settle_x16 on the copy
+(864 ns at ss_hot) and pixel_carry_x8_dark2:
 
 ========================  =========  =========  =========  =========  =========  =========
 Row                            S:tt   S:ss_hot  S:ff_cold       C:tt   C:ss_hot  C:ff_cold
 ========================  =========  =========  =========  =========  =========  =========
-gain_error_x1                -0.011     -0.012     -0.028     +0.119     +0.088     +0.139
-gain_error_x2                -0.016     -0.023     -0.025     +0.005     -0.026     +0.018
-gain_error_x4                -0.036     -0.054     -0.033     -0.009     -0.109     +0.022
-gain_error_x8                -0.110     -0.351     -0.066     -0.192     -0.879     +0.001
-gain_error_x16                -1.08      -3.42     -0.237      -1.77      -4.77     -0.454
+gain_error_x1                -0.010     -0.011     -0.026     +0.122     +0.094     +0.140
+gain_error_x2                -0.015     -0.022     -0.023     +0.008     -0.021     +0.019
+gain_error_x4                -0.038     -0.056     -0.036     -0.015     -0.120     +0.019
+gain_error_x8                -0.107     -0.349     -0.061     -0.181     -0.858     +0.006
+gain_error_x16                -1.08      -3.42     -0.241      -1.78      -4.79     -0.458
 settle_x8                       350        466        249        441        574        319
 settle_x16                      583        785        406        649        864        457
 supply_current                 7.89       7.91       7.87       7.89       7.90       7.87
 mismatch_x1                  +0.459         \-         \-     +0.413         \-         \-
 mismatch_x2                  +0.289         \-         \-     +0.281         \-         \-
 mismatch_x4                  +0.189         \-         \-     +0.186         \-         \-
-mismatch_x8                  +0.177         \-         \-     +0.150         \-         \-
+mismatch_x8                  +0.177         \-         \-     +0.151         \-         \-
 mismatch_x16                 +0.103         \-         \-     +0.082         \-         \-
 output_range                   1.49       1.44       1.54       1.44       1.34       1.49
-dark_x1                       -9.51      -7.84      -11.7      -9.46      -8.07      -11.2
-dark_x2                       -15.7      -13.0      -19.6      -15.4      -13.3      -18.0
-dark_x4                       -21.0      -17.6      -26.1      -21.0      -18.3      -24.5
-dark_x8                       -2.25      -1.62      -3.68      -4.87      -3.87      -6.19
-dark_x16                      -30.5      -26.0      -36.7      -30.4      -26.6      -35.2
-carry_x8_range_dark1         -0.007     -0.006     -0.008     -0.019     -0.039     -0.010
-carry_x8_range_dark2         -0.010     -0.007     -0.012     -0.021     -0.047     -0.012
-carry_x8_clip_dark1          -0.005     -0.005     -0.006     -0.015     -0.030     -0.007
-carry_x8_clip_dark2          -0.008     -0.005     -0.011     -0.016     -0.044     -0.010
-carry_x16_range_dark1        +0.002     -0.002     +0.005     +0.013     +0.026     +0.007
-carry_x16_range_dark2        -0.007     -0.017     -0.007     +0.008     -0.042     -0.005
-carry_x16_clip_dark1         -0.001     -0.003     +0.003     +0.008     +0.015     +0.004
-carry_x16_clip_dark2         -0.008     -0.039     -0.009     -0.011     -0.093     -0.007
-change_x1_x8                 -0.076     -0.057     -0.100     -0.213     -0.403     -0.114
-change_x8_x1                 -0.071     -0.049     -0.096     -0.200     -0.372     -0.110
-change_x4_x8                 -0.086     -0.102     -0.098     -0.245     -0.490     -0.117
-change_x16_x1                -0.037     -0.016     -0.065     -0.173     -0.335     -0.087
-change_x1_x2                 -0.023     -0.020     -0.027     -0.057     -0.104     -0.032
-pixel_gain_error_x1          -0.060     -0.150     -0.033     -0.002     -0.247     +0.111
-pixel_gain_error_x8          -0.182     -0.653     -0.077     -0.330      -1.32     -0.026
-pixel_carry_x8_dark1         -0.001     -0.003     +0.000     -0.001     -0.006     -0.000
-pixel_carry_x8_dark2         -0.301     -0.703     -0.097     -0.304     -0.711     -0.097
+dark_x1                       -9.51      -7.84      -11.7      -9.46      -8.06      -11.2
+dark_x2                       -15.7      -13.0      -19.6      -15.4      -13.2      -18.0
+dark_x4                       -20.9      -17.5      -26.1      -20.9      -18.1      -24.5
+dark_x8                       -2.28      -1.72      -3.68      -4.95      -4.08      -6.20
+dark_x16                      -30.4      -26.0      -36.6      -30.3      -26.2      -35.2
+carry_x8_range_dark1         -0.001     -0.002     -0.000     -0.002     -0.004     -0.001
+carry_x8_range_dark2         -0.005     -0.003     -0.004     -0.003     -0.005     -0.003
+carry_x8_clip_dark1          -0.001     -0.003     -0.000     -0.002     -0.004     -0.001
+carry_x8_clip_dark2          -0.005     -0.001     -0.006     -0.004     -0.008     -0.004
+carry_x16_range_dark1        -0.001     -0.002     -0.000     -0.002     -0.003     -0.001
+carry_x16_range_dark2        -0.007     -0.017     -0.007     -0.007     -0.042     -0.005
+carry_x16_clip_dark1         -0.001     -0.003     -0.000     -0.002     -0.004     -0.001
+carry_x16_clip_dark2         -0.008     -0.039     -0.009     -0.011     -0.094     -0.007
+change_x1_x8                 -0.005     -0.010     -0.003     -0.012     -0.028     -0.005
+change_x8_x1                 +0.001     +0.003     +0.002     +0.009     +0.025     +0.002
+change_x4_x8                 -0.047     -0.037     -0.057     -0.120     -0.225     -0.065
+change_x16_x1                -0.037     -0.015     -0.065     -0.173     -0.335     -0.087
+change_x1_x2                 +0.023     +0.019     +0.027     +0.057     +0.102     +0.032
+pixel_gain_error_x1          -0.060     -0.150     -0.033     -0.002     -0.246     +0.111
+pixel_gain_error_x8          -0.181     -0.651     -0.077     -0.329      -1.32     -0.026
+pixel_carry_x8_dark1         -0.001     -0.003     +0.000     -0.001     -0.005     -0.000
+pixel_carry_x8_dark2         -0.307     -0.710     -0.100     -0.308     -0.714     -0.100
 ========================  =========  =========  =========  =========  =========  =========
 
 On the copy the float_settle bench reads -1.85, -1.75, -1.65, -1.83 and
@@ -453,16 +472,18 @@ gain_error_x16 -0.76 %, settle_x8 363 ns, settle_x16 530 ns, the change rows
 within 0.12 mV, the carry-over rows within 0.013 % and dark_x16 -31.1 mV.
 
 The means over seeds 1 to 8 of noise_x8 on this copy (``python -m
-urbane.noise.seeds --netlist build/wf/pga.spice``) are 282.6, 282.0 and
-280.1 uV at tt, ss_hot and ff_cold, with errors of 3.8, 3.9 and 4.0 uV, each
-more than two errors inside the row's 300 uV. The trnoise bench's means are
-276.8, 282.7 and 276.2 uV. The noise means of attempt 1 are on the copy of
+urbane.noise.seeds --netlist build/wf/pga.spice``) at commit 9a11b2b, with
+the first form of the per-side rule, are 282.6, 282.0 and 280.1 uV at tt,
+ss_hot and ff_cold, with errors of 3.8, 3.9 and 4.0 uV, each more than two
+errors inside the row's 300 uV. The trnoise bench's means are 276.8, 282.7
+and 276.2 uV. The noise rows are at one steady code, where the two forms of
+the rule differ only in the transferring side's unused groups, which the
+first form parked again in each line. The noise means of attempt 1 are on the copy of
 the array of commit 0a32bc2, with the same seeds.
 
-The change from x8 to x16, which no row judges, reads +1.44 mV at ss_hot on
-the copy against the plan's 1 mV for every change. Its first x16 row is
-sampled 160 ns after four groups join the bus at the code load, and the
-INIT loop has not quite taken that step off the summing node.
+The change from x8 to x16, which no row judges, reads +0.40 mV at ss_hot on
+the copy (+0.11 and +0.21 mV at tt and ff_cold). It read +1.44 mV with the
+first form of the per-side rule and the earlier references.
 
 Carry-over into the second dark row
 -----------------------------------
@@ -690,8 +711,8 @@ Reset window   tt          ss_hot
 
 A window of about 550 ns meets 0.1 % at ss_hot, where the two runs give a
 time constant of 77.6 ns, and 470 ns at tt. With the 1.25 us line kept, those
-160 ns must come out of the amplify phase, which lasts 680 ns from the
-transfer edge to the fall of S/H while x16 already needs 724 ns to settle at
+160 ns must come out of the amplify phase, which lasted 660 ns from the
+transfer edge to the fall of S/H then (580 ns now) while x16 already needs 724 ns to settle at
 ss_hot, or the bus must be faster, which is the pixel array's matter and not
 the column's. The row stays a stretch row, missed, in ``signoff/pending``.
 

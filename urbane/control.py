@@ -29,8 +29,8 @@ CODE_AFTER_HOLD = 20.0
 PARK_AFTER_CODE = 50.0
 PARK_BEFORE_INIT = 60.0
 BUS_AFTER_SAMPLE = 20.0
-# about four and a half time constants of the loop while every group floats, with the extracted array at
-# ss_hot, so that R holds no part of the sampling switches' code-dependent step (finding M1)
+# about three time constants of the loop while every group floats, with the extracted array at ss_hot,
+# so that R holds little of the sampling switches' code-dependent step (finding M1)
 READ_AFTER_SAMPLE = 180.0
 
 LOWEST = 0.0
