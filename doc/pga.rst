@@ -198,8 +198,8 @@ Results
 -------
 
 ``signoff sim signoff/pga.toml gain settle supply range pixel ota mismatch
---schematic`` at commit 9a11b2b, on the schematic, and the two noise rows
-from ``signoff run signoff/pga.toml`` at the same commit (the gating noise
+--schematic`` at commit d343cf0, on the schematic, and the two noise rows
+from ``signoff run signoff/pga.toml`` at commit 9a11b2b (the gating noise
 bench at 288 lines, the trnoise bench at 72). The mismatch rows are judged at
 tt over 40 samples, and the table gives the larger in magnitude of
 mean - 3 sigma and mean + 3 sigma.
@@ -207,29 +207,29 @@ mean - 3 sigma and mean + 3 sigma.
 ==============================  ========  ========  ========  ===============
 Row                             tt        ss_hot    ff_cold   Limit
 ==============================  ========  ========  ========  ===============
-gain_error_x1 (%)               -0.011    -0.012    -0.028    ±3
-gain_error_x2 (%)               -0.016    -0.023    -0.025    ±3
-gain_error_x4 (%)               -0.036    -0.054    -0.033    ±3
-gain_error_x8 (%)               -0.110    -0.351    -0.066    ±3
-gain_error_x16 (%), stretch     -1.078    -3.417    -0.237    ±3, missed
+gain_error_x1 (%)               -0.010    -0.011    -0.026    ±3
+gain_error_x2 (%)               -0.015    -0.022    -0.023    ±3
+gain_error_x4 (%)               -0.038    -0.056    -0.036    ±3
+gain_error_x8 (%)               -0.107    -0.349    -0.061    ±3
+gain_error_x16 (%), stretch     -1.080    -3.417    -0.241    ±3, missed
 dark_x1 (mV)                    -9.5      -7.8      -11.7     ±50
 dark_x2 (mV)                    -15.7     -13.0     -19.6     ±50
-dark_x4 (mV)                    -21.0     -17.6     -26.1     ±50
-dark_x8 (mV)                    -2.3      -1.6      -3.7      ±50
-dark_x16 (mV)                   -30.5     -26.0     -36.7     ±50
-carry_x8_range_dark1 (%)        -0.007    -0.006    -0.008    ±0.1
-carry_x8_range_dark2 (%)        -0.010    -0.007    -0.012    ±0.1
-carry_x8_clip_dark1 (%)         -0.005    -0.005    -0.006    ±0.1
-carry_x8_clip_dark2 (%)         -0.008    -0.005    -0.011    ±0.1
-carry_x16_range_dark1 (%)       +0.002    -0.002    +0.005    ±0.1
+dark_x4 (mV)                    -20.9     -17.5     -26.1     ±50
+dark_x8 (mV)                    -2.3      -1.7      -3.7      ±50
+dark_x16 (mV)                   -30.4     -26.0     -36.6     ±50
+carry_x8_range_dark1 (%)        -0.001    -0.002    -0.000    ±0.1
+carry_x8_range_dark2 (%)        -0.005    -0.003    -0.004    ±0.1
+carry_x8_clip_dark1 (%)         -0.001    -0.003    -0.000    ±0.1
+carry_x8_clip_dark2 (%)         -0.005    -0.001    -0.006    ±0.1
+carry_x16_range_dark1 (%)       -0.001    -0.002    -0.000    ±0.1
 carry_x16_range_dark2 (%)       -0.007    -0.017    -0.007    ±0.1
-carry_x16_clip_dark1 (%)        -0.001    -0.003    +0.003    ±0.1
+carry_x16_clip_dark1 (%)        -0.001    -0.003    -0.000    ±0.1
 carry_x16_clip_dark2 (%)        -0.008    -0.039    -0.009    ±0.1
-change_x1_x8 (mV)               -0.076    -0.057    -0.100    ±1
-change_x8_x1 (mV)               -0.071    -0.049    -0.096    ±1
-change_x4_x8 (mV)               -0.086    -0.102    -0.098    ±1
-change_x16_x1 (mV)              -0.037    -0.016    -0.065    ±1
-change_x1_x2 (mV)               -0.023    -0.020    -0.027    ±1
+change_x1_x8 (mV)               -0.005    -0.010    -0.003    ±1
+change_x8_x1 (mV)               +0.001    +0.003    +0.002    ±1
+change_x4_x8 (mV)               -0.047    -0.037    -0.057    ±1
+change_x16_x1 (mV)              -0.037    -0.015    -0.065    ±1
+change_x1_x2 (mV)               +0.023    +0.019    +0.027    ±1
 settle_x8 (ns)                  350       466       249       800
 settle_x16 (ns), stretch        583       785       406       800
 supply_current (uA)             7.89      7.91      7.87      12
@@ -238,11 +238,11 @@ mismatch_x2 (%), 3 sigma        +0.289    \-        \-        ±0.5
 mismatch_x4 (%), 3 sigma        +0.189    \-        \-        ±0.5
 mismatch_x8 (%), 3 sigma        +0.177    \-        \-        ±0.5
 mismatch_x16 (%), 3 sigma       +0.103    \-        \-        ±0.5
-output_range (V), stretch       1.491     1.441     1.543     at least 1.2
+output_range (V), stretch       1.491     1.440     1.543     at least 1.2
 pixel_gain_error_x1 (%), str.   -0.060    -0.150    -0.033    ±3
-pixel_gain_error_x8 (%), str.   -0.182    -0.653    -0.077    ±3
+pixel_gain_error_x8 (%), str.   -0.181    -0.651    -0.077    ±3
 pixel_carry_x8_dark1 (%), str.  -0.001    -0.003    +0.000    ±0.1
-pixel_carry_x8_dark2 (%), str.  -0.301    -0.703    -0.097    ±0.1, missed
+pixel_carry_x8_dark2 (%), str.  -0.307    -0.710    -0.100    ±0.1, missed
 noise_x8 (uV)                   281.8     279.7     280.7     300
 noise_x8_trnoise (uV), str.     318.8     302.7     263.7     300, missed
 ==============================  ========  ========  ========  ===============

@@ -494,6 +494,18 @@ def netlist(schematic, params, out):
     return out
 
 
+def subcircuit_range(lines, name, what="the netlist"):
+    """(start, end): the indices of the one `.subckt NAME` line and of its `.ends`, or NetlistError."""
+    pattern = re.compile(rf"\s*\.subckt\s+{re.escape(name)}\s", re.I)
+    starts = [index for index, line in enumerate(lines) if pattern.match(line)]
+    if len(starts) != 1:
+        raise NetlistError(f"{what} has {len(starts)} {name} subcircuits, not one")
+    ends = [index for index in range(starts[0], len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)]
+    if not ends:
+        raise NetlistError(f"the {name} subcircuit has no .ends")
+    return starts[0], ends[0]
+
+
 def write_atomically(path, text):
     """Writes text to path through a staged file, so that a reader never sees part of it."""
     path = Path(path)

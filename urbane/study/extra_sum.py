@@ -10,7 +10,7 @@ import re
 import sys
 from pathlib import Path
 
-from urbane.netlist import write_atomically
+from urbane.netlist import NetlistError, subcircuit_range, write_atomically
 
 NETLIST = Path("build/pga.spice")
 CONFIG = Path("signoff/pga.toml")
@@ -26,19 +26,17 @@ def with_extra_sum(text, femtofarads):
     if not (math.isfinite(femtofarads) and femtofarads > 0):
         raise ExtraSumError(f"{femtofarads!r} fF is not a positive capacitance")
     lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+pga\s", line, re.I)]
-    if len(starts) != 1:
-        raise ExtraSumError(f"the netlist has {len(starts)} pga subcircuits, not one")
-    ends = [index for index in range(starts[0], len(lines)) if re.match(r"\.ends\b", lines[index], re.I)]
-    if not ends:
-        raise ExtraSumError("the pga subcircuit has no .ends")
-    body = lines[starts[0]:ends[0]]
+    try:
+        start, end = subcircuit_range(lines, "pga")
+    except NetlistError as error:
+        raise ExtraSumError(str(error)) from None
+    body = lines[start:end]
     if not any(re.search(r"\bSUM\b", line) for line in body[1:]):
         raise ExtraSumError("the pga subcircuit has no net SUM")
     if not re.search(r"\bVSS\b", body[0]):
         raise ExtraSumError("the pga subcircuit has no port VSS")
     added = f"cextra_sum SUM VSS {femtofarads:g}f"
-    return "\n".join(lines[:ends[0]] + [added] + lines[ends[0]:]) + "\n"
+    return "\n".join(lines[:end] + [added] + lines[end:]) + "\n"
 
 
 def config_for(text, netlist):

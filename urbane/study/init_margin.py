@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-from urbane.netlist import write_atomically
+from urbane.netlist import NetlistError, subcircuit_range, write_atomically
 from urbane.noise.sources import CORNERS, SourceError, read_corner
 from urbane.spice import run
 
@@ -33,18 +33,15 @@ class MarginError(ValueError):
 def broken(text):
     """The column's netlist with the OTA's INN taken off SUM through a probe pair, and its port list."""
     lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+pga\s", line, re.I)]
-    if len(starts) != 1:
-        raise MarginError(f"the netlist has {len(starts)} pga subcircuits, not one")
-    start = starts[0]
-    ends = [index for index in range(start, len(lines)) if re.match(r"\.ends\b", lines[index], re.I)]
-    if not ends:
-        raise MarginError("the pga subcircuit has no .ends")
+    try:
+        start, end = subcircuit_range(lines, "pga")
+    except NetlistError as error:
+        raise MarginError(str(error)) from None
     ports = lines[start].split()[2:]
     for name in ("OUT", "SHO", "INIT", "SH", "IBIAS", *LEVELS):
         if name not in ports:
             raise MarginError(f"the pga subcircuit has no port {name}")
-    found = [index for index in range(start, ends[0]) if re.match(r"x\S*\s+VREF\s+SUM\s+OUT\s+IBIAS\s+VDD\s+VSS\s+ota\s*$",
+    found = [index for index in range(start, end) if re.match(r"x\S*\s+VREF\s+SUM\s+OUT\s+IBIAS\s+VDD\s+VSS\s+ota\s*$",
                                                                    lines[index], re.I)]
     if len(found) != 1:
         raise MarginError(f"the pga subcircuit has {len(found)} OTA instances on VREF SUM OUT, not one")

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from urbane.netlist import write_atomically
+from urbane.netlist import NetlistError, subcircuit_range, write_atomically
 from urbane.prims.capcc import MODEL, unit_capacitance
 from urbane.study.extra_sum import CONFIG, NETLIST, config_for
 
@@ -183,13 +183,10 @@ def read_array(text, name=ARRAY_NAME, source="the array netlist", alone=True):
 
 
 def pga_range(lines):
-    starts = [index for index, line in enumerate(lines) if re.match(r"\s*\.subckt\s+pga\s", line, re.I)]
-    if len(starts) != 1:
-        raise WithArrayError(f"the column netlist has {len(starts)} pga subcircuits, not one")
-    ends = [index for index in range(starts[0], len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)]
-    if not ends:
-        raise WithArrayError("the pga subcircuit has no .ends")
-    return starts[0], ends[0]
+    try:
+        return subcircuit_range(lines, "pga", "the column netlist")
+    except NetlistError as error:
+        raise WithArrayError(str(error)) from None
 
 
 def unused(name, taken):
