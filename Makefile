@@ -2,7 +2,7 @@ PYTHON ?= python3
 PRIM = $(PYTHON) -m urbane prim
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: prims pictures gmid sizes netlist control check-rings noise noise-check noise-design noise-sources noise-seeds noise-breakdown noise-agreement taus signoff test \
+.PHONY: prims pictures gmid sizes netlist control check-rings check-sides noise noise-check noise-design noise-sources noise-seeds noise-breakdown noise-agreement taus signoff test \
 	unit clean mc
 
 prims:
@@ -84,6 +84,10 @@ pictures: prims
 # every diff_pair cell in these layouts must sit in a closed tap ring of its well's kind
 RINGED = build/ring_ptap_pair.gds build/ring_ntap_pair_pfet.gds
 
+# the extracted column array couples no side-a net to a side-b net, which signoff run signoff/prims.toml writes
+check-sides:
+	$(PYTHON) -m urbane.checks.sides build/signoff/prims/netlists/pga_array.spice
+
 check-rings:
 	$(PYTHON) -m urbane.checks.rings $(RINGED)
 
@@ -100,7 +104,7 @@ unit:
 noise-agreement:
 	$(PYTHON) -m urbane.noise.agreement build/signoff/pga/spec
 
-test: prims gmid netlist control noise-sources unit check-rings noise noise-check noise-design taus signoff noise-agreement
+test: prims gmid netlist control noise-sources unit check-rings noise noise-check noise-design taus signoff check-sides noise-agreement
 
 clean:
 	rm -rf build

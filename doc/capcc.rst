@@ -454,11 +454,12 @@ the two columns, which reach as far as the plates, pass 8 um apart. TOP's
 own capacitance is now 23.7 fF, and the load at x8 rose by 3.6 fF (see
 Summing node).
 
-``tests/test_capcol.py`` reads the extracted netlist in
-``build/signoff/prims/netlists`` when it is there, and fails on any
-capacitor between the sides and on any total capacitance between two nets
-that differs from its mirror image by more than 0.001 fF. On written
-netlists it fails 1e-21 F from A8 to B8, a mirror image 0.00101 fF off and
+``make check-sides`` (``python -m urbane.checks.sides``), which ``make test``
+runs after the sign-off, reads the extracted netlist in
+``build/signoff/prims/netlists`` and fails on a missing or garbled netlist,
+on any capacitor between the sides and on any total capacitance between two
+nets that differs from its mirror image by more than 0.001 fF. Its tests in
+``tests/test_capcol.py`` on written netlists show that it fails 1e-21 F from A8 to B8, a mirror image 0.00101 fF off and
 a netlist cut off before its ``.ends``, and passes the same netlist without
 these and one 0.00099 fF off.
 

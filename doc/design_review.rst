@@ -847,7 +847,7 @@ that the plan's reviews had not named.
      - serious
      - The cover keeps the two sides 8.02 um apart, and the array is
        20.10 um wide.
-     - ``tests/test_capcol.py`` fails on any A-to-B coupling in the
+     - ``make check-sides`` fails on any A-to-B coupling in the
        extraction; the change rows on the copy.
    * - W3
      - Opening INIT after the sampling switches (the plan's third way for

@@ -544,7 +544,7 @@ Column                                      noise_x8 means (uV)    errors (uV)
 ==========================================  =====================  =====================
 array of 0a32bc2, the edges of 85e32ae      283.8, 283.5, 281.6    3.6, 3.4, 4.0
 same, INIT opening after the sampling side  291.3, 289.7, 289.9    about 4
-array of 670904b, design of 9a11b2b         282.6, 282.0, 280.1    3.8, 3.9, 4.0
+array of 670904b, design of d343cf0         282.6, 282.0, 280.1    3.8, 3.9, 4.0
 ==========================================  =====================  =====================
 
 The array's load did not raise the figure as finding M2 estimated from the

@@ -469,16 +469,15 @@ which agrees within 0.1 degree with the run that ``doc/ota.rst`` gives. At
 the slow and cold crossing (ss, -40 C, a copy of the configuration with that
 corner added) the gain and settle benches meet every row on the copy:
 gain_error_x16 -0.76 %, settle_x8 363 ns, settle_x16 530 ns, the change rows
-within 0.12 mV, the carry-over rows within 0.013 % and dark_x16 -31.1 mV.
+within 0.09 mV, the carry-over rows within 0.008 % and dark_x16 -31.0 mV.
 
 The means over seeds 1 to 8 of noise_x8 on this copy (``python -m
-urbane.noise.seeds --netlist build/wf/pga.spice``) at commit 9a11b2b, with
-the first form of the per-side rule, are 282.6, 282.0 and 280.1 uV at tt,
-ss_hot and ff_cold, with errors of 3.8, 3.9 and 4.0 uV, each more than two
-errors inside the row's 300 uV. The trnoise bench's means are 276.8, 282.7
-and 276.2 uV. The noise rows are at one steady code, where the two forms of
-the rule differ only in the transferring side's unused groups, which the
-first form parked again in each line. The noise means of attempt 1 are on the copy of
+urbane.noise.seeds --netlist build/wf/pga.spice``) at commit d343cf0 are
+282.6, 282.0 and 280.1 uV at tt, ss_hot and ff_cold, with errors of 3.8, 3.9
+and 4.0 uV, each more than two errors inside the row's 300 uV, and the same
+to 0.1 uV as with the first form of the per-side rule at commit 9a11b2b. The
+trnoise bench's means are 290.4, 293.4 and 275.1 uV (276.8, 282.7 and
+276.2 uV in the run at 9a11b2b, since trnoise does not repeat). The noise means of attempt 1 are on the copy of
 the array of commit 0a32bc2, with the same seeds.
 
 The change from x8 to x16, which no row judges, reads +0.40 mV at ss_hot on

@@ -10,8 +10,8 @@ from urbane.prims import abut, mosfet, read_pins, subckt_ports
 from urbane.prims.abut import side_clearance
 from urbane.prims.capcc import capcc
 from urbane.prims.capcol import unit_from_file, unit_length
-from urbane.study.with_array import GROUPS as SIDE_NETS
-from urbane.study.with_array import WithArrayError, read_array
+from urbane.checks.sides import side_couplings
+from urbane.study.with_array import WithArrayError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "capcol"
@@ -19,9 +19,7 @@ GROUPS = "a1:1,b1:1,a1p:1,b1p:1,a2:2,b2:2,a4:4,b4:4,a8:8,b8:8,f:1"
 PINS = ["TOP", "A1", "B1", "A1P", "B1P", "A2", "B2", "A4", "B4", "A8", "B8", "F", "DUM"]
 # half the cell width in nm
 EDGE = 10050
-EXTRACTED = ROOT / "build" / "signoff" / "prims" / "netlists" / "pga_array.spice"
 # fF by which a capacitor of side a and its mirror image on side b may differ
-MIRROR_TOLERANCE = 0.001
 
 
 @pytest.fixture(scope="module")
@@ -387,37 +385,17 @@ def test_command_refuses_a_bad_unit_file_and_writes_nothing(tmp_path, name):
     assert list(tmp_path.iterdir()) == []
 
 
-def mirrored(net):
-    if net.upper() in SIDE_NETS:
-        return {"A": "B", "B": "A"}[net[0].upper()] + net[1:]
-    return net
-
-
-def side_couplings(path):
-    """Faults of an extracted pga_array: a capacitor from a side-a net to a side-b net, and one that differs
-    from its mirror image by more than MIRROR_TOLERANCE."""
-    array = read_array(Path(path).read_text(), source=str(path))
-    totals = {}
-    for capacitor in array.capacitors:
-        pair = frozenset(capacitor.nodes)
-        if len(pair) == 2:
-            totals[pair] = totals.get(pair, 0.0) + capacitor.femtofarads
-    faults = []
-    for pair, femtofarads in totals.items():
-        sides = {net.upper()[0] for net in pair if net.upper() in SIDE_NETS}
-        if sides == {"A", "B"}:
-            faults.append(f"{' to '.join(sorted(pair))}: {femtofarads:.4g} fF across the axis")
-            continue
-        image = totals.get(frozenset(map(mirrored, pair)), 0.0)
-        if abs(femtofarads - image) > MIRROR_TOLERANCE:
-            faults.append(f"{' to '.join(sorted(pair))}: {femtofarads:.6g} fF against {image:.6g} fF in the mirror")
-    return sorted(faults)
-
-
-@pytest.mark.skipif(not EXTRACTED.exists(), reason=f"{EXTRACTED.relative_to(ROOT)} is absent; "
-                    "signoff run signoff/prims.toml writes it")
-def test_extraction_couples_no_side_a_net_to_side_b():
-    assert side_couplings(EXTRACTED) == []
+def test_command_fails_on_a_cross_coupling_and_on_a_missing_netlist(tmp_path):
+    command = [sys.executable, "-m", "urbane.checks.sides"]
+    result = subprocess.run(command + [str(CASES / "couplings_cross.spice")], cwd=ROOT, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 1 and "A8 to B8" in result.stdout
+    result = subprocess.run(command + [str(tmp_path / "none.spice")], cwd=ROOT, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 1 and "error:" in result.stderr
+    result = subprocess.run(command + [str(CASES / "couplings_clean.spice")], cwd=ROOT, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
 
 
 def test_coupling_check_on_written_netlists(tmp_path):

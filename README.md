@@ -18,7 +18,7 @@ The devices are nfet_g5v0d10v5, pfet_g5v0d10v5 and nfet_03v3_nvt, and the capaci
 
 The column's capacitor array is the same primitive in its column layout, `python -m urbane prim capcc --unit 40f --layout column --unit-file xschem/pga_sizes.spice --name pga_array --groups a1:1,b1:1,a1p:1,b1p:1,a2:2,b2:2,a4:4,b4:4,a8:8,b8:8,f:1`, which `make prims` draws with the others: paired groups in two mirrored columns with shielded lanes to the pixel edge and Cf on the axis (`doc/capcc.rst`, Column array). The unit's width and length are the `w_cap` and `l_cap` of the column schematic's parameter file. It refuses a missing file, one without those parameters or with a value that is not a number, a length that is not the one the capacitance gives at that width, a unit width or a border strip under the capm minimum and a width at which no length gives the capacitance. `make prims` also draws `pga_array_pair`, two arrays abutted at their 20.10 um pitch with DUM shared, so that DRC sees the joint between columns.
 
-`make check-rings` checks that every diff_pair cell in the ringed layouts sits inside a closed tap ring of its well's kind.
+`make check-rings` checks that every diff_pair cell in the ringed layouts sits inside a closed tap ring of its well's kind. `make check-sides`, which `make test` runs after the sign-off, checks that the extracted `pga_array` couples no net of side a to one of side b and that each side's couplings mirror the other's.
 
 The column's OTA is an xschem schematic, `xschem/ota.sch`, whose device sizes come from gm/ID tables of the kit's models. `make gmid` sweeps the tables into `build/gmid/`, `python -m urbane.sizing.ota` writes the sizes into `xschem/ota_sizes.spice`, and `make netlist` writes `build/netlist/ota.spice` with every size as a number. `doc/ota.rst` is its datasheet.
 
