@@ -174,3 +174,19 @@ The unit tests add the 40 extracted mismatch samples of the floating bench
 (about 4 s on eight cores) and the column layout's own tests. The column
 sweep (``python -m urbane.study.column_sweep``, 124 cells, 15 s of DRC and
 LVS on eight cores) is not part of CI.
+
+Column with its drawn array
+---------------------------
+
+The whole ``.ci/run`` took 37 min 38 s (2258 s) on 2 cores (``taskset -c
+0,1``) on 2026-12-23, in a fresh clone of commit 2fa0826 with an empty HOME
+and the shared lock beside it, and ended green. Its 1119 unit tests took
+345 s, and the pga run 676 s of rows and 934 s of faults, as signoff printed
+them; prims ended SIGNOFF PASS with ``pga_array_pair`` among its cells.
+``make check-sides`` runs after the sign-off in well under a second.
+
+The study of the column with its extracted array is not part of CI. Its runs
+were made on eight shared cores: ``signoff sim`` of the gain, settle,
+supply, range, pixel, ota, mismatch and float_settle benches on the copy
+took about 8 minutes with ``-j 2``, and ``python -m urbane.noise.seeds
+--runs 8 --jobs 4`` on the copy about 40 minutes.

@@ -752,6 +752,9 @@ four fingers of the OTA of commit e65f11f (298.2 uV then). The row reads
 stands in ``signoff/pending`` as a listed miss. The figures are from
 ``signoff run signoff/pga.toml`` at commit 85e32ae, with the gating bench at
 288 lines, and the run through ``signoff sim`` read the same three figures.
+In the CI run of commit 2fa0826, with per-side parks and R at 580 ns, the
+three read 430.3, 302.6 and 289.9 uV, so the one-finger fault is now caught
+by only 2.6 uV.
 
 ``tests/faults/park_from_new_code.patch`` makes the generator park every group
 that the newest code leaves out. It is caught by the gain-change rows at tt,
