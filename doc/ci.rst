@@ -188,5 +188,5 @@ them; prims ended SIGNOFF PASS with ``pga_array_pair`` among its cells.
 The study of the column with its extracted array is not part of CI. Its runs
 were made on eight shared cores: ``signoff sim`` of the gain, settle,
 supply, range, pixel, ota, mismatch and float_settle benches on the copy
-took about 8 minutes with ``-j 2``, and ``python -m urbane.noise.seeds
+took about 9 minutes with ``-j 2``, and ``python -m urbane.noise.seeds
 --runs 8 --jobs 4`` on the copy about 40 minutes.
