@@ -170,11 +170,6 @@ def side_of(row):
     return "a" if row % 2 else "b"
 
 
-def current_code(codes, line, side):
-    """The code of the row that a side samples or transfers in a line."""
-    return codes[line] if side_of(line) == side else codes[line - 1]
-
-
 def parked(codes, line, side):
     """Groups that a side's park lines hold at VREF in a line: in the lines that the side samples, those
     that its code leaves out, and none in the lines that it transfers.
@@ -184,7 +179,7 @@ def parked(codes, line, side):
     """
     if side_of(line) != side:
         return set()
-    return set(range(len(GROUPS))) - groups_of(current_code(codes, line, side))
+    return set(range(len(GROUPS))) - groups_of(codes[line])
 
 
 class Schedule:

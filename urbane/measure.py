@@ -123,12 +123,12 @@ def dark_reference(rows, code, side, row=None):
     Against a `row`, a dark row is a reference only with a row of its own code on each side of it, since
     the row before sets the load edges of its sampling line and the row after the set beside its R reading.
     """
-    darks = [r for r in rows if r["label"] == DARK and r["code"] == code and r["side"] == side]
-    if not darks:
+    found = [(index, r) for index, r in enumerate(rows)
+             if r["label"] == DARK and r["code"] == code and r["side"] == side]
+    if not found:
         raise MeasureError(f"no dark row at x{code} on side {side}")
-    for index, dark in enumerate(rows):
-        if row is None or dark["label"] != DARK or dark["code"] != code or dark["side"] != side:
-            continue
+    darks = [dark for _, dark in found]
+    for index, dark in found if row is not None else ():
         neighbours = rows[index - 1:index] + rows[index + 1:index + 2]
         if len(neighbours) < 2 or any(other["code"] != code for other in neighbours):
             raise MeasureError(f"row {dark['row']}: a dark reference needs a row at x{code} before and after it")
