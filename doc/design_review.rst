@@ -279,6 +279,13 @@ on the transistor-level ``pga``. Every fix below is now a rule in
      - built and missed, as expected: the second dark row reads -0.313 % at tt and -0.757 % at ss_hot,
        and a reset window of about 550 ns would meet it at ss_hot
        (``urbane:carryover_limit``)
+   * - G9
+     - Found later: G8's 550 ns window suits only a bright row clipping
+       OUT. After a row within the x8 range, S/H also kicks the bus through
+       Cin, and a 560 ns window misses 0.1 %.
+     - minor
+     - Documents narrowed.
+     - ``urbane:carryover_limit``
 
 The same review also checked, and found sound: a row keeps the same S set and
 injection as in steady state, no group is parked on one side while in use

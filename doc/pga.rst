@@ -681,10 +681,12 @@ crossing and passives against transistors are not run
 Carry-over through the stand-in
 -------------------------------
 
-The bus moves from a bright row's signal straight to the reset of the row
+The pixel bench's carry-over rows follow one bright row that steps the bus by
+1.2 V at x8, so OUT clips, and every figure in this section is for that row.
+The bus moves from the bright row's signal straight to the reset of the row
 two lines later, which is sampled on the same side 390 ns after the move
-starts, so the second dark row after a bright row carries what the bus has
-not settled. The first dark row reads under 0.005 %, and the second
+starts, so the second dark row after it carries what the bus has not
+settled. The first dark row reads under 0.005 %, and the second
 -0.301 % at tt, -0.702 % at ss_hot and -0.097 % at ff_cold at commit 85e32ae,
 against the stretch row's 0.1 % (Results). The OTA of commit 2ed1c6d read
 -0.313 %, -0.757 % and -0.098 %.
@@ -692,10 +694,10 @@ against the stretch row's 0.1 % (Results). The OTA of commit 2ed1c6d read
 The bus time constant gives exp(-390 / 68.1) = 0.33 % at tt,
 exp(-390 / 80.0) = 0.76 % at ss_hot and exp(-390 / 56.0) = 0.095 % at
 ff_cold, which the figures of commit 2ed1c6d followed within 0.02 % of the
-step, so the column adds next to nothing to the bus's own settling. The OTA
-as drawn reads up to 0.06 % less than the bus alone at ss_hot. The same rows were run
-with the reset window widened, every edge from P's fall onward and the line
-moved later by the same time (``python -m urbane.control
+step. The OTA as drawn reads up to 0.06 % less than the bus alone at
+ss_hot. The same rows were run with the reset window widened, every edge
+from P's fall onward and the line moved later by the same time
+(``python -m urbane.control
 benches/pixel_rows.toml -o build/control/pixel --widen NS``, then
 ``signoff sim signoff/pga.toml pixel --schematic --corner tt,ss_hot``, on
 2026-12-22 at commit 2ed1c6d):
@@ -708,12 +710,26 @@ Reset window   tt          ss_hot
 560 ns         -0.023 %    -0.083 %
 =============  ==========  ==========
 
-A window of about 550 ns meets 0.1 % at ss_hot, where the two runs give a
-time constant of 77.6 ns, and 470 ns at tt. With the 1.25 us line kept, those
-160 ns must come out of the amplify phase, which lasted 660 ns from the
-transfer edge to the fall of S/H then (580 ns now) while x16 already needs 724 ns to settle at
-ss_hot, or the bus must be faster, which is the pixel array's matter and not
-the column's. The row stays a stretch row, missed, in ``signoff/pending``.
+For this clipped row a window of about 550 ns meets 0.1 % at ss_hot, where
+the two runs give a time constant of 77.6 ns, and 470 ns at tt. With the
+1.25 us line kept, those 160 ns must come out of the amplify phase, which
+lasted 660 ns from the transfer edge to the fall of S/H then (580 ns now)
+while x16 already needs 724 ns to settle at ss_hot, or the bus must be
+faster, which for the clipped row is the pixel array's matter and not the
+column's.
+
+A bright row within the x8 range carries a larger share into the second
+dark row. In that row's line S/H closes at 150 ns and returns the bright
+row's S from CL onto OUT while INIT holds unity feedback, and the step on
+SUM couples onto the bus through the sampling side's Cin, which has been on
+the bus since the code load, while the follower is still pulling the bus up
+from the bright row's signal. The bus is then further from its level at
+the reset sample than its own settling would leave it. This share follows
+the previous row's output rather than its bus step, so it weighs most on a
+row within the range, and the clipped row hides it. For such a row the
+wider window alone does not meet 0.1 % at ss_hot. The pixel bench has no
+carry-over row within the range. The row stays a stretch row, missed, in
+``signoff/pending``.
 
 Planted faults
 --------------
