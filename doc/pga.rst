@@ -719,14 +719,14 @@ faster, which for the clipped row is the pixel array's matter and not the
 column's.
 
 A bright row within the x8 range carries a larger share into the second
-dark row. In that row's line S/H closes at 150 ns and returns the bright
-row's S from CL onto OUT while INIT holds unity feedback, and the step on
-SUM couples onto the bus through the sampling side's Cin, which has been on
-the bus since the code load, while the follower is still pulling the bus up
-from the bright row's signal. The bus is then further from its level at
-the reset sample than its own settling would leave it. This share follows
-the previous row's output rather than its bus step, so it weighs most on a
-row within the range, and the clipped row hides it. For such a row the
+dark row. S/H returning the bright row's S onto OUT at 150 ns of that row's
+line (Carry-over into the second dark row) also steps SUM, and the sampling
+side's Cin, on the bus since the code load, couples that step onto the bus
+while the follower is still pulling it up from the bright row's signal. The
+bus is then further from its level at the reset sample than its own
+settling would leave it. This share follows the previous row's output
+rather than its bus step, so it weighs most on a row within the range, and
+the clipped row hides it. For such a row the
 wider window alone does not meet 0.1 % at ss_hot. The pixel bench has no
 carry-over row within the range. The row stays a stretch row, missed, in
 ``signoff/pending``.
